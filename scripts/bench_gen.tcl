@@ -1,0 +1,543 @@
+# ------------------------------------------------------------------
+# bench_gen.tcl  whole-macro bench decks from a cycle list
+# ------------------------------------------------------------------
+
+namespace eval bench {
+    variable rows       16
+    variable columns    16
+    variable bits       4
+    variable period     5e-9
+    variable edge       50e-12
+    variable first_edge 5e-9
+    variable reset_end  2e-9
+}
+
+# ------------------------------------------------------------------
+# Address map and stored pattern
+# ------------------------------------------------------------------
+
+# Word w sits in row w[5:2]; bit b in column 4b + w[1:0]
+proc bench::cell_of {word bit} {
+    if {![string is integer -strict $word] || $word < 0 || $word > 63} {
+        error "word address out of range: $word"
+    }
+    if {![string is integer -strict $bit] || $bit < 0 || $bit > 3} {
+        error "bit out of range: $bit"
+    }
+    return [list [expr {$word >> 2}] [expr {4 * $bit + ($word & 3)}]]
+}
+
+# Fixed start pattern, neither checkerboard nor solid, so that a write
+# which does not take effect leaves a visible difference
+proc bench::start_bit {row column} {
+    return [expr {(($row * 3 + $column * 5) >> 1) & 1}]
+}
+
+proc bench::start_memory {} {
+    variable rows
+    variable columns
+    set memory [dict create]
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            dict set memory $row,$column [start_bit $row $column]
+        }
+    }
+    return $memory
+}
+
+proc bench::check_data {data} {
+    if {![regexp {^[01]{4}$} $data]} {
+        error "data must be four binary digits, D3 first: $data"
+    }
+}
+
+# Data strings are written D3 first, so bit b is character 3 - b
+proc bench::data_bit {data bit} {
+    return [string index $data [expr {3 - $bit}]]
+}
+
+proc bench::write_word {memoryName word data} {
+    upvar 1 $memoryName memory
+    check_data $data
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lassign [cell_of $word $bit] row column
+        dict set memory $row,$column [data_bit $data $bit]
+    }
+}
+
+proc bench::read_word {memory word} {
+    set data ""
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        lassign [cell_of $word $bit] row column
+        append data [dict get $memory $row,$column]
+    }
+    return $data
+}
+
+# ------------------------------------------------------------------
+# Cycle list
+# ------------------------------------------------------------------
+
+# A cycle is {kind word data}: kind is read, write or idle. The result
+# adds the expected Q after each cycle; Q starts at 0000.
+proc bench::expect {cycles} {
+    set memory [start_memory]
+    set q 0000
+    set result {}
+    foreach cycle $cycles {
+        lassign $cycle kind word data
+        switch -- $kind {
+            write { write_word memory $word $data }
+            read  { set q [read_word $memory $word] }
+            idle  {}
+            default { error "unknown cycle kind: $kind" }
+        }
+        lappend result [list $kind $word $data $q]
+    }
+    return [list $result $memory]
+}
+
+proc bench::edge_time {index} {
+    variable first_edge
+    variable period
+    return [expr {$first_edge + $index * $period}]
+}
+
+# ------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------
+
+proc bench::format_time {seconds} {
+    return [format "%.3fn" [expr {$seconds * 1e9}]]
+}
+
+# Piecewise-linear source for one input. Values are 0 or 1 per cycle and
+# change half a period before the clock edge of that cycle.
+proc bench::pwl {values} {
+    variable period
+    variable edge
+    set level [lindex $values 0]
+    set points [list 0 [expr {$level ? "{vdd}" : 0}]]
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        set next [lindex $values $index]
+        if {$next == $level} continue
+        set start [expr {[edge_time $index] - $period / 2 - $edge / 2}]
+        lappend points [format_time $start] [expr {$level ? "{vdd}" : 0}]
+        lappend points [format_time [expr {$start + $edge}]] [expr {$next ? "{vdd}" : 0}]
+        set level $next
+    }
+    return "pwl([join $points { }])"
+}
+
+# Per-pin value lists over the cycles. An idle cycle keeps the address and
+# data of the cycle before, so that only CE moves.
+proc bench::pin_values {cycles} {
+    set pins [dict create]
+    set word 0
+    set data 0000
+    foreach cycle $cycles {
+        lassign $cycle kind cycle_word cycle_data
+        if {$kind ne "idle"} { set word $cycle_word }
+        if {$kind eq "write"} { set data $cycle_data }
+        dict lappend pins CE [expr {$kind ne "idle"}]
+        dict lappend pins WE [expr {$kind eq "write"}]
+        for {set bit 0} {$bit < 6} {incr bit} {
+            dict lappend pins A$bit [expr {($word >> $bit) & 1}]
+        }
+        for {set bit 0} {$bit < 4} {incr bit} {
+            dict lappend pins D$bit [data_bit $data $bit]
+        }
+    }
+    return $pins
+}
+
+proc bench::stimulus {cycles} {
+    variable period
+    variable edge
+    variable first_edge
+    variable reset_end
+    set lines {}
+    lappend lines "* clock, reset and inputs through kit buffers"
+    set delay [format_time [expr {$first_edge - $edge / 2}]]
+    set width [format_time [expr {$period / 2 - $edge}]]
+    lappend lines "vclk clk_source 0 pulse(0 {vdd} $delay [format_time $edge] [format_time $edge] $width [format_time $period])"
+    lappend lines "xbuf_clk CLK clk_source vddb 0 sg13g2_buf_4"
+    lappend lines "vrst rst_source 0 pwl(0 0 [format_time $reset_end] 0 [format_time [expr {$reset_end + $edge}]] {vdd})"
+    lappend lines "xbuf_rst RST_N rst_source vddb 0 sg13g2_buf_1"
+    dict for {pin values} [pin_values $cycles] {
+        set source [string tolower $pin]_source
+        lappend lines "v$source $source 0 [pwl $values]"
+        lappend lines "xbuf_[string tolower $pin] $pin $source vddb 0 sg13g2_buf_1"
+    }
+    return $lines
+}
+
+# ------------------------------------------------------------------
+# Start state
+# ------------------------------------------------------------------
+
+proc bench::cell_node {row column} {
+    return xdut.xarray.xcol$column.xcell$row
+}
+
+proc bench::initial_conditions {} {
+    variable rows
+    variable columns
+    set lines {}
+    lappend lines "* cells and output latches start at full level"
+    set memory [start_memory]
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set node [cell_node $row $column]
+            if {[dict get $memory $row,$column]} {
+                lappend lines ".ic v($node.q)={vdd} v($node.qb)=0"
+            } else {
+                lappend lines ".ic v($node.q)=0 v($node.qb)={vdd}"
+            }
+        }
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines ".ic v(xdut.xdout$bit.l)=0 v(xdut.xdout$bit.lb)={vdd}"
+    }
+    return $lines
+}
+
+# ------------------------------------------------------------------
+# Checks in the control block
+# ------------------------------------------------------------------
+
+# Reads count a bit right when Q, late in the cycle, is on the expected
+# side of half supply. A write or idle cycle in which Q moves by more than
+# half supply counts one error per bit. The access time is taken only on
+# reads whose Q differs at the clock edge and late in the cycle, so that
+# its crossing exists and the measure cannot fail.
+proc bench::checks {expected} {
+    variable period
+    set lines {}
+    set index 0
+    foreach cycle $expected {
+        lassign $cycle kind word data q
+        set edge [edge_time $index]
+        set late [format_time [expr {$edge + 0.9 * $period}]]
+        set start [format_time $edge]
+        set stop [format_time [expr {$edge + $period}]]
+        if {$kind eq "read"} {
+            lappend lines "* cycle $index read word $word, Q $q"
+        } elseif {$kind eq "write"} {
+            lappend lines "* cycle $index write word $word, D $data"
+        } else {
+            lappend lines "* cycle $index idle"
+        }
+        for {set bit 0} {$bit < 4} {incr bit} {
+            if {$kind eq "read"} {
+                set want [data_bit $q $bit]
+                lappend lines "meas tran q_late find v(Q$bit) at=$late"
+                lappend lines "let read_errors = read_errors + [expr {$want ? "(q_late lt half)" : "(q_late gt half)"}]"
+                lappend lines "meas tran q_edge find v(Q$bit) at=$start"
+                lappend lines "if (q_edge gt half) ne (q_late gt half)"
+                lappend lines "meas tran t_read trig v(CLK) val=\$&half rise=1 td=[format_time [expr {$edge - 0.2e-9}]] targ v(Q$bit) val=\$&half cross=1 td=$start"
+                lappend lines "let access_count = access_count + 1"
+                lappend lines "if t_read gt t_access"
+                lappend lines "let t_access = t_read"
+                lappend lines "end"
+                lappend lines "end"
+            } else {
+                lappend lines "meas tran q_high max v(Q$bit) from=$start to=$stop"
+                lappend lines "meas tran q_low min v(Q$bit) from=$start to=$stop"
+                lappend lines "let q_changes = q_changes + ((q_high - q_low) gt half)"
+            }
+        }
+        incr index
+    }
+    return $lines
+}
+
+# Every cell is compared, with its sign, against the contents that the
+# cycle list leaves, and must hold more than 0.8 VDD across its nodes
+proc bench::cell_checks {memory time} {
+    variable rows
+    variable columns
+    set lines {}
+    set at [format_time $time]
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set node [cell_node $row $column]
+            lappend lines "meas tran cell_q find v($node.q) at=$at"
+            lappend lines "meas tran cell_qb find v($node.qb) at=$at"
+            set sign [expr {[dict get $memory $row,$column] ? "" : "-"}]
+            lappend lines "let cell_errors = cell_errors + (${sign}(cell_q - cell_qb) lt 1.6 * half)"
+        }
+    }
+    return $lines
+}
+
+proc bench::cell_saves {} {
+    variable rows
+    variable columns
+    set nodes {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set node [cell_node $row $column]
+            lappend nodes v($node.q) v($node.qb)
+        }
+    }
+    return $nodes
+}
+
+# ------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------
+
+proc bench::header {title} {
+    return [list \
+        "* $title" \
+        "* Generated by scripts/bench_gen.tcl; edit the generator, not this deck." \
+        "" \
+        ".include \$ROOT/netlist/column.spice" \
+        ".include \$ROOT/netlist/array.spice" \
+        ".include \$ROOT/netlist/rowdec.spice" \
+        ".include \$ROOT/netlist/sense_slice.spice" \
+        ".include \$ROOT/build/ctrl/ctrl.spice" \
+        ".include \$ROOT/netlist/zapsen.spice" \
+        "" \
+        "* macro supply, kept apart from the bench buffers" \
+        "vdd vdd 0 {vdd}" \
+        "vbench vddb 0 {vdd}" \
+        "" \
+        "xdut CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 vdd 0 zapsen" \
+        "" \
+        "* each Q drives a kit buffer and 10 fF of wire" \
+        "xload0 q_out0 Q0 vddb 0 sg13g2_buf_1" \
+        "xload1 q_out1 Q1 vddb 0 sg13g2_buf_1" \
+        "xload2 q_out2 Q2 vddb 0 sg13g2_buf_1" \
+        "xload3 q_out3 Q3 vddb 0 sg13g2_buf_1" \
+        "cwire0 q_out0 0 10f" \
+        "cwire1 q_out1 0 10f" \
+        "cwire2 q_out2 0 10f" \
+        "cwire3 q_out3 0 10f" \
+        "" \
+        ".options method=gear reltol=1e-4"]
+}
+
+proc bench::counters {} {
+    return [list \
+        "let half = v(vdd)\[0\] / 2" \
+        "let read_errors = 0" \
+        "let q_changes = 0" \
+        "let cell_errors = 0" \
+        "let access_count = 0" \
+        "let t_access = 0"]
+}
+
+proc bench::access_lines {expected} {
+    # Reads that must move Q; one whose Q never moves has no access time
+    # within the cycle and is given the full period
+    variable period
+    set count 0
+    set q 0000
+    foreach cycle $expected {
+        lassign $cycle kind word data next
+        if {$kind eq "read"} {
+            for {set bit 0} {$bit < 4} {incr bit} {
+                if {[data_bit $next $bit] ne [data_bit $q $bit]} { incr count }
+            }
+            set q $next
+        }
+    }
+    return [list \
+        "if access_count lt $count" \
+        "let t_access = $period" \
+        "end" \
+        "let t_access_ns = t_access * 1e9"]
+}
+
+# Every error counts against the bits that the bench declares
+proc bench::bits_lines {total} {
+    return [list \
+        "let bits_correct = $total - read_errors - q_changes - cell_errors" \
+        "if bits_correct lt 0" \
+        "let bits_correct = 0" \
+        "end"]
+}
+
+proc bench::tran_lines {cycles} {
+    variable period
+    set stop [edge_time [llength $cycles]]
+    return [list ".tran 10p [format_time $stop] 0 50p"]
+}
+
+proc bench::rw_cycles {} {
+    set cycles {idle}
+
+    # Checkerboard at mux position 0 is 0000 and 1111 by alternate rows
+    foreach inverse {0 1} {
+        for {set row 0} {$row < 16} {incr row} {
+            set value [lindex {0000 1111} [expr {($row + $inverse) % 2}]]
+            lappend cycles [list write [expr {$row * 4}] $value]
+        }
+        for {set row 0} {$row < 16} {incr row} {
+            lappend cycles [list read [expr {$row * 4}]]
+        }
+    }
+
+    # Writes that move A[1:0] and the row address on the clock edge, with
+    # data unlike the words beside them, so a disturbed word shows in the
+    # cell check
+    lappend cycles {write 1 1010} {write 2 0101} {write 5 0110} {write 6 1001}
+    lappend cycles idle
+    return $cycles
+}
+
+proc bench::walk_cycles {} {
+    set words {0 1 2 4 8 16 32 63}
+    set values {0101 1010 0011 1100 0110 1001 1111 0000}
+    set cycles {idle}
+    foreach word $words value $values {
+        lappend cycles [list write $word $value]
+    }
+
+    # The first read follows the write of word 63, so six address bits and
+    # WE change together: the costliest read
+    foreach word $words {
+        lappend cycles [list read $word]
+    }
+    lappend cycles {read 2} {write 21 0110} {idle} {idle}
+    return $cycles
+}
+
+proc bench::costliest_read {cycles} {
+    set index 0
+    set previous {}
+    foreach cycle $cycles {
+        lassign $cycle kind word
+        if {$kind eq "read" && [llength $previous]} {
+            lassign $previous last_kind last_word
+            if {$last_kind eq "write" && ($word ^ $last_word) == 63} {
+                return $index
+            }
+        }
+        set previous $cycle
+        incr index
+    }
+    error "no read in which all six address bits and WE change"
+}
+
+proc bench::deck {name title cycles total extra_saves extra_checks figures} {
+    lassign [expect $cycles] expected memory
+    set end [edge_time [llength $cycles]]
+    set lines [header $title]
+    lappend lines ""
+    lappend lines {*}[stimulus $cycles]
+    lappend lines ""
+    lappend lines {*}[initial_conditions]
+    lappend lines ""
+    lappend lines {*}[tran_lines $cycles]
+    lappend lines ""
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "save v(vdd) i(vdd) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) $extra_saves"
+    foreach node [cell_saves] { lappend lines "save $node" }
+    lappend lines "run"
+    lappend lines {*}[counters]
+    lappend lines {*}[checks $expected]
+    lappend lines {*}[cell_checks $memory [expr {$end - 0.1e-9}]]
+    lappend lines {*}$extra_checks
+    lappend lines {*}[access_lines $expected]
+    lappend lines {*}[bits_lines $total]
+    foreach figure $figures {
+        lappend lines "echo \"$figure = \$&$figure\""
+    }
+    lappend lines "shell tclsh \$ROOT/scripts/cpu_seconds.tcl"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
+proc bench::rw_deck {} {
+    return [deck rw "Zapsen rw: checkerboard and inverse over 16 rows, mux writes" \
+        [rw_cycles] 128 "" {} \
+        {bits_correct t_access_ns read_errors q_changes cell_errors}]
+}
+
+proc bench::walk_deck {} {
+    variable period
+    set cycles [walk_cycles]
+    set index [costliest_read $cycles]
+    set start [edge_time $index]
+    set from [format_time $start]
+    set to [format_time [expr {$start + $period}]]
+
+    # Word 0 sits in row 0 at mux position 0: bit 0 is column 0
+    set extra [list \
+        "meas tran supply_charge integ i(vdd) from=$from to=$to" \
+        "let e_read_pj = -supply_charge * 2 * half * 1e12" \
+        "meas tran bl_swing find v(xdut.BL0,xdut.BLB0) when v(xdut.WL0)=\$&half fall=1 td=$from" \
+        "let bl_swing_mv = abs(bl_swing) * 1e3"]
+    return [deck walk "Zapsen walk: eight words, costliest read, Q hold" \
+        $cycles 32 "v(xdut.BL0) v(xdut.BLB0) v(xdut.WL0)" $extra \
+        {bits_correct e_read_pj bl_swing_mv read_errors q_changes cell_errors}]
+}
+
+# ------------------------------------------------------------------
+# Standby deck
+# ------------------------------------------------------------------
+
+proc bench::standby_deck {} {
+    set lines [header "Zapsen standby: clock stopped, CE low"]
+    lappend lines ""
+    lappend lines "* inputs held low through kit buffers, reset released at 2 ns"
+    lappend lines "vrst rst_source 0 pwl(0 0 2n 0 2.05n {vdd})"
+    lappend lines "xbuf_rst RST_N rst_source vddb 0 sg13g2_buf_1"
+    foreach pin {CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3} {
+        lappend lines "xbuf_[string tolower $pin] $pin 0 vddb 0 sg13g2_buf_1"
+    }
+    lappend lines ""
+    lappend lines {*}[initial_conditions]
+    lappend lines ""
+    lappend lines "* mean current over the last 100 ns, after 100 ns to settle"
+    lappend lines ".tran 100p 200n 0 1n"
+    lappend lines ""
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "save v(vdd) i(vdd)"
+    foreach node [cell_saves] { lappend lines "save $node" }
+    lappend lines "run"
+    lappend lines "let half = v(vdd)\[0\] / 2"
+    lappend lines "let cell_errors = 0"
+    lappend lines {*}[cell_checks [start_memory] 199.9e-9]
+    lappend lines "meas tran i_mean avg i(vdd) from=100n to=200n"
+    lappend lines "let i_leak_ua = -i_mean * 1e6"
+    lappend lines "echo \"cell_errors = \$&cell_errors\""
+    lappend lines "* a cell that lost its level voids the run"
+    lappend lines "if cell_errors eq 0"
+    lappend lines "echo \"i_leak_ua = \$&i_leak_ua\""
+    lappend lines "end"
+    lappend lines "shell tclsh \$ROOT/scripts/cpu_seconds.tcl"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+
+proc bench::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+if {[info script] eq $::argv0} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh bench_gen.tcl rw|walk|standby OUTPUT"
+        exit 2
+    }
+    lassign $argv which output
+    switch -- $which {
+        rw      { bench::write_file $output [bench::rw_deck] }
+        walk    { bench::write_file $output [bench::walk_deck] }
+        standby { bench::write_file $output [bench::standby_deck] }
+        default { puts stderr "unknown deck: $which"; exit 2 }
+    }
+}
