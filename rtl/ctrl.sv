@@ -1,0 +1,129 @@
+// ------------------------------------------------------------------
+// ctrl.sv  Zapsen access control and port drivers
+// ------------------------------------------------------------------
+
+module ctrl (
+    input  logic       CLK,
+    input  logic       CE,
+    input  logic       WE,
+    input  logic       RST_N,
+    input  logic [5:0] A,
+    input  logic [3:0] D,
+    input  logic       SAE,
+    input  logic       WDONE,
+    input  logic       RWL,
+    output logic [3:0] RA,
+    output logic       WLEN,
+    output logic       RWLEN,
+    output logic       PRE_N,
+    output logic [3:0] RSEL_N,
+    output logic [3:0] WSEL,
+    output logic [3:0] WDATA,
+    output logic       SAE_RD
+);
+
+    logic       data_clock;
+    logic       write_request;
+    logic [5:0] address;
+    logic       write;
+    logic       done;
+    logic       clear_n;
+    logic       active;
+    logic       active_slow;
+    logic       active_delayed;
+    logic [3:0] data;
+    logic [3:0] column;
+    logic [3:0] read_column;
+    logic [3:0] write_column;
+    logic       sense_idle;
+    logic       word_line_enable_n;
+    logic       precharge_on;
+    logic [3:0] read_select_n;
+    logic [3:0] write_select_n;
+
+    // ------------------------------------------------------------------
+    // Clock gate
+    // ------------------------------------------------------------------
+
+    // Only the data registers are gated. The access registers are clocked
+    // every cycle on CLK itself, since a gate there would add its delay to
+    // every read and save energy only in idle cycles.
+    assign write_request = CE & WE;
+
+    (* keep *) sg13g2_lgcp_1 data_gate (.GCLK(data_clock), .CLK(CLK), .GATE(write_request));
+
+    // ------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------
+
+    // address and mode
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) begin
+            address <= '0;
+            write   <= 1'b0;
+        end else begin
+            address <= A;
+            write   <= WE;
+        end
+
+    // access flag, cleared by the end of the sense or write pulse
+    assign done    = write ? WDONE : SAE;
+    assign clear_n = RST_N & ~done;
+
+    always_ff @(posedge CLK or negedge clear_n)
+        if (!clear_n) active <= 1'b0;
+        else          active <= CE;
+
+    // write data
+    always_ff @(posedge data_clock or negedge RST_N)
+        if (!RST_N) data <= '0;
+        else        data <= D;
+
+    // ------------------------------------------------------------------
+    // Enables and selects
+    // ------------------------------------------------------------------
+
+    // Every select and enable waits for active_delayed, so that the address
+    // decode has settled before any of them can rise. The delay cell has a
+    // weak output, so a buffer drives the 35 fF of gates behind it.
+    (* keep *) sg13g2_dlygate4sd1_1 active_delay  (.X(active_slow),    .A(active));
+    (* keep *) sg13g2_buf_4         active_driver (.X(active_delayed), .A(active_slow));
+
+    assign column       = 4'b0001 << address[1:0];
+    assign read_column  = {4{~write}} & column;
+    assign write_column = {4{write}} & column;
+
+    assign sense_idle   = ~(SAE & ~write);
+
+    // ------------------------------------------------------------------
+    // Port drivers
+    // ------------------------------------------------------------------
+
+    // Enables, selects and SAE_RD pass one gate and one driver after
+    // active_delayed or SAE. The gates are placed by hand because the mapper
+    // merged the column terms into wider gates, which left the read selects
+    // two stages behind WLEN.
+
+    // PRE_N: 16 precharge stages and 4 amplifier input precharges, 130 fF
+    (* keep *) sg13g2_nor2_2 precharge_gate (.Y(precharge_on), .A(active_delayed), .B(RWL));
+    (* keep *) sg13g2_inv_8  pre_n_driver   (.Y(PRE_N), .A(precharge_on));
+
+    // WLEN, SAE_RD and the selects: 20 to 40 fF of gates and wire across the macro
+    (* keep *) sg13g2_nand2_1 word_line_gate (.Y(word_line_enable_n), .A(active_delayed), .B(sense_idle));
+    (* keep *) sg13g2_inv_4   wlen_driver    (.Y(WLEN), .A(word_line_enable_n));
+    (* keep *) sg13g2_inv_4   sae_rd_driver  (.Y(SAE_RD), .A(sense_idle));
+
+    // RWLEN, RA and WDATA: one gate and a short wire each
+    (* keep *) sg13g2_buf_2 rwlen_driver (.X(RWLEN), .A(active_delayed));
+
+    for (genvar i = 0; i < 4; i++) begin : drivers
+        (* keep *) sg13g2_nand2_1 read_gate  (.Y(read_select_n[i]),  .A(active_delayed), .B(read_column[i]));
+        (* keep *) sg13g2_nand2_1 write_gate (.Y(write_select_n[i]), .A(active_delayed), .B(write_column[i]));
+
+        (* keep *) sg13g2_buf_4 rsel_n_driver (.X(RSEL_N[i]), .A(read_select_n[i]));
+        (* keep *) sg13g2_inv_4 wsel_driver   (.Y(WSEL[i]),   .A(write_select_n[i]));
+        (* keep *) sg13g2_buf_2 ra_driver     (.X(RA[i]),     .A(address[i + 2]));
+        (* keep *) sg13g2_buf_2 wdata_driver  (.X(WDATA[i]),  .A(data[i]));
+    end
+
+endmodule
