@@ -1,0 +1,48 @@
+# ------------------------------------------------------------------
+# results_table.test  README results from a spec table
+# ------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts results_table.tcl]
+set table [results::read_file [file join $here cases spec_table.md]]
+
+test parse-rows {two rows of eight cells, in order} -body {
+    set rows [results::parse $table]
+    list [llength $rows] [lindex $rows 0 0] [lindex $rows 1 2] [lindex $rows 1 4]
+} -result {2 checkerboard 13.4 typ}
+
+test source-marks {each figure is marked with its netlist} -body {
+    list [results::source "met on the schematic"] [results::source "met after extraction (extracted)"] \
+        [results::source "no value"]
+} -result {schematic extracted {not measured}}
+
+test table-row {a row keeps its worst value and corner} -body {
+    set block [results::table [results::parse $table] "run X"]
+    lsearch -inline [split $block \n] "| offset_sigma *"
+} -result {| offset_sigma | at most 12 | 13.4 | mV | typ | schematic | missed on the schematic |}
+
+test parse-garbled {a line that is not a table row fails} -body {
+    results::parse "[string trim $table]\nSIGNOFF FAIL"
+} -returnCodes error -match glob -result "unparsed line*"
+
+test parse-wrong-header {a table of another kind fails} -body {
+    results::parse "| Name | Value |\n|---|---|\n| a | 1 |"
+} -returnCodes error -match glob -result "not a sign-off spec table*"
+
+test parse-empty {a table without rows fails} -body {
+    results::parse [join [lrange [split $table \n] 0 1] \n]
+} -returnCodes error -result "the spec table has no rows"
+
+test replace-markers {the block replaces what lies between the markers} -body {
+    set readme "A\n$results::begin\nold\n$results::end\nB\n"
+    results::replace $readme "NEW"
+} -result "A\nNEW\nB\n"
+
+test replace-missing {a README without markers fails} -body {
+    results::replace "A\nB\n" "NEW"
+} -returnCodes error -result "the README has no results markers"
+
+cleanupTests

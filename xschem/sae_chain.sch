@@ -1,0 +1,117 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------------
+sae_chain.sch  sense-enable delay chain loaded like a bit-line
+------------------------------------------------------------------} 0 -900 0 0 0.3 0.3 {}
+T {In the loaded stages the falling edge is
+an NMOS discharging access junctions and
+wire, so it follows the cell current.
+First stage 1.2/0.6 into 6 drains and
+4 fF sets T_SE for 120-150 mV at sf.
+PMOS 1.2 resets the chain in time} 80 -760 0 0 0.2 0.2 {}
+T {write-tap loads of a whole bit-line,
+16 access drains 0.20/0.13 and 51 um
+of Metal2 at 0.2 fF/um, on 1.2/0.3} 680 -40 0 0 0.2 0.2 {}
+T {inverter 0.6/0.3
+between loaded stages} 980 -600 0 0 0.2 0.2 {}
+T {SAE and WDONE drivers 1.2/0.5
+for two control gates and 4 fF of wire} 480 -700 0 0 0.2 0.2 {}
+T {write tap: two more loaded pairs
+so the write pulse outlasts a flip at sf} 1280 -700 0 0 0.2 0.2 {}
+C {ipin.sym} 40 -680 0 0 {name=p1 lab=RWL}
+C {opin.sym} 200 -680 0 0 {name=p2 lab=SAE}
+C {opin.sym} 200 -650 0 0 {name=p3 lab=WDONE}
+C {iopin.sym} 40 -650 0 0 {name=p4 lab=VDD}
+C {iopin.sym} 40 -620 0 0 {name=p5 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -500 0 0 {name=MP1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -530 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 80 -500 0 0 {name=l2 lab=RWL}
+C {lab_pin.sym} 120 -470 0 1 {name=l3 lab=c1}
+C {lab_pin.sym} 120 -500 0 1 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -340 0 0 {name=MN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -370 0 1 {name=l5 lab=c1}
+C {lab_pin.sym} 80 -340 0 0 {name=l6 lab=RWL}
+C {lab_pin.sym} 120 -310 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 120 -340 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -180 0 0 {name=MJ1 l=0.13u w=0.20u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -210 0 1 {name=l9 lab=c1}
+C {lab_pin.sym} 80 -180 0 0 {name=l10 lab=VSS}
+C {lab_pin.sym} 120 -150 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 120 -180 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 240 -180 0 0 {name=CW1 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 240 -210 0 1 {name=l13 lab=c1}
+C {lab_pin.sym} 240 -150 0 1 {name=l14 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -530 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 480 -500 0 0 {name=l16 lab=c1}
+C {lab_pin.sym} 520 -470 0 1 {name=l17 lab=SAE}
+C {lab_pin.sym} 520 -500 0 1 {name=l18 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -340 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -370 0 1 {name=l19 lab=SAE}
+C {lab_pin.sym} 480 -340 0 0 {name=l20 lab=c1}
+C {lab_pin.sym} 520 -310 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 520 -340 0 1 {name=l22 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=MP3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -530 0 1 {name=l23 lab=VDD}
+C {lab_pin.sym} 680 -500 0 0 {name=l24 lab=SAE}
+C {lab_pin.sym} 720 -470 0 1 {name=l25 lab=c3}
+C {lab_pin.sym} 720 -500 0 1 {name=l26 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -340 0 0 {name=MN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -370 0 1 {name=l27 lab=c3}
+C {lab_pin.sym} 680 -340 0 0 {name=l28 lab=SAE}
+C {lab_pin.sym} 720 -310 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 720 -340 0 1 {name=l30 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -180 0 0 {name=MJ3 l=0.13u w=0.20u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -210 0 1 {name=l31 lab=c3}
+C {lab_pin.sym} 680 -180 0 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 720 -150 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 720 -180 0 1 {name=l34 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 840 -180 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 840 -210 0 1 {name=l35 lab=c3}
+C {lab_pin.sym} 840 -150 0 1 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=MP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -530 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 980 -500 0 0 {name=l38 lab=c3}
+C {lab_pin.sym} 1020 -470 0 1 {name=l39 lab=c4}
+C {lab_pin.sym} 1020 -500 0 1 {name=l40 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -340 0 0 {name=MN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -370 0 1 {name=l41 lab=c4}
+C {lab_pin.sym} 980 -340 0 0 {name=l42 lab=c3}
+C {lab_pin.sym} 1020 -310 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 1020 -340 0 1 {name=l44 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -500 0 0 {name=MP5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -530 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 1280 -500 0 0 {name=l46 lab=c4}
+C {lab_pin.sym} 1320 -470 0 1 {name=l47 lab=c5}
+C {lab_pin.sym} 1320 -500 0 1 {name=l48 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -340 0 0 {name=MN5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -370 0 1 {name=l49 lab=c5}
+C {lab_pin.sym} 1280 -340 0 0 {name=l50 lab=c4}
+C {lab_pin.sym} 1320 -310 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 1320 -340 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -180 0 0 {name=MJ5 l=0.13u w=0.20u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -210 0 1 {name=l53 lab=c5}
+C {lab_pin.sym} 1280 -180 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 1320 -150 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 1320 -180 0 1 {name=l56 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1440 -180 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1440 -210 0 1 {name=l57 lab=c5}
+C {lab_pin.sym} 1440 -150 0 1 {name=l58 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -500 0 0 {name=MP6 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -530 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 2180 -500 0 0 {name=l82 lab=c5}
+C {lab_pin.sym} 2220 -470 0 1 {name=l83 lab=WDONE}
+C {lab_pin.sym} 2220 -500 0 1 {name=l84 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -340 0 0 {name=MN6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -370 0 1 {name=l85 lab=WDONE}
+C {lab_pin.sym} 2180 -340 0 0 {name=l86 lab=c5}
+C {lab_pin.sym} 2220 -310 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 2220 -340 0 1 {name=l88 lab=VSS}
