@@ -67,3 +67,100 @@ energy only in idle cycles. It was removed. The data registers keep their clock 
 
 OpenROAD escapes the names of generate-block instances (``drivers\[0\].ra_driver``). The netlist
 converter strips the escapes and brackets and turns dots into underscores.
+
+3. Array, decoder and timing
+============================
+
+3.1 Read current too high
+-------------------------
+
+With the access device at 0.30 um and the pull-down at 0.45 um the cell read 74 uA at typical,
+over the 30 to 60 uA target. They are now 0.20 and 0.30 um, for 54 uA.
+
+3.2 Word line late at slow
+--------------------------
+
+The first, roughly balanced decoder took 490 ps from enable to word line at slow, against 0.40 ns.
+Wider drivers made it slower through self-loading and the extra WLEN load. A narrow enable device
+on top of a wide, static address stack and drivers skewed for the rising edge brought it to
+379 ps (389 ps worst of 64 samples).
+
+3.3 Replica ahead of the word line
+----------------------------------
+
+The replica enable carried one NAND3 input against eight on WLEN, and its access gates were tied
+to VDD, so the replica word line led the real one by 64 to 81 ps. The seven missing enable loads
+were added inside ``wl_replica`` and the gates tied to VSS. The skew is now within 20 ps over
+64 samples at slow.
+
+3.4 T_SE too long
+-----------------
+
+A whole bit-line on the first chain stage gave 284 ps at sf (244 mV). The first stage now drives
+six access drains and 4 fF, for 133 ps and 139 mV nominal at sf.
+
+3.5 Slow chain reset and write tap
+----------------------------------
+
+WDONE rose 1.23 ns after the replica word line and fell 1.28 ns after it at slow. The loaded
+stages' PMOS went from 0.6 to 1.2 um and the write tap from three loaded pairs to two.
+
+3.6 Slow word-line turn-off
+---------------------------
+
+With 0.4 um pull-ups in the NAND gates the word line took 0.52 ns to fall at typical. They are now
+0.8 um, for 0.39 ns, at a cost of about 25 ps on the rising edge. The word line still stays on
+after SAE_RD, so the read bit-line swings 0.85 V at word line off (``walk`` at typ), which is the
+main known cause of the read-energy miss (section 5).
+
+3.7 Difference vectors in measures
+----------------------------------
+
+ngspice rejects ``v(a,b)`` in ``meas ... find``. The difference is formed with ``let`` first and
+then measured, in ``bl_diff`` and in ``walk``.
+
+4. Sense offset
+===============
+
+The offset sigma misses its 12 mV limit on the schematic. The attempts so far are listed below,
+each from the ``offset`` bench at typ on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Stabilized sigma
+     - Plain sigma
+   * - 1
+     - latch NMOS from 1.0/0.2 to 2.0/0.3 um
+     - about a third lower, to 13.4 mV (8 samples)
+     - 18.2 mV (8 samples)
+   * - 2
+     - a kickback-compensating NMOS on SAE
+     - 20 mV (8 samples), removed
+     - not run
+   * - 3
+     - input pair from 2.5/0.4 to 5.0/0.4 um
+     - 12.8 mV against 16.8 mV for 2.5 um (16 samples each)
+     - 14.8 mV against 17.6 mV
+
+The third attempt was not kept. The offset fell by less than the square root of the area, so the
+pair is not the only large term, and the weakest ``bl_diff`` at sf fell from about 115 to 100 mV
+(16 samples) because the input load grew. The kickback of the input pair at SAE, which halves the
+differential at the line (section 1.5), is the next cause to mend.
+
+5. Read energy
+==============
+
+The costliest read of ``walk`` takes 2.46 pJ at typical against 1.5 pJ. The read bit-line pair
+swings 0.85 V before the word line falls (section 3.6).
+
+6. Planted faults
+=================
+
+The first planted fault puts the equalizer of the amplifier's input precharge on SAE instead of
+PRE_N, so that it conducts while the bit-lines develop. A scratch run of ``walk`` at typ with the
+patch still read 32 of 32 bits, with the slowest read 1.32 ns against 1.28 ns. The 0.5 um
+equalizer leaves most of the differential, so the fault costs margin and not function, and it is
+not caught by ``function_typ``. The fault stays in the configuration and on the pending list.

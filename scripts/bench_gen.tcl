@@ -316,7 +316,7 @@ proc bench::header {title} {
         "cwire2 q_out2 0 10f" \
         "cwire3 q_out3 0 10f" \
         "" \
-        ".options method=gear reltol=1e-4"]
+        ".options method=gear"]
 }
 
 proc bench::counters {} {
@@ -471,7 +471,8 @@ proc bench::walk_deck {} {
     set extra [list \
         "meas tran supply_charge integ i(vdd) from=$from to=$to" \
         "let e_read_pj = -supply_charge * 2 * half * 1e12" \
-        "meas tran bl_swing find v(xdut.BL0,xdut.BLB0) when v(xdut.WL0)=\$&half fall=1 td=$from" \
+        "let bl_split = v(xdut.BL0) - v(xdut.BLB0)" \
+        "meas tran bl_swing find bl_split when v(xdut.WL0)=\$&half fall=1 td=$from" \
         "let bl_swing_mv = abs(bl_swing) * 1e3"]
     return [deck walk "Zapsen walk: eight words, costliest read, Q hold" \
         $cycles 32 "v(xdut.BL0) v(xdut.BLB0) v(xdut.WL0)" $extra \

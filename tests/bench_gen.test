@@ -134,4 +134,18 @@ test rw-bits {the rw list reads 128 bits at mux position 0} -body {
     expr {$reads * 4}
 } -result 128
 
+
+# ------------------------------------------------------------------
+# Committed decks
+# ------------------------------------------------------------------
+
+foreach {name maker} {rw rw_deck walk walk_deck standby standby_deck} {
+    test deck-$name-current "bench/$name.sp is what the generator writes" -body {
+        set channel [open [file join $here .. bench $name.sp] r]
+        set committed [read $channel]
+        close $channel
+        expr {$committed eq [bench::$maker]}
+    } -result 1
+}
+
 cleanupTests
