@@ -145,16 +145,49 @@ each from the ``offset`` bench at typ on the schematic.
      - 12.8 mV against 16.8 mV for 2.5 um (16 samples each)
      - 14.8 mV against 17.6 mV
 
-The third attempt was not kept. The offset fell by less than the square root of the area, so the
+   * - 4
+     - latch NMOS 4.0/0.3 um, latch PMOS 2.0/0.2 um and input pair 5.0/0.4 um together
+     - 11.1 mV at typ, 14.6 mV at slow (16 samples each)
+     - 10.3 mV at typ, 13.2 mV at slow
+
+Neither the third nor the fourth attempt was kept, because the row still misses at slow. The offset fell by less than the square root of the area, so the
 pair is not the only large term, and the weakest ``bl_diff`` at sf fell from about 115 to 100 mV
 (16 samples) because the input load grew. The kickback of the input pair at SAE, which halves the
-differential at the line (section 1.5), is the next cause to mend.
+differential at the line (section 1.5), is the next cause to mend. The latch devices carry a
+large share as well, since the fourth attempt helped more than a larger pair alone. In every run so
+far the stabilized amplifier is no better than the plain one, as the architecture's leakage estimate
+predicts.
 
 5. Read energy
 ==============
 
-The costliest read of ``walk`` takes 2.46 pJ at typical against 1.5 pJ. The read bit-line pair
-swings 0.85 V before the word line falls (section 3.6).
+The costliest read of ``walk`` takes 2.46 pJ at typical against 1.5 pJ. A scratch copy of the
+macro with each block group on its own sensed supply split it as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block group
+     - Energy (pJ)
+     - Budget (pJ)
+   * - control and clock
+     - 1.17
+     - 0.50
+   * - sense slices (precharge, bit-lines, mux, amplifiers)
+     - 0.66
+     - 0.44
+   * - row decoder and word line
+     - 0.34
+     - 0.06
+   * - replica and chain
+     - 0.25
+     - 0.15
+   * - output latches
+     - 0.04
+     - 0.05
+
+The control takes more than twice its budget, and the decoder over five times. The read bit-line
+pair swings 0.85 V before the word line falls (section 3.6).
 
 6. Planted faults
 =================
