@@ -9,8 +9,9 @@ Design review
 1. Findings of the first review
 ===============================
 
-The plan was reviewed before any design work by working concrete cases through it. Each finding
-is listed below with its failing case, its severity, the fix and the test or run that covers it.
+Before any design work, concrete cases were worked through the plan "Zapsen: architecture and
+budgets" at its worst corners. Each finding is listed below with its failing case, its severity,
+the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +106,8 @@ is listed below with its failing case, its severity, the fix and the test or run
 2. Findings of the second review
 ================================
 
-Two more cases were found by reading the plan. Each was checked against the design as built.
+Two more cases were found by reading the plan. Each was checked against the design as built, by
+the runs named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +127,8 @@ Two more cases were found by reading the plan. Each was checked against the desi
        ``act_d``, a copy of ``active`` delayed by a kit delay cell, so the registered address
        settles first.
      - ``rw`` at every corner ends with writes to words 1, 2, 5 and 6, and its signed cell check
-       covers the unaddressed words beside them.
+       covers the unaddressed words beside them. A scratch run of the control alone at the five
+       corners showed unselected WSEL peaks of at most 1.7 mV on the 01 to 10 edge.
    * - S2
      - The cell check took only the magnitude of the cell voltage, so a half-selected cell that
        flipped to a full opposite level passed.

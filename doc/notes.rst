@@ -155,8 +155,8 @@ pair is not the only large term, and the weakest ``bl_diff`` at sf fell from abo
 (16 samples) because the input load grew. The kickback of the input pair at SAE, which halves the
 differential at the line (section 1.5), is the next cause to mend. The latch devices carry a
 large share as well, since the fourth attempt helped more than a larger pair alone. In every run so
-far the stabilized amplifier is no better than the plain one, as the architecture's leakage estimate
-predicts.
+far the stabilized amplifier is no better than the plain one, as the leakage estimate of "Zapsen:
+architecture and budgets" (Section 5) predicts.
 
 5. Read energy
 ==============

@@ -83,7 +83,17 @@ that ends in SIGNOFF OPEN has failures that all stand on the pending list.
 ## 6. Pending
 
 Every limit not yet met and every part not yet built stands in `signoff/pending`, one row each
-with its reason. CI prints that list at the end of every run.
+with its reason. CI prints that list at the end of every run. Its main items are summarized below.
+
+| Item | State |
+|------|-------|
+| read_energy | missed, 2.46 pJ against 1.5 pJ; the control and decoder take over their budgets |
+| offset_sigma | missed on the schematic at 16.8 mV (16 samples, typ) against 12 mV; four attempts are recorded in `doc/notes.rst` |
+| sense slice layout | not drawn; the rows named on the extracted slice run on its schematic |
+| model, failure budget | not built, so model_agreement and access_failure are open |
+| logic bench, reset test, flow | not built, so the logic and flow rows are open |
+| planted faults | the equalizer fault is not caught by function_typ; three more faults come with their parts |
+| stretch rows | standby leakage at 3.64 uA against 3 uA, and the offset ratio, are not met |
 
 ## 7. Files
 
