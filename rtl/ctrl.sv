@@ -31,6 +31,7 @@ module ctrl (
     logic       active;
     logic       active_slow;
     logic       active_delayed;
+    logic       active_delayed_n;
     logic [3:0] data;
     logic [3:0] column;
     logic [3:0] read_column;
@@ -84,10 +85,14 @@ module ctrl (
     // ------------------------------------------------------------------
 
     // Every select and enable waits for active_delayed, so that the address
-    // decode has settled before any of them can rise. The delay cell has a
-    // weak output, so a buffer drives the 35 fF of gates behind it.
-    (* keep *) sg13g2_dlygate4sd1_1 active_delay  (.X(active_slow),    .A(active));
-    (* keep *) sg13g2_buf_4         active_driver (.X(active_delayed), .A(active_slow));
+    // decode has settled before any of them can rise. Only the rising edge
+    // is delayed: the NAND of active and its delayed copy lets the fall pass
+    // at once, so the word line and the replica end one delay cell sooner
+    // and the self-timed cycle fits the 5 ns period at slow. The inverter
+    // drives the 35 fF of gates behind it.
+    (* keep *) sg13g2_dlygate4sd1_1 active_delay  (.X(active_slow),      .A(active));
+    (* keep *) sg13g2_nand2_1       active_gate   (.Y(active_delayed_n), .A(active), .B(active_slow));
+    (* keep *) sg13g2_inv_4         active_driver (.Y(active_delayed),   .A(active_delayed_n));
 
     assign column       = 4'b0001 << address[1:0];
     assign read_column  = {4{~write}} & column;

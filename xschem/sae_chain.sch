@@ -18,7 +18,7 @@ T {write-tap loads of a whole bit-line,
 of Metal2 at 0.2 fF/um, on 1.2/0.3} 680 -40 0 0 0.2 0.2 {}
 T {inverter 0.6/0.3
 between loaded stages} 980 -600 0 0 0.2 0.2 {}
-T {SAE and WDONE drivers 1.2/0.5
+T {SAE driver 1.2/0.5
 for two control gates and 4 fF of wire} 480 -700 0 0 0.2 0.2 {}
 T {write tap: two more loaded pairs
 so the write pulse outlasts a flip at sf} 1280 -700 0 0 0.2 0.2 {}
@@ -105,13 +105,28 @@ C {sg13g2_pr/cap_cpara.sym} 1440 -180 0 0 {name=CW5 model=cparasitic C=10f spice
 C {lab_pin.sym} 1440 -210 0 1 {name=l57 lab=c5}
 C {lab_pin.sym} 1440 -150 0 1 {name=l58 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -500 0 0 {name=MP6 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -530 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 2180 -500 0 0 {name=l82 lab=c5}
-C {lab_pin.sym} 2220 -470 0 1 {name=l83 lab=WDONE}
-C {lab_pin.sym} 2220 -500 0 1 {name=l84 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -560 0 0 {name=MP7 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -590 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 2180 -560 0 0 {name=l90 lab=c1}
+C {lab_pin.sym} 2220 -530 0 1 {name=l81 lab=wd_mid}
+C {lab_pin.sym} 2220 -560 0 1 {name=l91 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -460 0 0 {name=MP6 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -490 0 1 {name=l92 lab=wd_mid}
+C {lab_pin.sym} 2180 -460 0 0 {name=l82 lab=c5}
+C {lab_pin.sym} 2220 -430 0 1 {name=l83 lab=WDONE}
+C {lab_pin.sym} 2220 -460 0 1 {name=l84 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -340 0 0 {name=MN6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -370 0 1 {name=l85 lab=WDONE}
 C {lab_pin.sym} 2180 -340 0 0 {name=l86 lab=c5}
 C {lab_pin.sym} 2220 -310 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 2220 -340 0 1 {name=l88 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -340 0 0 {name=MN7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -370 0 1 {name=l93 lab=WDONE}
+C {lab_pin.sym} 2380 -340 0 0 {name=l94 lab=c1}
+C {lab_pin.sym} 2420 -310 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 2420 -340 0 1 {name=l96 lab=VSS}
+T {WDONE driver, NOR of c5 and c1 with
+series PMOS 2.4 and NMOS 0.5. WDONE falls
+one stage after RWL instead of after the
+whole chain resets, so a write cycle fits
+in 5 ns at slow} 2100 -760 0 0 0.2 0.2 {}
