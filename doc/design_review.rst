@@ -124,11 +124,12 @@ the runs named in the last column.
        overwrite word 0. A late row address likewise shortens T_SE.
      - serious
      - The word-line enable, the write selects and the precharge release are taken from
-       ``act_d``, a copy of ``active`` delayed by a kit delay cell, so the registered address
-       settles first.
+       ``active_delayed``, whose rise waits for a kit delay cell, so the registered address
+       settles first. Its fall is not delayed.
      - ``rw`` at every corner ends with writes to words 1, 2, 5 and 6, and its signed cell check
        covers the unaddressed words beside them. A scratch run of the control alone at the five
-       corners showed unselected WSEL peaks of at most 1.7 mV on the 01 to 10 edge.
+       corners, made before the fall of ``active_delayed`` was sped up, showed unselected WSEL
+       peaks of at most 1.7 mV on the 01 to 10 edge.
    * - S2
      - The cell check took only the magnitude of the cell voltage, so a half-selected cell that
        flipped to a full opposite level passed.

@@ -52,7 +52,7 @@ worse (20 mV) and was removed. The offset sigma stays above its target (section 
 2.1 Late read selects
 ---------------------
 
-Yosys merged ``act_d`` into complex gates, so RSEL_N fell 180 ps after WLEN at typical (300 ps at
+Yosys merged ``active_delayed`` into complex gates, so RSEL_N fell 180 ps after WLEN at typical (300 ps at
 slow). Marking the column terms to be kept did not help, because the mapper duplicated the logic.
 The final select and enable gates are instantiated as kit cells in ``ctrl.sv``.
 
@@ -118,6 +118,24 @@ main known cause of the read-energy miss (section 5).
 
 ngspice rejects ``v(a,b)`` in ``meas ... find``. The difference is formed with ``let`` first and
 then measured, in ``bl_diff`` and in ``walk``.
+
+3.8 Write cycle longer than the period at slow
+----------------------------------------------
+
+The first CI run read only 76 of 128 bits in ``rw`` at slow (ss, 1.08 V, -40 C), and every second
+write was lost. WDONE fell 4.58 ns after the clock edge, so the reset of the ``active`` flop was
+still held, or only just released, at the next edge, and that cycle never started. Three slow steps
+lay in series on the reset path: the delay cell on the falling edge of ``active_delayed``
+(0.37 ns), the fall of the replica word line (0.86 ns) and the reset of the whole write chain
+(0.70 ns). Only the rise of ``active_delayed`` has to wait for the address, so it is now the NAND
+of ``active`` and its delayed copy, and WDONE is the NOR of the last chain stage and the first, so
+it falls one stage after the replica word line. In a scratch run of the first four writes at slow
+WDONE then fell 4.16 ns after the edge, and every cycle wrote. Scratch runs of ``rw`` read 128 of
+128 bits at slow (2.24 ns access) and at sf (1.79 ns), with no cell error. The replica word line
+still takes 0.87 ns to fall at slow, which leaves 0.84 ns before the next edge. The NAND and
+inverter rise more slowly than the buffer they replace, and the NOR's gates load the first chain
+stage, which delays SAE. In CI the slowest read at typ went from 1.31 to 1.40 ns, and the weakest
+``bl_diff`` at sf rose from 115 to 147 mV.
 
 4. Sense offset
 ===============
