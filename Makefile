@@ -69,6 +69,7 @@ read: all
 	@grep -E '(bits_correct|t_access_ns)' build/read.$(CORNER).log
 
 check: all test
+	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status

@@ -13,19 +13,34 @@
 .options method=gear reltol=1e-4
 
 * supply and stimulus
+* The source stands for the control's active_delayed, and the gates
+* below are those of the control netlist that lie between it and the
+* decoder, replica, precharge, mux and amplifiers.
 vdd  vdd 0 {vdd}
-vact active 0 pwl(0 0 100p 0 150p {vdd})
+vact act_src 0 pwl(0 0 100p 0 150p {vdd})
 vlow low    0 0
 vhigh high  0 {vdd}
+xbuf_act active act_src vdd 0 sg13g2_buf_4
 
-* control outputs, each from its own kit buffer
-xbuf_wlen  wlen   active vdd 0 sg13g2_buf_4
-xbuf_rwlen rwlen  active vdd 0 sg13g2_buf_4
-xbuf_pre   pre_n  active vdd 0 sg13g2_buf_4
-xinv_rsel  rsel_n active vdd 0 sg13g2_inv_2
+* word-line enable, ended by SAE on a read
+xwl_gate  wlen_n active sense_idle vdd 0 sg13g2_nand2_1
+xwlen     wlen   wlen_n vdd 0 sg13g2_inv_4
+xbuf_rwlen rwlen active vdd 0 sg13g2_buf_2
+
+* precharge held off until the replica word line falls
+xpre_gate pre_on active rwl vdd 0 sg13g2_nor2_2
+xpre_drv  pre_n  pre_on vdd 0 sg13g2_inv_8
+
+* read select of column 0
+xrsel_gate rsel_nn active high vdd 0 sg13g2_nand2_1
+xrsel_drv  rsel_n  rsel_nn vdd 0 sg13g2_buf_4
+
 xbuf_wsel  wsel   low    vdd 0 sg13g2_buf_2
-xbuf_sae   sae_rd low    vdd 0 sg13g2_buf_2
 xbuf_data  data   low    vdd 0 sg13g2_buf_1
+
+* sense enable of the amplifiers: SAE and not write
+xsense_idle sense_idle low sae vdd 0 sg13g2_nand2b_1
+xsae_rd     sae_rd sense_idle vdd 0 sg13g2_inv_4
 
 * row address 5
 xbuf_ra0 ra0 high vdd 0 sg13g2_buf_1
@@ -42,8 +57,42 @@ xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
 + wl14 wl15 vdd 0 column
 xpre bl blb pre_n vdd precharge
 xmux bl blb sbl sblb wbl wblb rsel_n wsel vdd 0 colmux
+* the three unselected columns of the slice, off, on the same SBL/SBLB
+xmux1 vdd vdd sbl sblb wbl wblb high low vdd 0 colmux
+xmux2 vdd vdd sbl sblb wbl wblb high low vdd 0 colmux
+xmux3 vdd vdd sbl sblb wbl wblb high low vdd 0 colmux
 xwdrv data wbl wblb vdd 0 wdriver
 xamp sbl sblb sae_rd pre_n so sob vdd 0 sense_amp
+
+* the other three amplifiers and fifteen precharge stages load SAE_RD and
+* PRE_N as in the macro; their inputs sit at VDD
+xamp1 vdd vdd sae_rd pre_n so1 sob1 vdd 0 sense_amp
+xamp2 vdd vdd sae_rd pre_n so2 sob2 vdd 0 sense_amp
+xamp3 vdd vdd sae_rd pre_n so3 sob3 vdd 0 sense_amp
+xpre1  vdd vdd pre_n vdd precharge
+xpre2  vdd vdd pre_n vdd precharge
+xpre3  vdd vdd pre_n vdd precharge
+xpre4  vdd vdd pre_n vdd precharge
+xpre5  vdd vdd pre_n vdd precharge
+xpre6  vdd vdd pre_n vdd precharge
+xpre7  vdd vdd pre_n vdd precharge
+xpre8  vdd vdd pre_n vdd precharge
+xpre9  vdd vdd pre_n vdd precharge
+xpre10 vdd vdd pre_n vdd precharge
+xpre11 vdd vdd pre_n vdd precharge
+xpre12 vdd vdd pre_n vdd precharge
+xpre13 vdd vdd pre_n vdd precharge
+xpre14 vdd vdd pre_n vdd precharge
+xpre15 vdd vdd pre_n vdd precharge
+
+* wires as in the macro and sense_slice: 3 fF from the control plus
+* 1.5 fF in each of four slices on PRE_N and SAE_RD, 9 fF on RSEL_N,
+* 2 fF on each amplifier input
+xwire_pre   pre_n  0 cparasitic C=9f
+xwire_saerd sae_rd 0 cparasitic C=9f
+xwire_rsel  rsel_n 0 cparasitic C=9f
+xwire_sbl   sbl    0 cparasitic C=2f
+xwire_sblb  sblb   0 cparasitic C=2f
 
 * rest of word line 5
 * Their bit-lines sit on VDD as if precharged, since only the word-line
@@ -68,13 +117,12 @@ xrowcell15  vdd vdd wl5 vdd 0 bitcell
 xreplica rwlen rwl vdd 0 wl_replica
 xchain rwl sae wdone vdd 0 sae_chain
 
-* control inputs on SAE and WDONE
-xload_sae1 sae_and  sae   high vdd 0 sg13g2_nand2_1
-xload_sae2 done_sel sae   high vdd 0 sg13g2_nand2_1
-xload_wd   done_wr  wdone low  vdd 0 sg13g2_nand2_1
-* about 20 um of Metal2 from the chain to the control at 0.2 fF/um
-xwire_sae   sae   0 cparasitic C=4f
-xwire_wdone wdone 0 cparasitic C=4f
+* the control's other gates on sense_idle and WDONE
+xload_clear clear_n high sense_idle done_n vdd 0 sg13g2_and3_1
+xload_done  done_n  low  wdone vdd 0 sg13g2_nand2_1
+* SAE and WDONE return 25 um to the control at 0.2 fF/um
+xwire_sae   sae   0 cparasitic C=5f
+xwire_wdone wdone 0 cparasitic C=5f
 
 * stored data
 * The read cell holds the value of 'stored' and the other 15 cells of its
@@ -106,11 +154,12 @@ xwire_wdone wdone 0 cparasitic C=4f
 .ic v(xrowcell13.q)=0        v(xrowcell13.qb)={vdd}   v(xrowcell14.q)={vdd}    v(xrowcell14.qb)=0
 .ic v(xrowcell15.q)=0        v(xrowcell15.qb)={vdd}
 
-.tran 10p 1.1n 0 50p
+* SAE_RD crosses half VDD near 1.2 ns at slow
+.tran 10p 2n 0 50p
 
 .control
 set num_threads=1
-save v(active) v(wl5) v(rwl) v(sae) v(sbl) v(sblb) v(vdd)
+save v(active) v(wl5) v(rwl) v(sae) v(sae_rd) v(sbl) v(sblb) v(vdd)
 
 * read of a stored 1
 run
@@ -119,8 +168,9 @@ meas tran t_act when v(active)=$&half rise=1
 meas tran t_wl  when v(wl5)=$&half rise=1
 meas tran t_rwl when v(rwl)=$&half rise=1
 meas tran t_sae when v(sae)=$&half rise=1
+meas tran t_fire when v(sae_rd)=$&half rise=1
 let diff_one = v(sbl) - v(sblb)
-meas tran dv_one find diff_one at=t_sae
+meas tran dv_one find diff_one at=t_fire
 set dv1 = $&dv_one
 set tse = $&t_sae
 set trwl = $&t_rwl
@@ -132,9 +182,9 @@ alterparam stored = 0
 reset
 run
 let half = v(vdd)[0]/2
-meas tran t_sae0 when v(sae)=$&half rise=1
+meas tran t_fire0 when v(sae_rd)=$&half rise=1
 let diff_zero = v(sblb) - v(sbl)
-meas tran dv_zero find diff_zero at=t_sae0
+meas tran dv_zero find diff_zero at=t_fire0
 
 * figures
 let dv1_mv = $dv1*1000

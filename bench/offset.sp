@@ -121,17 +121,19 @@ xlat_p so_p sob_p q_p vdd 0 dout_latch
 * Bisection
 * ------------------------------------------------------------------
 
-* Each step decides on the sign of SO - SOB at the end of a short
-* transient, and both amplifiers are searched in the same runs. The
-* first run only measures how much of a step reaches the line.
+* Each step decides on the sign of SO - SOB at the end of a 3 ns
+* transient, and both amplifiers are searched in the same runs. Near
+* the end of the search the input lies within a millivolt of the offset,
+* and at slow such a latch was still short of full swing at 1.2 ns.
+* The first run only measures how much of a step reaches the line.
 .control
 set num_threads=1
-save bl_s blb_s bl_p blb_p so_s sob_s so_p sob_p
+save vdd bl_s blb_s bl_p blb_p so_s sob_s so_p sob_p
 
 * coupling ratio
 alter @vkb_s[pwl] = [ 0 0 40p 0 60p -0.2 ]
 alter @vkb_p[pwl] = [ 0 0 40p 0 60p -0.2 ]
-tran 2p 0.45n 0 20p
+tran 2p 3n 0 20p
 let before = time le 100.5p
 let k = mean(before)*length(before) - 1
 let ratio_s = (bl_s[k] - blb_s[k])/0.2
@@ -149,6 +151,7 @@ set seen_highs = 0.04
 set seen_lowp = -0.04
 set seen_highp = 0.04
 let step = 0
+let undecided = 0
 while step lt 10
   let mids = ($lows + $highs)/2
   let midp = ($lowp + $highp)/2
@@ -164,7 +167,7 @@ while step lt 10
   alter @vkb_p[pwl] = [ 0 0 40p 0 60p $&stepp_blb ]
   set mids = "$&mids"
   set midp = "$&midp"
-  tran 2p 0.45n 0 20p
+  tran 2p 3n 0 20p
   let before = time le 100.5p
   let k = mean(before)*length(before) - 1
   let last = length(time) - 1
@@ -172,6 +175,8 @@ while step lt 10
   let seenp = bl_p[k] - blb_p[k]
   let sense_s = so_s[last] - sob_s[last]
   let sense_p = so_p[last] - sob_p[last]
+  let full = 0.8*v(vdd)[last]
+  let undecided = undecided + (abs(sense_s) lt full) + (abs(sense_p) lt full)
   if sense_s gt 0
     set highs = $mids
     set seen_highs = "$&seens"
@@ -188,6 +193,18 @@ while step lt 10
   end
   destroy all
   let step = step + 1
+end
+
+* A latch that did not reach 0.8 VDD, or a search that never turned at
+* one end of the range, gives no offset: the run stops with an error.
+let pinned = ($highs ge 0.04) + ($lows le -0.04) + ($highp ge 0.04) + ($lowp le -0.04)
+if undecided gt 0
+  echo "error: $&undecided amplifier decisions below 0.8 VDD"
+  quit 1
+end
+if pinned gt 0
+  echo "error: the search reached the end of the +/-40 mV range"
+  quit 1
 end
 
 let vos_mv = ($seen_lows + $seen_highs)/2*1000

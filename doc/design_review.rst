@@ -11,7 +11,8 @@ Design review
 
 Before any design work, concrete cases were worked through the plan "Zapsen: architecture and
 budgets" at its worst corners. Each finding is listed below with its failing case, its severity,
-the fix and the test or run that covers it.
+the fix and the test or run that covers it. The figures in the failing cases are estimates made
+from the plan's budgets in that reading, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +35,9 @@ the fix and the test or run that covers it.
        -40 C the weakest cell kept 67 mV.
      - serious
      - A replica word line starts the chain. T_SE is sized for 120 to 150 mV at sf and -40 C.
-     - ``bl_diff``, with the decoder driven from ``active``, the full word line, the replica and the
-       chain, 64 samples at all five corners.
+     - ``bl_diff``, with the control's own gates from ``active_delayed`` to the decoder, replica,
+       precharge, mux and SAE_RD, the full word line and the chain, read at SAE_RD. 64 samples at
+       all five corners.
    * - R3
      - The word line stayed on after SAE, so every bit-line swung fully.
      - moderate

@@ -137,11 +137,21 @@ inverter rise more slowly than the buffer they replace, and the NOR's gates load
 stage, which delays SAE. In CI the slowest read at typ went from 1.31 to 1.40 ns, and the weakest
 ``bl_diff`` at sf rose from 115 to 147 mV.
 
+3.9 Wire loads counted twice
+----------------------------
+
+The 15 um of WLEN and of RWLEN were counted both inside ``rowdec`` and ``wl_replica`` and again in
+``zapsen``, and the crossing of PRE_N and SAE_RD over the slices both inside ``sense_slice`` and in
+the 9 fF at the top. The top level now adds only what the levels below leave out: nothing on WLEN
+and RWLEN, and 3 fF for the 20 um from the control on PRE_N and SAE_RD.
+
 4. Sense offset
 ===============
 
 The offset sigma misses its 12 mV limit on the schematic. The attempts so far are listed below,
-each from the ``offset`` bench at typ on the schematic.
+each from the ``offset`` bench at typ on the schematic. They were run with the earlier bench, which
+read each decision at 0.45 ns (section 7.2). In the one sample compared, that moved the result by
+about 1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +215,9 @@ macro with each block group on its own sensed supply split it as listed below.
      - 0.05
 
 The control takes more than twice its budget, and the decoder over five times. The read bit-line
-pair swings 0.85 V before the word line falls (section 3.6).
+pair swings 0.85 V before the word line falls (section 3.6). The amplifiers also fire about 250 ps
+after the chain's SAE at sf (section 7.1), so the bit-lines develop for longer than the chain was
+sized for.
 
 6. Planted faults
 =================
@@ -215,3 +227,36 @@ PRE_N, so that it conducts while the bit-lines develop. A scratch run of ``walk`
 patch still read 32 of 32 bits, with the slowest read 1.32 ns against 1.28 ns. The 0.5 um
 equalizer leaves most of the differential, so the fault costs margin and not function, and it is
 not caught by ``function_typ``. The fault stays in the configuration and on the pending list.
+
+7. Verification
+===============
+
+7.1 Differential read before the amplifiers fire
+------------------------------------------------
+
+``bl_diff`` read the differential when the chain's SAE crossed half VDD, and its amplifier input
+was held off. In the macro the amplifiers fire on SAE_RD, which passes the control's NAND2B and
+inverter and drives four amplifiers. The bench now holds the control's own gates from
+``active_delayed`` to WLEN, RWLEN, PRE_N, RSEL_N and SAE_RD, the loads of the other amplifiers,
+precharge stages and muxes, and reads the differential at SAE_RD. In a scratch run at sf
+(4 samples) SAE_RD came 250 ps after SAE, and the weakest differential was 326 mV against
+147 mV at SAE in CI. The row is met with more margin than it needs, so the chain could be
+shortened to cut read energy and access time. That is left to the next read-energy attempt.
+
+7.2 Offset decisions read too early
+-----------------------------------
+
+``offset`` took each decision from the sign of SO - SOB at 0.45 ns. Near the end of the search
+the input lies within a fraction of a millivolt of the offset and the latch had not left the
+middle, so SO - SOB was a few millivolts. In the one sample checked, one of its ten decisions
+had the opposite sign at 1.2 ns. At slow some decisions were still short of full swing at
+1.2 ns. The transient now runs to 3 ns, where every decision of a scratch sample at slow reached
+full swing. The bench stops with an error if any decision stays below 0.8 VDD or the search
+never turns at one end of its range.
+
+7.3 Test runner
+---------------
+
+``tests/all.tcl`` passed when a test file stopped with an error, since tcltest reports such a file
+only in its output, and it passed with no test at all. It now fails in both cases. ``make check``
+fails when ``signoff/`` holds no configuration.

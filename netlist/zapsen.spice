@@ -58,8 +58,10 @@ xdout3 SO3 SOB3 Q3 VDD VSS dout_latch
 * ------------------------------------------------------------------
 
 * Slice controls run across all four slices (41.6 um) on Metal3 and
-* come 20 um from the control; 0.15 fF/um with neighbours gives 9 fF
-xw_pre_n   PRE_N   VSS cparasitic C=9f
+* come 20 um from the control; 0.15 fF/um with neighbours gives 9 fF.
+* PRE_N and SAE_RD carry their crossing inside sense_slice (1.5 fF a
+* slice), so only the 20 um from the control is added here, 3 fF.
+xw_pre_n   PRE_N   VSS cparasitic C=3f
 xw_rsel_n0 RSEL_N0 VSS cparasitic C=9f
 xw_rsel_n1 RSEL_N1 VSS cparasitic C=9f
 xw_rsel_n2 RSEL_N2 VSS cparasitic C=9f
@@ -68,17 +70,16 @@ xw_wsel0   WSEL0   VSS cparasitic C=9f
 xw_wsel1   WSEL1   VSS cparasitic C=9f
 xw_wsel2   WSEL2   VSS cparasitic C=9f
 xw_wsel3   WSEL3   VSS cparasitic C=9f
-xw_sae_rd  SAE_RD  VSS cparasitic C=9f
+xw_sae_rd  SAE_RD  VSS cparasitic C=3f
 
-* Decoder inputs from the control, about 15 um each
+* Row address from the control, about 15 um each at 0.15 fF/um. The
+* 15 um of WLEN and RWLEN are inside rowdec and wl_replica.
 xw_ra0  RA0  VSS cparasitic C=2.5f
 xw_ra1  RA1  VSS cparasitic C=2.5f
 xw_ra2  RA2  VSS cparasitic C=2.5f
 xw_ra3  RA3  VSS cparasitic C=2.5f
-xw_wlen WLEN VSS cparasitic C=2.5f
 
-* Replica beside the decoder; SAE and WDONE return 30 um to the control
-xw_rwlen RWLEN VSS cparasitic C=2.5f
+* SAE and WDONE return 25 um to the control at 0.2 fF/um
 xw_sae   SAE   VSS cparasitic C=5f
 xw_wdone WDONE VSS cparasitic C=5f
 

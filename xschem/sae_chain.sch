@@ -19,7 +19,7 @@ of Metal2 at 0.2 fF/um, on 1.2/0.3} 680 -40 0 0 0.2 0.2 {}
 T {inverter 0.6/0.3
 between loaded stages} 980 -600 0 0 0.2 0.2 {}
 T {SAE driver 1.2/0.5
-for two control gates and 4 fF of wire} 480 -700 0 0 0.2 0.2 {}
+for a control gate and 5 fF of wire} 480 -700 0 0 0.2 0.2 {}
 T {write tap: two more loaded pairs
 so the write pulse outlasts a flip at sf} 1280 -700 0 0 0.2 0.2 {}
 C {ipin.sym} 40 -680 0 0 {name=p1 lab=RWL}
