@@ -9,8 +9,10 @@
 .param stored = 1
 
 * Gear keeps the PSP models clear of 'timestep too small' over the
-* mismatch samples.
-.options method=gear reltol=1e-4
+* mismatch samples. With the control's gates in, the operating point
+* failed in 1 or 2 of 64 samples at slow until every node was given
+* 1 Tohm to ground (1 pA at VDD).
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * supply and stimulus
 * The source stands for the control's active_delayed, and the gates
@@ -64,11 +66,15 @@ xmux3 vdd vdd sbl sblb wbl wblb high low vdd 0 colmux
 xwdrv data wbl wblb vdd 0 wdriver
 xamp sbl sblb sae_rd pre_n so sob vdd 0 sense_amp
 
-* the other three amplifiers and fifteen precharge stages load SAE_RD and
-* PRE_N as in the macro; their inputs sit at VDD
-xamp1 vdd vdd sae_rd pre_n so1 sob1 vdd 0 sense_amp
-xamp2 vdd vdd sae_rd pre_n so2 sob2 vdd 0 sense_amp
-xamp3 vdd vdd sae_rd pre_n so3 sob3 vdd 0 sense_amp
+* the other three amplifiers load SAE_RD with their tails and output
+* precharge, and PRE_N with their input precharge, as gates with source
+* and drain on a rail. Whole amplifiers there left floating latch nodes
+* that failed the operating point in 2 of 46 samples at slow.
+xload_tail 0   sae_rd 0   0   sg13_lv_nmos w=3.0u l=0.13u ng=1 m=3
+xload_opre vdd sae_rd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=6
+xload_ipre vdd pre_n  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=9
+
+* fifteen more precharge stages on PRE_N, their lines at VDD
 xpre1  vdd vdd pre_n vdd precharge
 xpre2  vdd vdd pre_n vdd precharge
 xpre3  vdd vdd pre_n vdd precharge
@@ -123,6 +129,10 @@ xload_done  done_n  low  wdone vdd 0 sg13g2_nand2_1
 * SAE and WDONE return 25 um to the control at 0.2 fF/um
 xwire_sae   sae   0 cparasitic C=5f
 xwire_wdone wdone 0 cparasitic C=5f
+
+* The amplifier's inner nodes float while SAE_RD is low; a starting
+* guess keeps the operating point out of gmin stepping.
+.nodeset v(xamp.int1)={vdd - 0.16} v(xamp.int2)={vdd - 0.16} v(xamp.tail)={vdd - 0.16}
 
 * stored data
 * The read cell holds the value of 'stored' and the other 15 cells of its

@@ -121,6 +121,8 @@ xlat_p so_p sob_p q_p vdd 0 dout_latch
 * Bisection
 * ------------------------------------------------------------------
 
+* Eleven steps over +/-80 mV give 0.08 mV. Over +/-40 mV, 3 of 40
+* samples at fast lay outside the range.
 * Each step decides on the sign of SO - SOB at the end of a 3 ns
 * transient, and both amplifiers are searched in the same runs. Near
 * the end of the search the input lies within a millivolt of the offset,
@@ -142,17 +144,17 @@ set ratio_s = "$&ratio_s"
 set ratio_p = "$&ratio_p"
 destroy all
 
-set lows = -0.04
-set highs = 0.04
-set lowp = -0.04
-set highp = 0.04
-set seen_lows = -0.04
-set seen_highs = 0.04
-set seen_lowp = -0.04
-set seen_highp = 0.04
+set lows = -0.08
+set highs = 0.08
+set lowp = -0.08
+set highp = 0.08
+set seen_lows = -0.08
+set seen_highs = 0.08
+set seen_lowp = -0.08
+set seen_highp = 0.08
 let step = 0
 let undecided = 0
-while step lt 10
+while step lt 11
   let mids = ($lows + $highs)/2
   let midp = ($lowp + $highp)/2
   let heights = mids/$ratio_s
@@ -197,13 +199,13 @@ end
 
 * A latch that did not reach 0.8 VDD, or a search that never turned at
 * one end of the range, gives no offset: the run stops with an error.
-let pinned = ($highs ge 0.04) + ($lows le -0.04) + ($highp ge 0.04) + ($lowp le -0.04)
+let pinned = ($highs ge 0.08) + ($lows le -0.08) + ($highp ge 0.08) + ($lowp le -0.08)
 if undecided gt 0
   echo "error: $&undecided amplifier decisions below 0.8 VDD"
   quit 1
 end
 if pinned gt 0
-  echo "error: the search reached the end of the +/-40 mV range"
+  echo "error: the search reached the end of the +/-80 mV range"
   quit 1
 end
 

@@ -252,7 +252,18 @@ middle, so SO - SOB was a few millivolts. In the one sample checked, one of its 
 had the opposite sign at 1.2 ns. At slow some decisions were still short of full swing at
 1.2 ns. The transient now runs to 3 ns, where every decision of a scratch sample at slow reached
 full swing. The bench stops with an error if any decision stays below 0.8 VDD or the search
-never turns at one end of its range.
+never turns at one end of its range. The first CI run with that guard stopped 6 of 200 runs,
+because samples 13, 23 and 25 lay beyond 40 mV at fast or fs (sample 13 also at typ). The old
+bench had reported them near the end of the range, which held the sigma down. The search now
+covers +/-80 mV in eleven steps, which keeps the 0.08 mV resolution.
+
+7.4 Operating point of bl_diff at slow
+--------------------------------------
+
+With the control's gates in the bench, the operating point failed in 1 or 2 of 64 samples at
+slow, inside a kit buffer. The default reltol, or 1 Tohm from every node to ground, both cured
+it in the samples tried. The bench keeps reltol at 1e-4 and adds the shunts, which carry 1 pA
+at VDD. A scratch run of all 320 samples then gave a value for each.
 
 7.3 Test runner
 ---------------
