@@ -34,7 +34,9 @@ from the plan's budgets in that reading, not simulations.
      - The chain started at ``active``, so T_SE was a small remainder of two unlike delays. At sf and
        -40 C the weakest cell kept 67 mV.
      - serious
-     - A replica word line starts the chain. T_SE is sized for 120 to 150 mV at sf and -40 C.
+     - A replica word line starts the chain. T_SE is sized for 120 to 150 mV at sf and -40 C at
+       the chain's SAE. The amplifiers fire about 250 ps later on SAE_RD, where the differential
+       is about twice that (Design notes, section 7.1).
      - ``bl_diff``, with the control's own gates from ``active_delayed`` to the decoder, replica,
        precharge, mux and SAE_RD, the full word line and the chain, read at SAE_RD. 64 samples at
        all five corners.
