@@ -44,7 +44,7 @@ ctrl: build/ctrl/ctrl.spice
 build/ctrl/ctrl.v: rtl/ctrl.sv scripts/synth_ctrl.tcl
 	yosys -q -c scripts/synth_ctrl.tcl
 
-build/ctrl/ctrl.spice: build/ctrl/ctrl.v scripts/ctrl_netlist.tcl
+build/ctrl/ctrl.spice: build/ctrl/ctrl.v scripts/ctrl_netlist.tcl scripts/cdl_to_spice.tcl
 	openroad -exit -no_init scripts/ctrl_netlist.tcl
 
 # ------------------------------------------------------------------

@@ -173,12 +173,23 @@ save v(active) v(wl5) v(rwl) v(sae) v(sae_rd) v(sbl) v(sblb) v(vdd)
 
 * read of a stored 1
 run
+* A measure that finds no crossing leaves its -1, and the run stops below.
+let t_act = -1
+let t_wl = -1
+let t_rwl = -1
+let t_sae = -1
+let t_fire = -1
 let half = v(vdd)[0]/2
 meas tran t_act when v(active)=$&half rise=1
 meas tran t_wl  when v(wl5)=$&half rise=1
 meas tran t_rwl when v(rwl)=$&half rise=1
 meas tran t_sae when v(sae)=$&half rise=1
 meas tran t_fire when v(sae_rd)=$&half rise=1
+let missing = (t_act lt 0) + (t_wl lt 0) + (t_rwl lt 0) + (t_sae lt 0) + (t_fire lt 0)
+if missing gt 0
+  echo "error: $&missing of the five edges were not found in the read of a stored 1"
+  quit 1
+end
 let diff_one = v(sbl) - v(sblb)
 meas tran dv_one find diff_one at=t_fire
 set dv1 = $&dv_one
@@ -191,8 +202,13 @@ set tact = $&t_act
 alterparam stored = 0
 reset
 run
+let t_fire0 = -1
 let half = v(vdd)[0]/2
 meas tran t_fire0 when v(sae_rd)=$&half rise=1
+if t_fire0 lt 0
+  echo "error: SAE_RD did not rise in the read of a stored 0"
+  quit 1
+end
 let diff_zero = v(sblb) - v(sbl)
 meas tran dv_zero find diff_zero at=t_fire0
 

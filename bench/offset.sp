@@ -138,8 +138,16 @@ alter @vkb_p[pwl] = [ 0 0 40p 0 60p -0.2 ]
 tran 2p 3n 0 20p
 let before = time le 100.5p
 let k = mean(before)*length(before) - 1
+let ratio_s = 0
+let ratio_p = 0
 let ratio_s = (bl_s[k] - blb_s[k])/0.2
 let ratio_p = (bl_p[k] - blb_p[k])/0.2
+* A step that does not reach the line leaves a ratio of 0: no offset.
+let bad_ratio = (ratio_s lt 0.01) + (ratio_s gt 1) + (ratio_p lt 0.01) + (ratio_p gt 1)
+if bad_ratio gt 0
+  echo "error: coupling ratio outside 0.01 to 1"
+  quit 1
+end
 set ratio_s = "$&ratio_s"
 set ratio_p = "$&ratio_p"
 destroy all
@@ -175,6 +183,10 @@ while step lt 11
   let last = length(time) - 1
   let seens = bl_s[k] - blb_s[k]
   let seenp = bl_p[k] - blb_p[k]
+  * an output that cannot be read counts as undecided
+  let sense_s = 0
+  let sense_p = 0
+  let full = 1e3
   let sense_s = so_s[last] - sob_s[last]
   let sense_p = so_p[last] - sob_p[last]
   let full = 0.8*v(vdd)[last]

@@ -257,6 +257,13 @@ because samples 13, 23 and 25 lay beyond 40 mV at fast or fs (sample 13 also at 
 bench had reported them near the end of the range, which held the sigma down. The search now
 covers +/-80 mV in eleven steps, which keeps the 0.08 mV resolution.
 
+7.3 Test runner
+---------------
+
+``tests/all.tcl`` passed when a test file stopped with an error, since tcltest reports such a file
+only in its output, and it passed with no test at all. It now fails in both cases. ``make check``
+fails when ``signoff/`` holds no configuration.
+
 7.4 Operating point of bl_diff at slow
 --------------------------------------
 
@@ -265,9 +272,19 @@ slow, inside a kit buffer. The default reltol, or 1 Tohm from every node to grou
 it in the samples tried. The bench keeps reltol at 1e-4 and adds the shunts, which carry 1 pA
 at VDD. A scratch run of all 320 samples then gave a value for each.
 
-7.3 Test runner
----------------
+7.5 Measurements that went on without their input
+-------------------------------------------------
 
-``tests/all.tcl`` passed when a test file stopped with an error, since tcltest reports such a file
-only in its output, and it passed with no test at all. It now fails in both cases. ``make check``
-fails when ``signoff/`` holds no configuration.
+The measurements of ``bl_diff`` and ``offset`` were run on stand-in circuits with known edges and
+levels (``tests/bench_measure.test``). Run on them, the earlier ``bl_diff`` ended with exit code 0
+when an edge was missing: with SAE_RD flat it printed ngspice errors and no figure, and with the
+word line missing it printed ngspice errors and ``dv_mv`` all the same. The
+earlier ``offset`` stopped in the two cases tried (an amplifier output missing, a step that does
+not reach its line), but only because the search then ran to one end of its range: an output
+that could not be read counted as a decided step. Each measured time now starts at -1 and the
+deck stops with an error when one is still negative. Each decision starts at 0, so it counts as
+undecided unless it is read, and a coupling ratio outside 0.01 to 1 stops the offset search
+before it begins. The cases also hold known answers, both orders of the worst, a reversed sign
+and a falling edge before the rising one. The conversion of the control's CDL netlist moved into
+``scripts/cdl_to_spice.tcl`` for its tests (``tests/cdl_to_spice.test``); its output for the
+control was compared with that of the earlier script and is the same, byte for byte.

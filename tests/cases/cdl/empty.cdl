@@ -1,0 +1,1 @@
+* CDL Netlist with no subcircuit
