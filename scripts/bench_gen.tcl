@@ -316,7 +316,11 @@ proc bench::header {title} {
         "cwire2 q_out2 0 10f" \
         "cwire3 q_out3 0 10f" \
         "" \
-        ".options method=gear"]
+        "* With the cells set by .ic, Newton and gmin stepping failed to find the" \
+        "* operating point at every corner, and source stepping took from half" \
+        "* an hour to over an hour. With 1 Tohm from each node to ground (1 pA" \
+        "* at VDD) and no Newton attempt first, gmin stepping took 2 to 4 minutes." \
+        ".options method=gear rshunt=1e12 noopiter"]
 }
 
 proc bench::counters {} {
