@@ -295,12 +295,15 @@ control was compared with that of the earlier script and is the same, byte for b
 In the CI run of commit 2f9c48d every whole-macro run failed to find its operating point by Newton
 and by gmin stepping, and went on to source stepping. Source stepping took from 33 minutes (rw at
 slow) to over an hour (rw at fast), so rw timed out at four of its five corners, and walk at typ
-and standby at fast timed out too. The circuit was the same as in the earlier CI runs that
-finished. The solution that fs did reach holds no node between 0.25 and 0.85 V, so no node was
-left floating at mid-rail. The first transient point of the CI decks was then run alone at typ
-with each change: nodesets on the amplifiers' INT1, INT2 and TAIL left gmin stepping failing,
-and 1 Tohm from every node to ground let dynamic gmin stepping finish in 163 s, or 112 s with
-the Newton attempt skipped (noopiter). With both, run at the five rw corners, at walk typ and at
-standby fast, the point took 146 to 226 s with seven runs sharing the machine. The generator
-now writes ``rshunt=1e12 noopiter`` into the three decks. The shunts carry 1 pA at VDD, a few nA
-in all against microamperes of standby current.
+and standby at fast timed out too. The rw circuit and deck were the same as in the CI run of commit
+e257f8a, in which rw finished at all five corners. The solution that fs did reach holds no node
+between 0.25 and 0.85 V, so no node was left floating at mid-rail. Only the first transient point
+of that run's rw deck at typ was then solved, with one change at a time and up to five runs sharing
+the machine. Nodesets on the amplifiers' INT1, INT2 and TAIL left gmin stepping failing; with the
+shunts below as well, gmin stepping was still running after 10 minutes and was stopped. 1 Tohm from
+every node to ground alone let dynamic gmin stepping finish in 163 s, and 112 s with the Newton
+attempt skipped (noopiter). With the shunts and noopiter together, run at the five rw corners, at
+walk typ and at standby fast, the point took 146 to 226 s with seven runs sharing the machine. The
+generator now writes ``rshunt=1e12 noopiter`` into the three decks. The shunts carry 1 pA at VDD:
+summed over the 1066 nodes that ngspice printed for the rw solution at typ, 0.62 nA, against
+microamperes of standby current.
