@@ -307,3 +307,18 @@ walk typ and at standby fast, the point took 146 to 226 s with seven runs sharin
 generator now writes ``rshunt=1e12 noopiter`` into the three decks. The shunts carry 1 pA at VDD:
 summed over the 1066 nodes that ngspice printed for the rw solution at typ, 0.62 nA, against
 microamperes of standby current.
+
+7.7 Whole-macro measurements that went on without their input
+-------------------------------------------------------------
+
+The measurements of ``rw``, ``walk`` and ``standby`` were run on stand-in circuits of sources that
+give CLK, Q, the 256 cells, the supply and the bit-line pair known levels and edges
+(``tests/deck_measure.test``). A measure that fails in ngspice leaves its vector as it was, so the
+next check read the value of the measure before. With Q2 taken out of the stand-in, the earlier
+``rw`` printed 128 of 128 bits and exit code 0; with one cell node taken out it compared the
+neighbour's level instead, and with the word line taken out ``walk`` still printed its energy.
+The generator now sets each measured vector to -99 before its measure, counts the ones still at
+-99, and the three decks stop with an error before their figures when any is. The cases also hold
+known answers for the access time, the costliest read's energy, the bit-line swing and the mean
+leakage, the slowest read first and last, a wrong read, a Q that moves in a write or idle cycle,
+a cell flipped each way at full level, a cell short of 0.8 VDD and a Q that never moves.

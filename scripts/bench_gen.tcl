@@ -206,6 +206,24 @@ proc bench::initial_conditions {} {
 # Checks in the control block
 # ------------------------------------------------------------------
 
+# A measure that fails leaves its vector as it was, so each one starts
+# from a value that no measure returns, and a failure is counted. The
+# decks stop on any failed measure before they print their figures.
+proc bench::measure {name line} {
+    return [list \
+        "let $name = -99" \
+        $line \
+        "let missing = missing + ($name eq -99)"]
+}
+
+proc bench::missing_lines {} {
+    return [list \
+        "if missing gt 0" \
+        "echo \"error: \$&missing measurements failed\"" \
+        "quit 1" \
+        "end"]
+}
+
 # Reads count a bit right when Q, late in the cycle, is on the expected
 # side of half supply. A write or idle cycle in which Q moves by more than
 # half supply counts one error per bit. The access time is taken only on
@@ -231,19 +249,19 @@ proc bench::checks {expected} {
         for {set bit 0} {$bit < 4} {incr bit} {
             if {$kind eq "read"} {
                 set want [data_bit $q $bit]
-                lappend lines "meas tran q_late find v(Q$bit) at=$late"
+                lappend lines {*}[measure q_late "meas tran q_late find v(Q$bit) at=$late"]
                 lappend lines "let read_errors = read_errors + [expr {$want ? "(q_late lt half)" : "(q_late gt half)"}]"
-                lappend lines "meas tran q_edge find v(Q$bit) at=$start"
+                lappend lines {*}[measure q_edge "meas tran q_edge find v(Q$bit) at=$start"]
                 lappend lines "if (q_edge gt half) ne (q_late gt half)"
-                lappend lines "meas tran t_read trig v(CLK) val=\$&half rise=1 td=[format_time [expr {$edge - 0.2e-9}]] targ v(Q$bit) val=\$&half cross=1 td=$start"
+                lappend lines {*}[measure t_read "meas tran t_read trig v(CLK) val=\$&half rise=1 td=[format_time [expr {$edge - 0.2e-9}]] targ v(Q$bit) val=\$&half cross=1 td=$start"]
                 lappend lines "let access_count = access_count + 1"
                 lappend lines "if t_read gt t_access"
                 lappend lines "let t_access = t_read"
                 lappend lines "end"
                 lappend lines "end"
             } else {
-                lappend lines "meas tran q_high max v(Q$bit) from=$start to=$stop"
-                lappend lines "meas tran q_low min v(Q$bit) from=$start to=$stop"
+                lappend lines {*}[measure q_high "meas tran q_high max v(Q$bit) from=$start to=$stop"]
+                lappend lines {*}[measure q_low "meas tran q_low min v(Q$bit) from=$start to=$stop"]
                 lappend lines "let q_changes = q_changes + ((q_high - q_low) gt half)"
             }
         }
@@ -262,8 +280,8 @@ proc bench::cell_checks {memory time} {
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
             set node [cell_node $row $column]
-            lappend lines "meas tran cell_q find v($node.q) at=$at"
-            lappend lines "meas tran cell_qb find v($node.qb) at=$at"
+            lappend lines {*}[measure cell_q "meas tran cell_q find v($node.q) at=$at"]
+            lappend lines {*}[measure cell_qb "meas tran cell_qb find v($node.qb) at=$at"]
             set sign [expr {[dict get $memory $row,$column] ? "" : "-"}]
             lappend lines "let cell_errors = cell_errors + (${sign}(cell_q - cell_qb) lt 1.6 * half)"
         }
@@ -330,7 +348,8 @@ proc bench::counters {} {
         "let q_changes = 0" \
         "let cell_errors = 0" \
         "let access_count = 0" \
-        "let t_access = 0"]
+        "let t_access = 0" \
+        "let missing = 0"]
 }
 
 proc bench::access_lines {expected} {
@@ -446,6 +465,7 @@ proc bench::deck {name title cycles total extra_saves extra_checks figures} {
     lappend lines {*}[checks $expected]
     lappend lines {*}[cell_checks $memory [expr {$end - 0.1e-9}]]
     lappend lines {*}$extra_checks
+    lappend lines {*}[missing_lines]
     lappend lines {*}[access_lines $expected]
     lappend lines {*}[bits_lines $total]
     foreach figure $figures {
@@ -473,10 +493,10 @@ proc bench::walk_deck {} {
 
     # Word 0 sits in row 0 at mux position 0: bit 0 is column 0
     set extra [list \
-        "meas tran supply_charge integ i(vdd) from=$from to=$to" \
+        {*}[measure supply_charge "meas tran supply_charge integ i(vdd) from=$from to=$to"] \
         "let e_read_pj = -supply_charge * 2 * half * 1e12" \
         "let bl_split = v(xdut.BL0) - v(xdut.BLB0)" \
-        "meas tran bl_swing find bl_split when v(xdut.WL0)=\$&half fall=1 td=$from" \
+        {*}[measure bl_swing "meas tran bl_swing find bl_split when v(xdut.WL0)=\$&half fall=1 td=$from"] \
         "let bl_swing_mv = abs(bl_swing) * 1e3"]
     return [deck walk "Zapsen walk: eight words, costliest read, Q hold" \
         $cycles 32 "v(xdut.BL0) v(xdut.BLB0) v(xdut.WL0)" $extra \
@@ -509,8 +529,10 @@ proc bench::standby_deck {} {
     lappend lines "run"
     lappend lines "let half = v(vdd)\[0\] / 2"
     lappend lines "let cell_errors = 0"
+    lappend lines "let missing = 0"
     lappend lines {*}[cell_checks [start_memory] 199.9e-9]
-    lappend lines "meas tran i_mean avg i(vdd) from=100n to=200n"
+    lappend lines {*}[measure i_mean "meas tran i_mean avg i(vdd) from=100n to=200n"]
+    lappend lines {*}[missing_lines]
     lappend lines "let i_leak_ua = -i_mean * 1e6"
     lappend lines "echo \"cell_errors = \$&cell_errors\""
     lappend lines "* a cell that lost its level voids the run"

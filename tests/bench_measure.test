@@ -13,6 +13,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases bench]
 set ::env(ROOT) $root
+source [file join $here ngspice_run.tcl]
 
 # The lines from .control to .endc of a bench deck
 proc control_block {bench} {
@@ -39,51 +40,13 @@ proc run_probe {bench probe fields} {
     if {[regexp {@[A-Z0-9_]+@} $circuit field]} {
         error "field $field of $probe.cir is not filled"
     }
-    set dir [file join [temporaryDirectory] probe_[pid]_[incr ::probe_count]]
-    file mkdir $dir
-    set deck [file join $dir probe.sp]
-    set channel [open $deck w]
-    puts $channel "* stand-in for $bench.sp"
-    puts $channel $circuit
-    puts $channel [control_block $bench]
-    puts $channel ".end"
-    close $channel
-
-    set code 0
-    set failed [catch {exec ngspice -b $deck 2>@1} output options]
-    file delete -force $dir
-    if {$failed} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] ne "CHILDSTATUS"} {
-            error "ngspice did not run: $output"
-        }
-        set code [lindex $status 2]
-    }
-
-    set figures [dict create]
-    set errors {}
-    foreach line [split $output "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]
-                && [string is double -strict $value]} {
-            dict set figures $name $value
-        } elseif {[string match "error:*" $line]} {
-            lappend errors $line
-        }
-    }
-    return [list $code $figures $errors]
+    return [run_ngspice [join [list "* stand-in for $bench.sp" $circuit \
+        [control_block $bench] ".end"] \n]]
 }
 
 # Figures rounded to 0.1, in the order given
 proc rounded {figures names} {
-    set result {}
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            lappend result missing
-        } else {
-            lappend result [format %.1f [dict get $figures $name]]
-        }
-    }
-    return $result
+    return [rounded_figures $figures $names 1]
 }
 
 set rise_1025 "pwl(0 0 1000p 0 1050p {vdd})"
