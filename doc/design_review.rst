@@ -140,4 +140,6 @@ the runs named in the last column.
      - serious
      - The check compares the signed voltage of all 256 cells with the contents that the cycle list
        leaves.
-     - The cell check of ``rw``, ``walk`` and ``standby``, with tcltest cases on its sign.
+     - The cell check of ``rw``, ``walk`` and ``standby``, with tcltest cases on the sign of the
+       lines that the generator writes, and stand-in runs of the ``rw`` deck in which one
+       unaddressed cell is flipped each way at full level and counts one error.
