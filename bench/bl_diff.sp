@@ -10,8 +10,8 @@
 
 * Gear keeps the PSP models clear of 'timestep too small' over the
 * mismatch samples. With the control's gates in, the operating point
-* failed in 1 or 2 of 64 samples at slow until every node was given
-* 1 Tohm to ground (1 pA at VDD).
+* failed in 1 or 2 of 64 samples at slow in scratch runs until every
+* node was given 1 Tohm to ground (1 pA at VDD).
 .options method=gear reltol=1e-4 rshunt=1e12
 
 * supply and stimulus
@@ -36,6 +36,11 @@ xpre_drv  pre_n  pre_on vdd 0 sg13g2_inv_8
 * read select of column 0
 xrsel_gate rsel_nn active high vdd 0 sg13g2_nand2_1
 xrsel_drv  rsel_n  rsel_nn vdd 0 sg13g2_buf_4
+* RSEL_N0 also drives column 0's mux in the other three slices; their
+* lines sit at VDD as if precharged, so only the gates load it
+xmux_load1 vdd vdd vdd vdd vdd vdd rsel_n low vdd 0 colmux
+xmux_load2 vdd vdd vdd vdd vdd vdd rsel_n low vdd 0 colmux
+xmux_load3 vdd vdd vdd vdd vdd vdd rsel_n low vdd 0 colmux
 
 xbuf_wsel  wsel   low    vdd 0 sg13g2_buf_2
 xbuf_data  data   low    vdd 0 sg13g2_buf_1
@@ -69,9 +74,14 @@ xamp sbl sblb sae_rd pre_n so sob vdd 0 sense_amp
 * the other three amplifiers load SAE_RD with their tails and output
 * precharge, and PRE_N with their input precharge, as gates with source
 * and drain on a rail. Whole amplifiers there left floating latch nodes
-* that failed the operating point in 2 of 46 samples at slow.
+* that failed the operating point in 2 of 46 samples at slow in a
+* scratch run. Sizes are those of sense_amp.
+* tail MNT, 3.0/0.13, one in each of three amplifiers
 xload_tail 0   sae_rd 0   0   sg13_lv_nmos w=3.0u l=0.13u ng=1 m=3
+* output precharge MPO1 and MPO2, 0.5/0.13, two in each of three
 xload_opre vdd sae_rd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=6
+* input precharge and equalizer MPI1, MPI2 and MPIE, 0.5/0.13, three
+* in each of three
 xload_ipre vdd pre_n  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=9
 
 * fifteen more precharge stages on PRE_N, their lines at VDD
@@ -92,7 +102,8 @@ xpre14 vdd vdd pre_n vdd precharge
 xpre15 vdd vdd pre_n vdd precharge
 
 * wires as in the macro and sense_slice: 3 fF from the control plus
-* 1.5 fF in each of four slices on PRE_N and SAE_RD, 9 fF on RSEL_N,
+* 1.5 fF in each of four slices on PRE_N and SAE_RD; 9 fF on RSEL_N for
+* 41.6 um across the slices and 20 um from the control at 0.15 fF/um;
 * 2 fF on each amplifier input
 xwire_pre   pre_n  0 cparasitic C=9f
 xwire_saerd sae_rd 0 cparasitic C=9f
@@ -164,7 +175,8 @@ xwire_wdone wdone 0 cparasitic C=5f
 .ic v(xrowcell13.q)=0        v(xrowcell13.qb)={vdd}   v(xrowcell14.q)={vdd}    v(xrowcell14.qb)=0
 .ic v(xrowcell15.q)=0        v(xrowcell15.qb)={vdd}
 
-* SAE_RD crosses half VDD near 1.2 ns at slow
+* SAE_RD crossed half VDD at 1.22 ns at the latest, of all corners and
+* samples, in the CI run of 0e77b8f
 .tran 10p 2n 0 50p
 
 .control
@@ -190,8 +202,14 @@ if missing gt 0
   echo "error: $&missing of the five edges were not found in the read of a stored 1"
   quit 1
 end
+* a differential that cannot be read keeps -99 and stops the run
+let dv_one = -99
 let diff_one = v(sbl) - v(sblb)
 meas tran dv_one find diff_one at=t_fire
+if dv_one eq -99
+  echo "error: the differential was not read for a stored 1"
+  quit 1
+end
 set dv1 = $&dv_one
 set tse = $&t_sae
 set trwl = $&t_rwl
@@ -209,8 +227,13 @@ if t_fire0 lt 0
   echo "error: SAE_RD did not rise in the read of a stored 0"
   quit 1
 end
+let dv_zero = -99
 let diff_zero = v(sblb) - v(sbl)
 meas tran dv_zero find diff_zero at=t_fire0
+if dv_zero eq -99
+  echo "error: the differential was not read for a stored 0"
+  quit 1
+end
 
 * figures
 let dv1_mv = $dv1*1000

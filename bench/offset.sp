@@ -39,8 +39,8 @@ xbsae sae sae_in vdd 0 sg13g2_buf_2
 
 * Differential: a step on a small coupling capacitor at the cell end
 * pulls one line of the pair down, which then floats as after a read.
-* The control block changes the step heights between runs, so no reset
-* (0.6 s of model parsing) is needed. The differential is read back
+* The control block changes the step heights between runs, so no reset,
+* which parses the models again, is needed. The differential is read back
 * from the lines themselves.
 vk_s  k_s  0 pwl(0 0 40p 0 60p 0)
 vkb_s kb_s 0 pwl(0 0 40p 0 60p 0)
@@ -121,12 +121,14 @@ xlat_p so_p sob_p q_p vdd 0 dout_latch
 * Bisection
 * ------------------------------------------------------------------
 
-* Eleven steps over +/-80 mV give 0.08 mV. Over +/-40 mV, 3 of 40
-* samples at fast lay outside the range.
+* Eleven steps over +/-80 mV give 0.08 mV. Over +/-40 mV, samples 13,
+* 23 and 25 lay outside the range at fast or fs in the CI run of
+* e257f8a.
 * Each step decides on the sign of SO - SOB at the end of a 3 ns
 * transient, and both amplifiers are searched in the same runs. Near
 * the end of the search the input lies within a millivolt of the offset,
-* and at slow such a latch was still short of full swing at 1.2 ns.
+* and at slow such a latch was still short of full swing at 1.2 ns in a
+* scratch run.
 * The first run only measures how much of a step reaches the line.
 .control
 set num_threads=1

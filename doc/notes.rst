@@ -110,8 +110,8 @@ stages' PMOS went from 0.6 to 1.2 um and the write tap from three loaded pairs t
 
 With 0.4 um pull-ups in the NAND gates the word line took 0.52 ns to fall at typical. They are now
 0.8 um, for 0.39 ns, at a cost of about 25 ps on the rising edge. The word line still stays on
-after SAE_RD, so the read bit-line swings 0.85 V at word line off (``walk`` at typ), which is the
-main known cause of the read-energy miss (section 5).
+after SAE_RD, so the read bit-line swings 0.85 V at word line off (``walk`` at typ, CI run of
+0e77b8f), which is the main known cause of the read-energy miss (section 5).
 
 3.7 Difference vectors in measures
 ----------------------------------
@@ -122,7 +122,7 @@ then measured, in ``bl_diff`` and in ``walk``.
 3.8 Write cycle longer than the period at slow
 ----------------------------------------------
 
-The first CI run read only 76 of 128 bits in ``rw`` at slow (ss, 1.08 V, -40 C), and every second
+The CI run of 0da6106 read only 76 of 128 bits in ``rw`` at slow (ss, 1.08 V, -40 C), and every second
 write was lost. WDONE fell 4.58 ns after the clock edge, so the reset of the ``active`` flop was
 still held, or only just released, at the next edge, and that cycle never started. Three slow steps
 lay in series on the reset path: the delay cell on the falling edge of ``active_delayed``
@@ -134,8 +134,8 @@ WDONE then fell 4.16 ns after the edge, and every cycle wrote. Scratch runs of `
 128 bits at slow (2.24 ns access) and at sf (1.79 ns), with no cell error. The replica word line
 still takes 0.87 ns to fall at slow, which leaves 0.84 ns before the next edge. The NAND and
 inverter rise more slowly than the buffer they replace, and the NOR's gates load the first chain
-stage, which delays SAE. In CI the slowest read at typ went from 1.31 to 1.40 ns, and the weakest
-``bl_diff`` at sf rose from 115 to 147 mV.
+stage, which delays SAE. From the CI run of 0da6106 to that of cb32bee the slowest read at typ
+went from 1.31 to 1.40 ns, and the weakest ``bl_diff`` at sf rose from 115 to 147 mV.
 
 3.9 Wire loads counted twice
 ----------------------------
@@ -189,8 +189,9 @@ architecture and budgets" (Section 5) predicts.
 5. Read energy
 ==============
 
-The costliest read of ``walk`` takes 2.46 pJ at typical against 1.5 pJ. A scratch copy of the
-macro with each block group on its own sensed supply split it as listed below.
+The costliest read of ``walk`` took 2.47 pJ at typical against 1.5 pJ in the CI run of 0e77b8f.
+A scratch copy of the macro, with each block group on its own sensed supply, split an earlier
+2.46 pJ as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +227,8 @@ The first planted fault puts the equalizer of the amplifier's input precharge on
 PRE_N, so that it conducts while the bit-lines develop. A scratch run of ``walk`` at typ with the
 patch still read 32 of 32 bits, with the slowest read 1.32 ns against 1.28 ns. The 0.5 um
 equalizer leaves most of the differential, so the fault costs margin and not function, and it is
-not caught by ``function_typ``. The fault stays in the configuration and on the pending list.
+not caught by ``function_typ``. In the CI run of 0e77b8f the patched copy again read 32 of 32, and
+the read bit-line swing at word line off fell from 854 to 758 mV. The fault stays in the configuration and on the pending list.
 
 7. Verification
 ===============
@@ -240,7 +242,7 @@ inverter and drives four amplifiers. The bench now holds the control's own gates
 ``active_delayed`` to WLEN, RWLEN, PRE_N, RSEL_N and SAE_RD, the loads of the other amplifiers,
 precharge stages and muxes, and reads the differential at SAE_RD. In a scratch run at sf
 (4 samples) SAE_RD came 250 ps after SAE, and the weakest differential was 326 mV against
-147 mV at SAE in CI. The row is met with more margin than it needs, so the chain could be
+147 mV at SAE in the CI run of cb32bee. The row is met with more margin than it needs, so the chain could be
 shortened to cut read energy and access time. That is left to the next read-energy attempt.
 
 7.2 Offset decisions read too early
@@ -252,7 +254,7 @@ middle, so SO - SOB was a few millivolts. In the one sample checked, one of its 
 had the opposite sign at 1.2 ns. At slow some decisions were still short of full swing at
 1.2 ns. The transient now runs to 3 ns, where every decision of a scratch sample at slow reached
 full swing. The bench stops with an error if any decision stays below 0.8 VDD or the search
-never turns at one end of its range. The first CI run with that guard stopped 6 of 200 runs,
+never turns at one end of its range. The CI run of e257f8a, the first with that guard, stopped 6 of 200 runs,
 because samples 13, 23 and 25 lay beyond 40 mV at fast or fs (sample 13 also at typ). The old
 bench had reported them near the end of the range, which held the sigma down. The search now
 covers +/-80 mV in eleven steps, which keeps the 0.08 mV resolution.
@@ -322,3 +324,25 @@ The generator now sets each measured vector to -99 before its measure, counts th
 known answers for the access time, the costliest read's energy, the bit-line swing and the mean
 leakage, the slowest read first and last, a wrong read, a Q that moves in a write or idle cycle,
 a cell flipped each way at full level, a cell short of 0.8 VDD and a Q that never moves.
+
+7.8 Loads and guards found on reading the benches again
+-------------------------------------------------------
+
+The benches were read again against their rows. Three faults were found and mended.
+
+- The 10 fF of wire on each Q sat on the output of the kit buffer that Q drives, not on Q, so the
+  access time was read at Q with only the buffer's input as load, and the read energy left out
+  the charge of the wire. The generator now puts the 10 fF on Q.
+- ``bl_diff`` loaded RSEL_N with column 0's mux of its own slice only. In the macro RSEL_N0 also
+  drives column 0's mux in the other three slices. Those three muxes are now in the bench, with
+  their lines at VDD.
+- ``bl_diff`` read the differential with a measure whose failure left no value and no error: with
+  an amplifier input taken out of its stand-in it ended with exit code 0 and no figure. The
+  differential now starts at -99 and the deck stops with an error when it is still there.
+
+The read-energy window was also checked, with a scratch copy of ``walk`` at typ that integrated
+the supply over other windows. From the read's clock edge to the next it drew 2.47 pJ, as in CI.
+The half period before the edge, in which the read's address and WE change, drew 0.83 pJ, most
+of it the end of the write cycle before, and an idle cycle drew 0.25 pJ. The read's own seven
+input changes come to about 0.06 pJ by the typ Liberty, so the window stays from edge to edge,
+which is the read cycle of the row, and the deck says what falls outside it.

@@ -161,6 +161,10 @@ proc bench::stimulus {cycles} {
     set delay [format_time [expr {$first_edge - $edge / 2}]]
     set width [format_time [expr {$period / 2 - $edge}]]
     lappend lines "vclk clk_source 0 pulse(0 {vdd} $delay [format_time $edge] [format_time $edge] $width [format_time $period])"
+    lappend lines "* CLK carries 27 fF of clock pins (eight flops at 2.8 fF and the data"
+    lappend lines "* clock gate at 4.9 fF, typ Liberty) against 1.4 fF on a data pin, so"
+    lappend lines "* it has a 4x buffer for its 50 ps edge and the data pins 1x. RST_N"
+    lappend lines "* changes once, 3 ns before the first edge, so its 1x buffer serves."
     lappend lines "xbuf_clk CLK clk_source vddb 0 sg13g2_buf_4"
     lappend lines "vrst rst_source 0 pwl(0 0 [format_time $reset_end] 0 [format_time [expr {$reset_end + $edge}]] {vdd})"
     lappend lines "xbuf_rst RST_N rst_source vddb 0 sg13g2_buf_1"
@@ -324,20 +328,22 @@ proc bench::header {title} {
         "" \
         "xdut CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 vdd 0 zapsen" \
         "" \
-        "* each Q drives a kit buffer and 10 fF of wire" \
+        "* each Q drives a kit buffer and 10 fF of wire; the wire is on Q," \
+        "* where the access time is read and whose charge the macro supplies" \
         "xload0 q_out0 Q0 vddb 0 sg13g2_buf_1" \
         "xload1 q_out1 Q1 vddb 0 sg13g2_buf_1" \
         "xload2 q_out2 Q2 vddb 0 sg13g2_buf_1" \
         "xload3 q_out3 Q3 vddb 0 sg13g2_buf_1" \
-        "cwire0 q_out0 0 10f" \
-        "cwire1 q_out1 0 10f" \
-        "cwire2 q_out2 0 10f" \
-        "cwire3 q_out3 0 10f" \
+        "cwire0 Q0 0 10f" \
+        "cwire1 Q1 0 10f" \
+        "cwire2 Q2 0 10f" \
+        "cwire3 Q3 0 10f" \
         "" \
         "* With the cells set by .ic, Newton and gmin stepping failed to find the" \
-        "* operating point at every corner, and source stepping took from half" \
-        "* an hour to over an hour. With 1 Tohm from each node to ground (1 pA" \
-        "* at VDD) and no Newton attempt first, gmin stepping took 2 to 4 minutes." \
+        "* operating point at every corner in the CI run of 2f9c48d, and source" \
+        "* stepping took from half an hour to over an hour. With 1 Tohm from each" \
+        "* node to ground (1 pA at VDD) and no Newton attempt first, gmin stepping" \
+        "* took 2 to 4 minutes in scratch runs at the five rw corners." \
         ".options method=gear rshunt=1e12 noopiter"]
 }
 
@@ -493,6 +499,10 @@ proc bench::walk_deck {} {
 
     # Word 0 sits in row 0 at mux position 0: bit 0 is column 0
     set extra [list \
+        "* The read's energy is taken over its cycle, from its clock edge to" \
+        "* the next. Its own address and WE changes, half a period earlier," \
+        "* fall in the write cycle before (seven falling D pins, about 0.06 pJ" \
+        "* by the typ Liberty), and the next read's change of A0 falls inside." \
         {*}[measure supply_charge "meas tran supply_charge integ i(vdd) from=$from to=$to"] \
         "let e_read_pj = -supply_charge * 2 * half * 1e12" \
         "let bl_split = v(xdut.BL0) - v(xdut.BLB0)" \

@@ -104,6 +104,13 @@ test bl-missing-net {a circuit without the word line stops the run} -body {
     list $code [dict exists $figures dv_mv] $errors
 } -result {1 0 {{error: 1 of the five edges were not found in the read of a stored 1}}}
 
+test bl-missing-input {an amplifier input that is not in the circuit stops the run} -body {
+    lassign [run_probe bl_diff bl_diff_probe \
+        [list @R1@ 0.4 @R0@ 0.2 @SAE_RD@ $rise_1025 "bsbl   sbl" "bsbl   sbl_other"]] \
+        code figures errors
+    list $code [dict exists $figures dv_mv] $errors
+} -result {1 0 {{error: the differential was not read for a stored 1}}}
+
 # ------------------------------------------------------------------
 # offset
 # ------------------------------------------------------------------
