@@ -111,7 +111,7 @@ stages' PMOS went from 0.6 to 1.2 um and the write tap from three loaded pairs t
 With 0.4 um pull-ups in the NAND gates the word line took 0.52 ns to fall at typical. They are now
 0.8 um, for 0.39 ns, at a cost of about 25 ps on the rising edge. The word line still stays on
 after SAE_RD, so the read bit-line swings 0.85 V at word line off (``walk`` at typ, CI run of
-0e77b8f), which is the main known cause of the read-energy miss (section 5).
+8424725), which is the main known cause of the read-energy miss (section 5).
 
 3.7 Difference vectors in measures
 ----------------------------------
@@ -189,7 +189,7 @@ architecture and budgets" (Section 5) predicts.
 5. Read energy
 ==============
 
-The costliest read of ``walk`` took 2.47 pJ at typical against 1.5 pJ in the CI run of 0e77b8f.
+The costliest read of ``walk`` took 2.50 pJ at typical against 1.5 pJ in the CI run of 8424725.
 A scratch copy of the macro, with each block group on its own sensed supply, split an earlier
 2.46 pJ as listed below.
 
@@ -227,8 +227,8 @@ The first planted fault puts the equalizer of the amplifier's input precharge on
 PRE_N, so that it conducts while the bit-lines develop. A scratch run of ``walk`` at typ with the
 patch still read 32 of 32 bits, with the slowest read 1.32 ns against 1.28 ns. The 0.5 um
 equalizer leaves most of the differential, so the fault costs margin and not function, and it is
-not caught by ``function_typ``. In the CI run of 0e77b8f the patched copy again read 32 of 32, and
-the read bit-line swing at word line off fell from 854 to 758 mV. The fault stays in the configuration and on the pending list.
+not caught by ``function_typ``. In the CI run of 8424725 the patched copy again read 32 of 32, and
+the read bit-line swing at word line off fell from 854 to 757 mV. The fault stays in the configuration and on the pending list.
 
 7. Verification
 ===============
@@ -340,9 +340,13 @@ The benches were read again against their rows. Three faults were found and mend
   an amplifier input taken out of its stand-in it ended with exit code 0 and no figure. The
   differential now starts at -99 and the deck stops with an error when it is still there.
 
-The read-energy window was also checked, with a scratch copy of ``walk`` at typ that integrated
-the supply over other windows. From the read's clock edge to the next it drew 2.47 pJ, as in CI.
-The half period before the edge, in which the read's address and WE change, drew 0.83 pJ, most
-of it the end of the write cycle before, and an idle cycle drew 0.25 pJ. The read's own seven
-input changes come to about 0.06 pJ by the typ Liberty, so the window stays from edge to edge,
+The read-energy window was also checked, with a scratch copy of ``walk`` at typ that integrated the
+supply over other windows. From the read's clock edge to the next it drew 2.47 pJ, as in the CI run
+of 0e77b8f. The half period before the edge, in which the read's address and WE change, drew 0.83
+pJ, most of it the end of the write cycle before, and an idle cycle drew 0.25 pJ. The read's own
+seven input changes come to about 0.06 pJ by the typ Liberty, so the window stays from edge to edge,
 which is the read cycle of the row, and the deck says what falls outside it.
+
+In the CI run of 8424725, the first with these changes, the slowest read at slow went from 2.22 to
+2.28 ns and the costliest read from 2.47 to 2.50 pJ, against the CI run of 0e77b8f, and the
+weakest ``bl_diff`` went from 298 mV (sf, sample 33) to 292 mV (sf, sample 25).
