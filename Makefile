@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 CORNER ?= typ
 TEMP   ?=
 
-LEAVES := bitcell predec wldrv wl_replica sae_chain precharge colmux wdriver \
+LEAVES := bitcell predec wldrv wlkill wl_replica sae_chain precharge colmux wdriver \
           sense_amp sense_amp_plain dout_latch
 
 DECKS   := rw walk standby

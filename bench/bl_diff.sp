@@ -15,18 +15,18 @@
 .options method=gear reltol=1e-4 rshunt=1e12
 
 * supply and stimulus
-* The source stands for the control's active_delayed, and the gates
-* below are those of the control netlist that lie between it and the
-* decoder, replica, precharge, mux and amplifiers.
+* The source stands for the control's active, and the gates below are
+* those of the control netlist that lie between it and the decoder,
+* replica, precharge, mux and chain.
 vdd  vdd 0 {vdd}
 vact act_src 0 pwl(0 0 100p 0 150p {vdd})
 vlow low    0 0
 vhigh high  0 {vdd}
-xbuf_act active act_src vdd 0 sg13g2_buf_4
+xact_gate  active_n act_src high vdd 0 sg13g2_nand2_1
+xact_drv   active   active_n vdd 0 sg13g2_inv_4
 
-* word-line enable, ended by SAE on a read
-xwl_gate  wlen_n active sense_idle vdd 0 sg13g2_nand2_1
-xwlen     wlen   wlen_n vdd 0 sg13g2_inv_4
+* word-line enable, ended by SAE_RD on a read
+xwlen      wlen  active_n sae_rd vdd 0 sg13g2_nor2_2
 xbuf_rwlen rwlen active vdd 0 sg13g2_buf_2
 
 * precharge held off until the replica word line falls
@@ -45,9 +45,8 @@ xmux_load3 vdd vdd vdd vdd vdd vdd rsel_n low vdd 0 colmux
 xbuf_wsel  wsel   low    vdd 0 sg13g2_buf_2
 xbuf_data  data   low    vdd 0 sg13g2_buf_1
 
-* sense enable of the amplifiers: SAE and not write
-xsense_idle sense_idle low sae vdd 0 sg13g2_nand2b_1
-xsae_rd     sae_rd sense_idle vdd 0 sg13g2_inv_4
+* registered read, high for a read
+xrd rd low vdd 0 sg13g2_inv_2
 
 * row address 5
 xbuf_ra0 ra0 high vdd 0 sg13g2_buf_1
@@ -56,7 +55,7 @@ xbuf_ra2 ra2 high vdd 0 sg13g2_buf_1
 xbuf_ra3 ra3 low  vdd 0 sg13g2_buf_1
 
 * row decoder
-xrowdec ra0 ra1 ra2 ra3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
+xrowdec ra0 ra1 ra2 ra3 wlen sae rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
 + wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
 
 * selected column
@@ -132,14 +131,15 @@ xrowcell15  vdd vdd wl5 vdd 0 bitcell
 
 * replica and sense timing
 xreplica rwlen rwl vdd 0 wl_replica
-xchain rwl sae wdone vdd 0 sae_chain
+xchain rwl sae_rd rd sae wdone vdd 0 sae_chain
 
-* the control's other gates on sense_idle and WDONE
-xload_clear clear_n high sense_idle done_n vdd 0 sg13g2_and3_1
-xload_done  done_n  low  wdone vdd 0 sg13g2_nand2_1
-* SAE and WDONE return 25 um to the control at 0.2 fF/um
-xwire_sae   sae   0 cparasitic C=5f
-xwire_wdone wdone 0 cparasitic C=5f
+* the control's done multiplexer on SAE_RD and WDONE
+xload_done done sae_rd wdone low vdd 0 sg13g2_mux2_1
+* SAE_RD and WDONE return 25 um to the control, and RD comes the same
+* way, at 0.2 fF/um
+xwire_sae   sae_rd 0 cparasitic C=5f
+xwire_wdone wdone  0 cparasitic C=5f
+xwire_rd    rd     0 cparasitic C=5f
 
 * The amplifier's inner nodes float while SAE_RD is low; a starting
 * guess keeps the operating point out of gmin stepping.
@@ -181,7 +181,7 @@ xwire_wdone wdone 0 cparasitic C=5f
 
 .control
 set num_threads=1
-save v(active) v(wl5) v(rwl) v(sae) v(sae_rd) v(sbl) v(sblb) v(vdd)
+save v(active) v(wl5) v(rwl) v(sae_rd) v(sbl) v(sblb) v(vdd)
 
 * read of a stored 1
 run
@@ -189,15 +189,16 @@ run
 let t_act = -1
 let t_wl = -1
 let t_rwl = -1
-let t_sae = -1
 let t_fire = -1
+let t_wl_off = -1
 let half = v(vdd)[0]/2
+let tenth = v(vdd)[0]/10
 meas tran t_act when v(active)=$&half rise=1
 meas tran t_wl  when v(wl5)=$&half rise=1
 meas tran t_rwl when v(rwl)=$&half rise=1
-meas tran t_sae when v(sae)=$&half rise=1
 meas tran t_fire when v(sae_rd)=$&half rise=1
-let missing = (t_act lt 0) + (t_wl lt 0) + (t_rwl lt 0) + (t_sae lt 0) + (t_fire lt 0)
+meas tran t_wl_off when v(wl5)=$&tenth fall=1
+let missing = (t_act lt 0) + (t_wl lt 0) + (t_rwl lt 0) + (t_fire lt 0) + (t_wl_off lt 0)
 if missing gt 0
   echo "error: $&missing of the five edges were not found in the read of a stored 1"
   quit 1
@@ -211,7 +212,8 @@ if dv_one eq -99
   quit 1
 end
 set dv1 = $&dv_one
-set tse = $&t_sae
+set tfire = $&t_fire
+set twloff = $&t_wl_off
 set trwl = $&t_rwl
 set twl = $&t_wl
 set tact = $&t_act
@@ -243,7 +245,8 @@ if dv1_mv < dv0_mv
 else
   let dv_mv = dv0_mv
 end
-let t_se_ps = ($tse - $trwl)*1e12
+let t_se_ps = ($tfire - $trwl)*1e12
+let t_wl_off_ps = ($twloff - $tfire)*1e12
 let t_wl_ps = ($twl - $tact)*1e12
 let t_wl_rwl_ps = ($trwl - $twl)*1e12
 echo "dv_mv = $&dv_mv"
@@ -252,6 +255,7 @@ echo "dv0_mv = $&dv0_mv"
 echo "t_se_ps = $&t_se_ps"
 echo "t_wl_ps = $&t_wl_ps"
 echo "t_wl_rwl_ps = $&t_wl_rwl_ps"
+echo "t_wl_off_ps = $&t_wl_off_ps"
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

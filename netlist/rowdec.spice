@@ -2,34 +2,43 @@
 * rowdec.spice  row decoder, two predecoders and sixteen drivers
 * ------------------------------------------------------------------
 
-.subckt rowdec RA0 RA1 RA2 RA3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
+.subckt rowdec RA0 RA1 RA2 RA3 WLEN SAE RD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 
 * predecoders
 xpre_low  RA0 RA1 WLEN low0  low1  low2  low3  VDD VSS predec
 xpre_high RA2 RA3 WLEN high0 high1 high2 high3 VDD VSS predec
 
+* word-line end on a read
+xkill SAE RD WLON VDD VSS wlkill
+
 * drivers, row r = 4 x high + low
-xwl0  low0 high0 WL0  VDD VSS wldrv
-xwl1  low1 high0 WL1  VDD VSS wldrv
-xwl2  low2 high0 WL2  VDD VSS wldrv
-xwl3  low3 high0 WL3  VDD VSS wldrv
-xwl4  low0 high1 WL4  VDD VSS wldrv
-xwl5  low1 high1 WL5  VDD VSS wldrv
-xwl6  low2 high1 WL6  VDD VSS wldrv
-xwl7  low3 high1 WL7  VDD VSS wldrv
-xwl8  low0 high2 WL8  VDD VSS wldrv
-xwl9  low1 high2 WL9  VDD VSS wldrv
-xwl10 low2 high2 WL10 VDD VSS wldrv
-xwl11 low3 high2 WL11 VDD VSS wldrv
-xwl12 low0 high3 WL12 VDD VSS wldrv
-xwl13 low1 high3 WL13 VDD VSS wldrv
-xwl14 low2 high3 WL14 VDD VSS wldrv
-xwl15 low3 high3 WL15 VDD VSS wldrv
+xwl0  low0 high0 WL0  VDD VSS WLON wldrv
+xwl1  low1 high0 WL1  VDD VSS WLON wldrv
+xwl2  low2 high0 WL2  VDD VSS WLON wldrv
+xwl3  low3 high0 WL3  VDD VSS WLON wldrv
+xwl4  low0 high1 WL4  VDD VSS WLON wldrv
+xwl5  low1 high1 WL5  VDD VSS WLON wldrv
+xwl6  low2 high1 WL6  VDD VSS WLON wldrv
+xwl7  low3 high1 WL7  VDD VSS WLON wldrv
+xwl8  low0 high2 WL8  VDD VSS WLON wldrv
+xwl9  low1 high2 WL9  VDD VSS WLON wldrv
+xwl10 low2 high2 WL10 VDD VSS WLON wldrv
+xwl11 low3 high2 WL11 VDD VSS WLON wldrv
+xwl12 low0 high3 WL12 VDD VSS WLON wldrv
+xwl13 low1 high3 WL13 VDD VSS WLON wldrv
+xwl14 low2 high3 WL14 VDD VSS WLON wldrv
+xwl15 low3 high3 WL15 VDD VSS WLON wldrv
 
 * enable wire
 * About 15 um of Metal2 from the control to both predecoders, at 0.2 fF/um.
 xwire_wlen WLEN VSS cparasitic C=3f
+
+* kill line along the drivers, 51 um of Metal2 at 0.2 fF/um, and the
+* routes of SAE and RD from the chain, about 15 um each
+xwire_wlon WLON VSS cparasitic C=10f
+xwire_sae  SAE  VSS cparasitic C=3f
+xwire_rd   RD   VSS cparasitic C=3f
 
 * predecoded lines
 * Each runs the height of the decoder, 16 rows at 3.2 um (51 um of Metal2),

@@ -8,15 +8,15 @@
 * Control
 * ------------------------------------------------------------------
 
-xctrl CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 SAE WDONE RWL
+xctrl CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 SAE_RD WDONE RWL
 + RA0 RA1 RA2 RA3 WLEN RWLEN PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3
-+ WSEL0 WSEL1 WSEL2 WSEL3 WDATA0 WDATA1 WDATA2 WDATA3 SAE_RD VDD VSS ctrl
++ WSEL0 WSEL1 WSEL2 WSEL3 WDATA0 WDATA1 WDATA2 WDATA3 RD VDD VSS ctrl
 
 * ------------------------------------------------------------------
 * Row decoder and array
 * ------------------------------------------------------------------
 
-xrowdec RA0 RA1 RA2 RA3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
+xrowdec RA0 RA1 RA2 RA3 WLEN SAE RD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 VDD VSS rowdec
 
 xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
@@ -28,7 +28,7 @@ xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
 * ------------------------------------------------------------------
 
 xreplica RWLEN RWL VDD VSS wl_replica
-xchain RWL SAE WDONE VDD VSS sae_chain
+xchain RWL SAE_RD RD SAE WDONE VDD VSS sae_chain
 
 * ------------------------------------------------------------------
 * Sense slices, write drivers and output latches
@@ -79,9 +79,11 @@ xw_ra1  RA1  VSS cparasitic C=2.5f
 xw_ra2  RA2  VSS cparasitic C=2.5f
 xw_ra3  RA3  VSS cparasitic C=2.5f
 
-* SAE and WDONE return 25 um to the control at 0.2 fF/um
-xw_sae   SAE   VSS cparasitic C=5f
-xw_wdone WDONE VSS cparasitic C=5f
+* SAE_RD and WDONE return 25 um to the control at 0.2 fF/um, and RD
+* comes the same way to the chain
+xw_sae_rd_ret SAE_RD VSS cparasitic C=5f
+xw_wdone      WDONE  VSS cparasitic C=5f
+xw_rd         RD     VSS cparasitic C=5f
 
 * Write data from the control to the drivers under each slice, 25 um
 xw_wdata0 WDATA0 VSS cparasitic C=4f

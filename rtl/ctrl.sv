@@ -9,7 +9,7 @@ module ctrl (
     input  logic       RST_N,
     input  logic [5:0] A,
     input  logic [3:0] D,
-    input  logic       SAE,
+    input  logic       SAE_RD,
     input  logic       WDONE,
     input  logic       RWL,
     output logic [3:0] RA,
@@ -19,7 +19,7 @@ module ctrl (
     output logic [3:0] RSEL_N,
     output logic [3:0] WSEL,
     output logic [3:0] WDATA,
-    output logic       SAE_RD
+    output logic       RD
 );
 
     logic       data_clock;
@@ -36,8 +36,6 @@ module ctrl (
     logic [3:0] column;
     logic [3:0] read_column;
     logic [3:0] write_column;
-    logic       sense_idle;
-    logic       word_line_enable_n;
     logic       precharge_on;
     logic [3:0] read_select_n;
     logic [3:0] write_select_n;
@@ -68,7 +66,7 @@ module ctrl (
         end
 
     // access flag, cleared by the end of the sense or write pulse
-    assign done    = write ? WDONE : SAE;
+    assign done    = write ? WDONE : SAE_RD;
     assign clear_n = RST_N & ~done;
 
     always_ff @(posedge CLK or negedge clear_n)
@@ -98,14 +96,12 @@ module ctrl (
     assign read_column  = {4{~write}} & column;
     assign write_column = {4{write}} & column;
 
-    assign sense_idle   = ~(SAE & ~write);
-
     // ------------------------------------------------------------------
     // Port drivers
     // ------------------------------------------------------------------
 
-    // Enables, selects and SAE_RD pass one gate and one driver after
-    // active_delayed or SAE. The gates are placed by hand because the mapper
+    // Enables and selects pass one gate and one driver after
+    // active_delayed. The gates are placed by hand because the mapper
     // merged the column terms into wider gates, which left the read selects
     // two stages behind WLEN.
 
@@ -113,10 +109,15 @@ module ctrl (
     (* keep *) sg13g2_nor2_2 precharge_gate (.Y(precharge_on), .A(active_delayed), .B(RWL));
     (* keep *) sg13g2_inv_8  pre_n_driver   (.Y(PRE_N), .A(precharge_on));
 
-    // WLEN, SAE_RD and the selects: 20 to 40 fF of gates and wire across the macro
-    (* keep *) sg13g2_nand2_1 word_line_gate (.Y(word_line_enable_n), .A(active_delayed), .B(sense_idle));
-    (* keep *) sg13g2_inv_4   wlen_driver    (.Y(WLEN), .A(word_line_enable_n));
-    (* keep *) sg13g2_inv_4   sae_rd_driver  (.Y(SAE_RD), .A(sense_idle));
+    // WLEN falls one gate after the amplifiers fire, which ends the word
+    // line before the selected bit-line swings much further. SAE_RD comes
+    // from the chain's read-gated last stage, so a write keeps WLEN until
+    // active_delayed falls. 8 predecoder enables and 3 fF of wire, 28 fF.
+    (* keep *) sg13g2_nor2_2 wlen_gate (.Y(WLEN), .A(active_delayed_n), .B(SAE_RD));
+
+    // RD gates the chain's last stage next to the slices, and the
+    // word-line kill next to the decoder
+    (* keep *) sg13g2_inv_2 rd_driver (.Y(RD), .A(write));
 
     // RWLEN, RA and WDATA: one gate and a short wire each
     (* keep *) sg13g2_buf_2 rwlen_driver (.X(RWLEN), .A(active_delayed));

@@ -9,9 +9,9 @@ set kit    $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set output build/ctrl
 
 set ports {
-    CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 SAE WDONE RWL
+    CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 SAE_RD WDONE RWL
     RA0 RA1 RA2 RA3 WLEN RWLEN PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3
-    WSEL0 WSEL1 WSEL2 WSEL3 WDATA0 WDATA1 WDATA2 WDATA3 SAE_RD VDD VSS
+    WSEL0 WSEL1 WSEL2 WSEL3 WDATA0 WDATA1 WDATA2 WDATA3 RD VDD VSS
 }
 
 # ------------------------------------------------------------------

@@ -50,18 +50,20 @@ proc rounded {figures names} {
 }
 
 set rise_1025 "pwl(0 0 1000p 0 1050p {vdd})"
-set bl_names {dv_mv dv1_mv dv0_mv t_se_ps t_wl_ps t_wl_rwl_ps}
+set bl_names {dv_mv dv1_mv dv0_mv t_se_ps t_wl_ps t_wl_rwl_ps t_wl_off_ps}
 
 # ------------------------------------------------------------------
 # bl_diff
 # ------------------------------------------------------------------
 
-# 750 ps after the word line: 0.4 V/ns gives 300 mV, 0.2 V/ns 150 mV
+# 750 ps after the word line: 0.4 V/ns gives 300 mV, 0.2 V/ns 150 mV.
+# T_SE runs from the replica word line to SAE_RD, 690 ps, and the word
+# line is down to a tenth of VDD 365 ps after SAE_RD.
 test bl-known-answer {differential at SAE_RD and the chain's delays} -body {
     lassign [run_probe bl_diff bl_diff_probe \
         [list @R1@ 0.4 @R0@ 0.2 @SAE_RD@ $rise_1025]] code figures
     list $code [rounded $figures $::bl_names]
-} -result {0 {150.0 300.0 150.0 390.0 150.0 60.0}}
+} -result {0 {150.0 300.0 150.0 690.0 150.0 60.0 365.0}}
 
 test bl-worst-other-order {the weaker stored value is picked either way} -body {
     lassign [run_probe bl_diff bl_diff_probe \
@@ -97,9 +99,17 @@ test bl-no-fire-zero {SAE_RD that rises only for a stored 1 stops the run} -body
     list $code [dict exists $figures dv_mv] $errors
 } -result {1 0 {{error: SAE_RD did not rise in the read of a stored 0}}}
 
+# the word line's rise and its fall
 test bl-missing-net {a circuit without the word line stops the run} -body {
     lassign [run_probe bl_diff bl_diff_probe \
         [list @R1@ 0.4 @R0@ 0.2 @SAE_RD@ $rise_1025 "vwl    wl5" "vwl    wl_other"]] \
+        code figures errors
+    list $code [dict exists $figures dv_mv] $errors
+} -result {1 0 {{error: 2 of the five edges were not found in the read of a stored 1}}}
+
+test bl-word-line-stays {a word line that never falls stops the run} -body {
+    lassign [run_probe bl_diff bl_diff_probe \
+        [list @R1@ 0.4 @R0@ 0.2 @SAE_RD@ $rise_1025 " 1300p {vdd} 1400p 0)" ")"]] \
         code figures errors
     list $code [dict exists $figures dv_mv] $errors
 } -result {1 0 {{error: 1 of the five edges were not found in the read of a stored 1}}}

@@ -10,20 +10,24 @@ sae_chain.sch  sense-enable delay chain loaded like a bit-line
 T {In the loaded stages the falling edge is
 an NMOS discharging access junctions and
 wire, so it follows the cell current.
-First stage 1.2/0.6 into 6 drains and
-4 fF sets T_SE for 120-150 mV at sf.
+First stage 1.2/1.1 into 6 drains,
+4 fF and the SAE and WDONE gates sets
+T_SE for 120-150 mV at sf.
 PMOS 1.2 resets the chain in time} 80 -760 0 0 0.2 0.2 {}
 T {write-tap loads of a whole bit-line,
 16 access drains 0.20/0.13 and 51 um
 of Metal2 at 0.2 fF/um, on 1.2/0.3} 680 -40 0 0 0.2 0.2 {}
 T {inverter 0.6/0.3
 between loaded stages} 980 -600 0 0 0.2 0.2 {}
-T {SAE driver 1.2/0.5
-for a control gate and 5 fF of wire} 480 -700 0 0 0.2 0.2 {}
+T {SAE driver 2.4/1.0 sharpens the slow c1
+edge for the firing gate, the word-line
+kill gate 15 um away and the write tap} 480 -700 0 0 0.2 0.2 {}
 T {write tap: two more loaded pairs
 so the write pulse outlasts a flip at sf} 1280 -700 0 0 0.2 0.2 {}
 C {ipin.sym} 40 -680 0 0 {name=p1 lab=RWL}
-C {opin.sym} 200 -680 0 0 {name=p2 lab=SAE}
+C {opin.sym} 200 -680 0 0 {name=p2 lab=SAE_RD}
+C {ipin.sym} 40 -590 0 0 {name=p6 lab=RD}
+C {opin.sym} 200 -620 0 0 {name=p7 lab=SAE}
 C {opin.sym} 200 -650 0 0 {name=p3 lab=WDONE}
 C {iopin.sym} 40 -650 0 0 {name=p4 lab=VDD}
 C {iopin.sym} 40 -620 0 0 {name=p5 lab=VSS}
@@ -33,7 +37,7 @@ C {lab_pin.sym} 120 -530 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 80 -500 0 0 {name=l2 lab=RWL}
 C {lab_pin.sym} 120 -470 0 1 {name=l3 lab=c1}
 C {lab_pin.sym} 120 -500 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -340 0 0 {name=MN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -340 0 0 {name=MN1 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -370 0 1 {name=l5 lab=c1}
 C {lab_pin.sym} 80 -340 0 0 {name=l6 lab=RWL}
 C {lab_pin.sym} 120 -310 0 1 {name=l7 lab=VSS}
@@ -46,12 +50,12 @@ C {lab_pin.sym} 120 -180 0 1 {name=l12 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 240 -180 0 0 {name=CW1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 240 -210 0 1 {name=l13 lab=c1}
 C {lab_pin.sym} 240 -150 0 1 {name=l14 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MP2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -530 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 480 -500 0 0 {name=l16 lab=c1}
 C {lab_pin.sym} 520 -470 0 1 {name=l17 lab=SAE}
 C {lab_pin.sym} 520 -500 0 1 {name=l18 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -340 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -340 0 0 {name=MN2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -370 0 1 {name=l19 lab=SAE}
 C {lab_pin.sym} 480 -340 0 0 {name=l20 lab=c1}
 C {lab_pin.sym} 520 -310 0 1 {name=l21 lab=VSS}
@@ -130,3 +134,37 @@ series PMOS 2.4 and NMOS 0.5. WDONE falls
 one stage after RWL instead of after the
 whole chain resets, so a write cycle fits
 in 5 ns at slow} 2100 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -560 0 0 {name=MPF1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -590 0 1 {name=l900 lab=VDD}
+C {lab_pin.sym} 2680 -560 0 0 {name=l901 lab=SAE}
+C {lab_pin.sym} 2720 -530 0 1 {name=l902 lab=fire_n}
+C {lab_pin.sym} 2720 -560 0 1 {name=l903 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -560 0 0 {name=MPF2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 -590 0 1 {name=l904 lab=VDD}
+C {lab_pin.sym} 2880 -560 0 0 {name=l905 lab=RD}
+C {lab_pin.sym} 2920 -530 0 1 {name=l906 lab=fire_n}
+C {lab_pin.sym} 2920 -560 0 1 {name=l907 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -360 0 0 {name=MNF1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -390 0 1 {name=l908 lab=fire_n}
+C {lab_pin.sym} 2680 -360 0 0 {name=l909 lab=SAE}
+C {lab_pin.sym} 2720 -330 0 1 {name=l910 lab=fire_mid}
+C {lab_pin.sym} 2720 -360 0 1 {name=l911 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -240 0 0 {name=MNF2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -270 0 1 {name=l912 lab=fire_mid}
+C {lab_pin.sym} 2680 -240 0 0 {name=l913 lab=RD}
+C {lab_pin.sym} 2720 -210 0 1 {name=l914 lab=VSS}
+C {lab_pin.sym} 2720 -240 0 1 {name=l915 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -560 0 0 {name=MPD l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -590 0 1 {name=l916 lab=VDD}
+C {lab_pin.sym} 3080 -560 0 0 {name=l917 lab=fire_n}
+C {lab_pin.sym} 3120 -530 0 1 {name=l918 lab=SAE_RD}
+C {lab_pin.sym} 3120 -560 0 1 {name=l919 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -360 0 0 {name=MND l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 -390 0 1 {name=l920 lab=SAE_RD}
+C {lab_pin.sym} 3080 -360 0 0 {name=l921 lab=fire_n}
+C {lab_pin.sym} 3120 -330 0 1 {name=l922 lab=VSS}
+C {lab_pin.sym} 3120 -360 0 1 {name=l923 lab=VSS}
+T {read gate: NAND of SAE and RD, then the
+driver 6.0/2.0 that fires the four tails
+(35 fF of gates and wire). RD is static
+through the access, on the bottom device} 2600 -760 0 0 0.2 0.2 {}

@@ -18,239 +18,145 @@ C {iopin.sym} 40 -270 0 0 {name=p8 lab=VSS}
 T {O1/O2 precharge 0.5/0.13
 restores the outputs well
 inside the precharge phase} 160 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MPO1
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 -230 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 -170 0 1 {name=l2 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 280 -200 0 0 {name=l3 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 320 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPO2
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 920 -230 0 1 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 -170 0 1 {name=l6 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 880 -200 0 0 {name=l7 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 920 -200 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {latch NMOS 2.0/0.3, PMOS 1.0/0.2
-NMOS at 1.0/0.2 gave a third more
-offset sigma, PMOS kept short for speed} 460 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MPL1
-l=0.2u
-w=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 520 -230 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 -170 0 1 {name=l10 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 480 -200 0 0 {name=l11 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 520 -200 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MPL2
-l=0.2u
-w=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 720 -230 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 -170 0 1 {name=l14 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 680 -200 0 0 {name=l15 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 720 -200 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -50 0 0 {name=MNL1
-l=0.3u
-w=2.0u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 520 -80 0 1 {name=l17 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 520 -20 0 1 {name=l18 sig_type=std_logic lab=INT1}
-C {lab_pin.sym} 480 -50 0 0 {name=l19 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 520 -50 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -50 0 0 {name=MNL2
-l=0.3u
-w=2.0u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 720 -80 0 1 {name=l21 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 720 -20 0 1 {name=l22 sig_type=std_logic lab=INT2}
-C {lab_pin.sym} 680 -50 0 0 {name=l23 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 720 -50 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {input pair 2.5/0.4 = 1.0 um2
-sigma Vt 3.9 mV each, the main
-share of the offset budget} 460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MN1
-l=0.4u
-w=2.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 520 70 0 1 {name=l25 sig_type=std_logic lab=INT1}
-C {lab_pin.sym} 520 130 0 1 {name=l26 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 480 100 0 0 {name=l27 sig_type=std_logic lab=SBL}
-C {lab_pin.sym} 520 100 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MN2
-l=0.4u
-w=2.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 720 70 0 1 {name=l29 sig_type=std_logic lab=INT2}
-C {lab_pin.sym} 720 130 0 1 {name=l30 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 680 100 0 0 {name=l31 sig_type=std_logic lab=SBLB}
-C {lab_pin.sym} 720 100 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {tail 3.0/0.13
-resolves within 0.2 ns at slow} 560 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNT
-l=0.13u
-w=3.0u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 220 0 1 {name=l33 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 620 280 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 580 250 0 0 {name=l35 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 620 250 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MPO1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 1 {name=l900 lab=VDD}
+C {lab_pin.sym} 280 -200 0 0 {name=l901 lab=SAE}
+C {lab_pin.sym} 320 -170 0 1 {name=l902 lab=O1}
+C {lab_pin.sym} 320 -200 0 1 {name=l903 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPO2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -230 0 1 {name=l904 lab=VDD}
+C {lab_pin.sym} 880 -200 0 0 {name=l905 lab=SAE}
+C {lab_pin.sym} 920 -170 0 1 {name=l906 lab=O2}
+C {lab_pin.sym} 920 -200 0 1 {name=l907 lab=VDD}
+T {latch PMOS 3.0/0.3, NMOS 6.0/0.5.
+At 1.0/0.2 and 2.0/0.3 the latch carried
+more offset than the input pair; the
+larger areas cost resolution time} 460 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MPL1 l=0.3u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -230 0 1 {name=l908 lab=VDD}
+C {lab_pin.sym} 480 -200 0 0 {name=l909 lab=O2}
+C {lab_pin.sym} 520 -170 0 1 {name=l910 lab=O1}
+C {lab_pin.sym} 520 -200 0 1 {name=l911 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MPL2 l=0.3u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -230 0 1 {name=l912 lab=VDD}
+C {lab_pin.sym} 680 -200 0 0 {name=l913 lab=O1}
+C {lab_pin.sym} 720 -170 0 1 {name=l914 lab=O2}
+C {lab_pin.sym} 720 -200 0 1 {name=l915 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -50 0 0 {name=MNL1 l=0.5u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -80 0 1 {name=l916 lab=O1}
+C {lab_pin.sym} 480 -50 0 0 {name=l917 lab=O2}
+C {lab_pin.sym} 520 -20 0 1 {name=l918 lab=INT1}
+C {lab_pin.sym} 520 -50 0 1 {name=l919 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -50 0 0 {name=MNL2 l=0.5u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -80 0 1 {name=l920 lab=O2}
+C {lab_pin.sym} 680 -50 0 0 {name=l921 lab=O1}
+C {lab_pin.sym} 720 -20 0 1 {name=l922 lab=INT2}
+C {lab_pin.sym} 720 -50 0 1 {name=l923 lab=VSS}
+T {input pair 6.0/0.4 = 2.4 um2,
+sigma Vt 2.5 mV each} 460 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MN1 l=0.4u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 70 0 1 {name=l924 lab=INT1}
+C {lab_pin.sym} 480 100 0 0 {name=l925 lab=SBL}
+C {lab_pin.sym} 520 130 0 1 {name=l926 lab=TAIL}
+C {lab_pin.sym} 520 100 0 1 {name=l927 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MN2 l=0.4u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 70 0 1 {name=l928 lab=INT2}
+C {lab_pin.sym} 680 100 0 0 {name=l929 lab=SBLB}
+C {lab_pin.sym} 720 130 0 1 {name=l930 lab=TAIL}
+C {lab_pin.sym} 720 100 0 1 {name=l931 lab=VSS}
+T {split tail: 0.3/0.13 on SAE turns the pair
+on slowly, so the lines resupply its gate
+charge and the pair, not the latch,
+sets the first current difference. The
+3.0/0.13 tail follows two inverters later} 460 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 220 0 1 {name=l932 lab=TAIL}
+C {lab_pin.sym} 580 250 0 0 {name=l933 lab=SAE}
+C {lab_pin.sym} 620 280 0 1 {name=l934 lab=VSS}
+C {lab_pin.sym} 620 250 0 1 {name=l935 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MNT2 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 220 0 1 {name=l936 lab=TAIL}
+C {lab_pin.sym} 780 250 0 0 {name=l937 lab=sae_d}
+C {lab_pin.sym} 820 280 0 1 {name=l938 lab=VSS}
+C {lab_pin.sym} 820 250 0 1 {name=l939 lab=VSS}
+T {delay pair 0.3/0.15,
+minimum, about 40 ps at typ} 1060 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 250 0 0 {name=MID1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 220 0 1 {name=l940 lab=VDD}
+C {lab_pin.sym} 1080 250 0 0 {name=l941 lab=SAE}
+C {lab_pin.sym} 1120 280 0 1 {name=l942 lab=sae_n}
+C {lab_pin.sym} 1120 250 0 1 {name=l943 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MID1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 370 0 1 {name=l944 lab=sae_n}
+C {lab_pin.sym} 1080 400 0 0 {name=l945 lab=SAE}
+C {lab_pin.sym} 1120 430 0 1 {name=l946 lab=VSS}
+C {lab_pin.sym} 1120 400 0 1 {name=l947 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 250 0 0 {name=MID2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 220 0 1 {name=l948 lab=VDD}
+C {lab_pin.sym} 1280 250 0 0 {name=l949 lab=sae_n}
+C {lab_pin.sym} 1320 280 0 1 {name=l950 lab=sae_d}
+C {lab_pin.sym} 1320 250 0 1 {name=l951 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MID2N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 370 0 1 {name=l952 lab=sae_d}
+C {lab_pin.sym} 1280 400 0 0 {name=l953 lab=sae_n}
+C {lab_pin.sym} 1320 430 0 1 {name=l954 lab=VSS}
+C {lab_pin.sym} 1320 400 0 1 {name=l955 lab=VSS}
 T {stabilizers 1.0/0.13
 minimum length for the most
 subthreshold current, width
 kept small so INT1/INT2
-see little junction load} 80 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 50 0 0 {name=MPS1
-l=0.13u
-w=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 20 0 1 {name=l37 sig_type=std_logic lab=SBLB}
-C {lab_pin.sym} 320 80 0 1 {name=l38 sig_type=std_logic lab=INT1}
-C {lab_pin.sym} 280 50 0 0 {name=l39 sig_type=std_logic lab=SBL}
-C {lab_pin.sym} 320 50 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 50 0 0 {name=MPS2
-l=0.13u
-w=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 920 20 0 1 {name=l41 sig_type=std_logic lab=SBL}
-C {lab_pin.sym} 920 80 0 1 {name=l42 sig_type=std_logic lab=INT2}
-C {lab_pin.sym} 880 50 0 0 {name=l43 sig_type=std_logic lab=SBLB}
-C {lab_pin.sym} 920 50 0 1 {name=l44 sig_type=std_logic lab=VDD}
+stay light} 160 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 50 0 0 {name=MPS1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 20 0 1 {name=l956 lab=SBLB}
+C {lab_pin.sym} 280 50 0 0 {name=l957 lab=SBL}
+C {lab_pin.sym} 320 80 0 1 {name=l958 lab=INT1}
+C {lab_pin.sym} 320 50 0 1 {name=l959 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 50 0 0 {name=MPS2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 20 0 1 {name=l960 lab=SBL}
+C {lab_pin.sym} 880 50 0 0 {name=l961 lab=SBLB}
+C {lab_pin.sym} 920 80 0 1 {name=l962 lab=INT2}
+C {lab_pin.sym} 920 50 0 1 {name=l963 lab=VDD}
 T {input precharge 0.5/0.13
 the read pass is off during
 precharge, so SBL/SBLB need
 their own} 1060 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=MPI1
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 -230 0 1 {name=l45 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 -170 0 1 {name=l46 sig_type=std_logic lab=SBL}
-C {lab_pin.sym} 1080 -200 0 0 {name=l47 sig_type=std_logic lab=PRE_N}
-C {lab_pin.sym} 1120 -200 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MPI2
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 -230 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 -170 0 1 {name=l50 sig_type=std_logic lab=SBLB}
-C {lab_pin.sym} 1280 -200 0 0 {name=l51 sig_type=std_logic lab=PRE_N}
-C {lab_pin.sym} 1320 -200 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=MPIE
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 -230 0 1 {name=l53 sig_type=std_logic lab=SBL}
-C {lab_pin.sym} 1520 -170 0 1 {name=l54 sig_type=std_logic lab=SBLB}
-C {lab_pin.sym} 1480 -200 0 0 {name=l55 sig_type=std_logic lab=PRE_N}
-C {lab_pin.sym} 1520 -200 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {output inverters 1.0/0.5
-equal loads on O1 and O2,
-drive the latch and wire} 1060 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 50 0 0 {name=MPSO
-l=0.13u
-w=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 20 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 80 0 1 {name=l58 sig_type=std_logic lab=SO}
-C {lab_pin.sym} 1080 50 0 0 {name=l59 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 1120 50 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=MNSO
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 120 0 1 {name=l61 sig_type=std_logic lab=SO}
-C {lab_pin.sym} 1120 180 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1080 150 0 0 {name=l63 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 1120 150 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 50 0 0 {name=MPSOB
-l=0.13u
-w=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 20 0 1 {name=l65 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 80 0 1 {name=l66 sig_type=std_logic lab=SOB}
-C {lab_pin.sym} 1280 50 0 0 {name=l67 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 1320 50 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 150 0 0 {name=MNSOB
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 120 0 1 {name=l69 sig_type=std_logic lab=SOB}
-C {lab_pin.sym} 1320 180 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 150 0 0 {name=l71 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 1320 150 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=MPI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -230 0 1 {name=l964 lab=VDD}
+C {lab_pin.sym} 1080 -200 0 0 {name=l965 lab=PRE_N}
+C {lab_pin.sym} 1120 -170 0 1 {name=l966 lab=SBL}
+C {lab_pin.sym} 1120 -200 0 1 {name=l967 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MPI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 1 {name=l968 lab=VDD}
+C {lab_pin.sym} 1280 -200 0 0 {name=l969 lab=PRE_N}
+C {lab_pin.sym} 1320 -170 0 1 {name=l970 lab=SBLB}
+C {lab_pin.sym} 1320 -200 0 1 {name=l971 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=MPIE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -230 0 1 {name=l972 lab=SBL}
+C {lab_pin.sym} 1480 -200 0 0 {name=l973 lab=PRE_N}
+C {lab_pin.sym} 1520 -170 0 1 {name=l974 lab=SBLB}
+C {lab_pin.sym} 1520 -200 0 1 {name=l975 lab=VDD}
+T {output inverters 0.4/1.0, skewed low.
+O1 and O2 both dip to about 0.55 V
+before the latch splits them; a
+balanced inverter let the losing
+output pulse to 1.2 V at fast} 1060 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 50 0 0 {name=MPSO l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 20 0 1 {name=l976 lab=VDD}
+C {lab_pin.sym} 1680 50 0 0 {name=l977 lab=O1}
+C {lab_pin.sym} 1720 80 0 1 {name=l978 lab=SO}
+C {lab_pin.sym} 1720 50 0 1 {name=l979 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=MNSO l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 120 0 1 {name=l980 lab=SO}
+C {lab_pin.sym} 1680 150 0 0 {name=l981 lab=O1}
+C {lab_pin.sym} 1720 180 0 1 {name=l982 lab=VSS}
+C {lab_pin.sym} 1720 150 0 1 {name=l983 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 50 0 0 {name=MPSOB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 20 0 1 {name=l984 lab=VDD}
+C {lab_pin.sym} 1880 50 0 0 {name=l985 lab=O2}
+C {lab_pin.sym} 1920 80 0 1 {name=l986 lab=SOB}
+C {lab_pin.sym} 1920 50 0 1 {name=l987 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 150 0 0 {name=MNSOB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 120 0 1 {name=l988 lab=SOB}
+C {lab_pin.sym} 1880 150 0 0 {name=l989 lab=O2}
+C {lab_pin.sym} 1920 180 0 1 {name=l990 lab=VSS}
+C {lab_pin.sym} 1920 150 0 1 {name=l991 lab=VSS}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------------
-sense_amp_plain.sch  current-latch amplifier without stabilizers
+sense_amp_plain.sch  conventional twin, stabilizers strapped off
 ------------------------------------------------------------------} 0 -560 0 0 0.3 0.3 {}
 C {ipin.sym} 40 -480 0 0 {name=p1 lab=SBL}
 C {ipin.sym} 40 -450 0 0 {name=p2 lab=SBLB}
@@ -18,210 +18,144 @@ C {iopin.sym} 40 -270 0 0 {name=p8 lab=VSS}
 T {O1/O2 precharge 0.5/0.13
 restores the outputs well
 inside the precharge phase} 160 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MPO1
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 -230 0 1 {name=l73 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 -170 0 1 {name=l74 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 280 -200 0 0 {name=l75 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 320 -200 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPO2
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 920 -230 0 1 {name=l77 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 -170 0 1 {name=l78 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 880 -200 0 0 {name=l79 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 920 -200 0 1 {name=l80 sig_type=std_logic lab=VDD}
-T {latch NMOS 2.0/0.3, PMOS 1.0/0.2
-NMOS at 1.0/0.2 gave a third more
-offset sigma, PMOS kept short for speed} 460 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MPL1
-l=0.2u
-w=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 520 -230 0 1 {name=l81 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 -170 0 1 {name=l82 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 480 -200 0 0 {name=l83 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 520 -200 0 1 {name=l84 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MPL2
-l=0.2u
-w=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 720 -230 0 1 {name=l85 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 -170 0 1 {name=l86 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 680 -200 0 0 {name=l87 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 720 -200 0 1 {name=l88 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -50 0 0 {name=MNL1
-l=0.3u
-w=2.0u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 520 -80 0 1 {name=l89 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 520 -20 0 1 {name=l90 sig_type=std_logic lab=INT1}
-C {lab_pin.sym} 480 -50 0 0 {name=l91 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 520 -50 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -50 0 0 {name=MNL2
-l=0.3u
-w=2.0u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 720 -80 0 1 {name=l93 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 720 -20 0 1 {name=l94 sig_type=std_logic lab=INT2}
-C {lab_pin.sym} 680 -50 0 0 {name=l95 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 720 -50 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {input pair 2.5/0.4 = 1.0 um2
-sigma Vt 3.9 mV each, the main
-share of the offset budget} 460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MN1
-l=0.4u
-w=2.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 520 70 0 1 {name=l97 sig_type=std_logic lab=INT1}
-C {lab_pin.sym} 520 130 0 1 {name=l98 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 480 100 0 0 {name=l99 sig_type=std_logic lab=SBL}
-C {lab_pin.sym} 520 100 0 1 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MN2
-l=0.4u
-w=2.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 720 70 0 1 {name=l101 sig_type=std_logic lab=INT2}
-C {lab_pin.sym} 720 130 0 1 {name=l102 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 680 100 0 0 {name=l103 sig_type=std_logic lab=SBLB}
-C {lab_pin.sym} 720 100 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {tail 3.0/0.13
-resolves within 0.2 ns at slow} 560 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNT
-l=0.13u
-w=3.0u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 220 0 1 {name=l105 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 620 280 0 1 {name=l106 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 580 250 0 0 {name=l107 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 620 250 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MPO1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 1 {name=l992 lab=VDD}
+C {lab_pin.sym} 280 -200 0 0 {name=l993 lab=SAE}
+C {lab_pin.sym} 320 -170 0 1 {name=l994 lab=O1}
+C {lab_pin.sym} 320 -200 0 1 {name=l995 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPO2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -230 0 1 {name=l996 lab=VDD}
+C {lab_pin.sym} 880 -200 0 0 {name=l997 lab=SAE}
+C {lab_pin.sym} 920 -170 0 1 {name=l998 lab=O2}
+C {lab_pin.sym} 920 -200 0 1 {name=l999 lab=VDD}
+T {latch PMOS 3.0/0.3, NMOS 6.0/0.5.
+At 1.0/0.2 and 2.0/0.3 the latch carried
+more offset than the input pair; the
+larger areas cost resolution time} 460 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MPL1 l=0.3u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -230 0 1 {name=l1000 lab=VDD}
+C {lab_pin.sym} 480 -200 0 0 {name=l1001 lab=O2}
+C {lab_pin.sym} 520 -170 0 1 {name=l1002 lab=O1}
+C {lab_pin.sym} 520 -200 0 1 {name=l1003 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MPL2 l=0.3u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -230 0 1 {name=l1004 lab=VDD}
+C {lab_pin.sym} 680 -200 0 0 {name=l1005 lab=O1}
+C {lab_pin.sym} 720 -170 0 1 {name=l1006 lab=O2}
+C {lab_pin.sym} 720 -200 0 1 {name=l1007 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -50 0 0 {name=MNL1 l=0.5u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -80 0 1 {name=l1008 lab=O1}
+C {lab_pin.sym} 480 -50 0 0 {name=l1009 lab=O2}
+C {lab_pin.sym} 520 -20 0 1 {name=l1010 lab=INT1}
+C {lab_pin.sym} 520 -50 0 1 {name=l1011 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -50 0 0 {name=MNL2 l=0.5u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -80 0 1 {name=l1012 lab=O2}
+C {lab_pin.sym} 680 -50 0 0 {name=l1013 lab=O1}
+C {lab_pin.sym} 720 -20 0 1 {name=l1014 lab=INT2}
+C {lab_pin.sym} 720 -50 0 1 {name=l1015 lab=VSS}
+T {input pair 6.0/0.4 = 2.4 um2,
+sigma Vt 2.5 mV each} 460 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MN1 l=0.4u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 70 0 1 {name=l1016 lab=INT1}
+C {lab_pin.sym} 480 100 0 0 {name=l1017 lab=SBL}
+C {lab_pin.sym} 520 130 0 1 {name=l1018 lab=TAIL}
+C {lab_pin.sym} 520 100 0 1 {name=l1019 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MN2 l=0.4u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 70 0 1 {name=l1020 lab=INT2}
+C {lab_pin.sym} 680 100 0 0 {name=l1021 lab=SBLB}
+C {lab_pin.sym} 720 130 0 1 {name=l1022 lab=TAIL}
+C {lab_pin.sym} 720 100 0 1 {name=l1023 lab=VSS}
+T {split tail: 0.3/0.13 on SAE turns the pair
+on slowly, so the lines resupply its gate
+charge and the pair, not the latch,
+sets the first current difference. The
+3.0/0.13 tail follows two inverters later} 460 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 220 0 1 {name=l1024 lab=TAIL}
+C {lab_pin.sym} 580 250 0 0 {name=l1025 lab=SAE}
+C {lab_pin.sym} 620 280 0 1 {name=l1026 lab=VSS}
+C {lab_pin.sym} 620 250 0 1 {name=l1027 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MNT2 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 220 0 1 {name=l1028 lab=TAIL}
+C {lab_pin.sym} 780 250 0 0 {name=l1029 lab=sae_d}
+C {lab_pin.sym} 820 280 0 1 {name=l1030 lab=VSS}
+C {lab_pin.sym} 820 250 0 1 {name=l1031 lab=VSS}
+T {delay pair 0.3/0.15,
+minimum, about 40 ps at typ} 1060 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 250 0 0 {name=MID1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 220 0 1 {name=l1032 lab=VDD}
+C {lab_pin.sym} 1080 250 0 0 {name=l1033 lab=SAE}
+C {lab_pin.sym} 1120 280 0 1 {name=l1034 lab=sae_n}
+C {lab_pin.sym} 1120 250 0 1 {name=l1035 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MID1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 370 0 1 {name=l1036 lab=sae_n}
+C {lab_pin.sym} 1080 400 0 0 {name=l1037 lab=SAE}
+C {lab_pin.sym} 1120 430 0 1 {name=l1038 lab=VSS}
+C {lab_pin.sym} 1120 400 0 1 {name=l1039 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 250 0 0 {name=MID2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 220 0 1 {name=l1040 lab=VDD}
+C {lab_pin.sym} 1280 250 0 0 {name=l1041 lab=sae_n}
+C {lab_pin.sym} 1320 280 0 1 {name=l1042 lab=sae_d}
+C {lab_pin.sym} 1320 250 0 1 {name=l1043 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MID2N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 370 0 1 {name=l1044 lab=sae_d}
+C {lab_pin.sym} 1280 400 0 0 {name=l1045 lab=sae_n}
+C {lab_pin.sym} 1320 430 0 1 {name=l1046 lab=VSS}
+C {lab_pin.sym} 1320 400 0 1 {name=l1047 lab=VSS}
+T {stabilizers 1.0/0.13 kept in place with
+their gates on VDD, so that they never
+conduct and the sense nodes keep their
+junctions and overlap} 160 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 50 0 0 {name=MPS1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 20 0 1 {name=l1048 lab=SBLB}
+C {lab_pin.sym} 280 50 0 0 {name=l1049 lab=VDD}
+C {lab_pin.sym} 320 80 0 1 {name=l1050 lab=INT1}
+C {lab_pin.sym} 320 50 0 1 {name=l1051 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 50 0 0 {name=MPS2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 20 0 1 {name=l1052 lab=SBL}
+C {lab_pin.sym} 880 50 0 0 {name=l1053 lab=VDD}
+C {lab_pin.sym} 920 80 0 1 {name=l1054 lab=INT2}
+C {lab_pin.sym} 920 50 0 1 {name=l1055 lab=VDD}
 T {input precharge 0.5/0.13
 the read pass is off during
 precharge, so SBL/SBLB need
 their own} 1060 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=MPI1
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 -230 0 1 {name=l109 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 -170 0 1 {name=l110 sig_type=std_logic lab=SBL}
-C {lab_pin.sym} 1080 -200 0 0 {name=l111 sig_type=std_logic lab=PRE_N}
-C {lab_pin.sym} 1120 -200 0 1 {name=l112 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MPI2
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 -230 0 1 {name=l113 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 -170 0 1 {name=l114 sig_type=std_logic lab=SBLB}
-C {lab_pin.sym} 1280 -200 0 0 {name=l115 sig_type=std_logic lab=PRE_N}
-C {lab_pin.sym} 1320 -200 0 1 {name=l116 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=MPIE
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 -230 0 1 {name=l117 sig_type=std_logic lab=SBL}
-C {lab_pin.sym} 1520 -170 0 1 {name=l118 sig_type=std_logic lab=SBLB}
-C {lab_pin.sym} 1480 -200 0 0 {name=l119 sig_type=std_logic lab=PRE_N}
-C {lab_pin.sym} 1520 -200 0 1 {name=l120 sig_type=std_logic lab=VDD}
-T {output inverters 1.0/0.5
-equal loads on O1 and O2,
-drive the latch and wire} 1060 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 50 0 0 {name=MPSO
-l=0.13u
-w=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 20 0 1 {name=l121 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 80 0 1 {name=l122 sig_type=std_logic lab=SO}
-C {lab_pin.sym} 1080 50 0 0 {name=l123 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 1120 50 0 1 {name=l124 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=MNSO
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 120 0 1 {name=l125 sig_type=std_logic lab=SO}
-C {lab_pin.sym} 1120 180 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1080 150 0 0 {name=l127 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 1120 150 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 50 0 0 {name=MPSOB
-l=0.13u
-w=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 20 0 1 {name=l129 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 80 0 1 {name=l130 sig_type=std_logic lab=SOB}
-C {lab_pin.sym} 1280 50 0 0 {name=l131 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 1320 50 0 1 {name=l132 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 150 0 0 {name=MNSOB
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 120 0 1 {name=l133 sig_type=std_logic lab=SOB}
-C {lab_pin.sym} 1320 180 0 1 {name=l134 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 150 0 0 {name=l135 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 1320 150 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=MPI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -230 0 1 {name=l1056 lab=VDD}
+C {lab_pin.sym} 1080 -200 0 0 {name=l1057 lab=PRE_N}
+C {lab_pin.sym} 1120 -170 0 1 {name=l1058 lab=SBL}
+C {lab_pin.sym} 1120 -200 0 1 {name=l1059 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MPI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 1 {name=l1060 lab=VDD}
+C {lab_pin.sym} 1280 -200 0 0 {name=l1061 lab=PRE_N}
+C {lab_pin.sym} 1320 -170 0 1 {name=l1062 lab=SBLB}
+C {lab_pin.sym} 1320 -200 0 1 {name=l1063 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=MPIE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -230 0 1 {name=l1064 lab=SBL}
+C {lab_pin.sym} 1480 -200 0 0 {name=l1065 lab=PRE_N}
+C {lab_pin.sym} 1520 -170 0 1 {name=l1066 lab=SBLB}
+C {lab_pin.sym} 1520 -200 0 1 {name=l1067 lab=VDD}
+T {output inverters 0.4/1.0, skewed low.
+O1 and O2 both dip to about 0.55 V
+before the latch splits them; a
+balanced inverter let the losing
+output pulse to 1.2 V at fast} 1060 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 50 0 0 {name=MPSO l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 20 0 1 {name=l1068 lab=VDD}
+C {lab_pin.sym} 1680 50 0 0 {name=l1069 lab=O1}
+C {lab_pin.sym} 1720 80 0 1 {name=l1070 lab=SO}
+C {lab_pin.sym} 1720 50 0 1 {name=l1071 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=MNSO l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 120 0 1 {name=l1072 lab=SO}
+C {lab_pin.sym} 1680 150 0 0 {name=l1073 lab=O1}
+C {lab_pin.sym} 1720 180 0 1 {name=l1074 lab=VSS}
+C {lab_pin.sym} 1720 150 0 1 {name=l1075 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 50 0 0 {name=MPSOB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 20 0 1 {name=l1076 lab=VDD}
+C {lab_pin.sym} 1880 50 0 0 {name=l1077 lab=O2}
+C {lab_pin.sym} 1920 80 0 1 {name=l1078 lab=SOB}
+C {lab_pin.sym} 1920 50 0 1 {name=l1079 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 150 0 0 {name=MNSOB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 120 0 1 {name=l1080 lab=SOB}
+C {lab_pin.sym} 1880 150 0 0 {name=l1081 lab=O2}
+C {lab_pin.sym} 1920 180 0 1 {name=l1082 lab=VSS}
+C {lab_pin.sym} 1920 150 0 1 {name=l1083 lab=VSS}

@@ -14,8 +14,9 @@ on EN and 4.0 on the others, driver 5.0/1.0} 80 -700 0 0 0.2 0.2 {}
 T {predecoder line: 51 um of Metal2 at
 0.2 fF/um plus three more wldrv inputs
 (2.6 n and 0.8 p each, lumped)} 780 -700 0 0 0.2 0.2 {}
-T {wldrv copy: NAND2 0.8 up, 2.6 down,
-driver 5.0/1.2} 1280 -700 0 0 0.2 0.2 {}
+T {wldrv copy: NAND3 0.8 up, 2.6 down,
+driver 5.0/1.2, with the kill pull-up
+off and its kill device on} 1280 -700 0 0 0.2 0.2 {}
 T {16 access gates 0.20/0.13 tied to VSS, so
 each inverts like an access device into a
 stored 0 and stands for the two gates of a
@@ -91,7 +92,7 @@ C {lab_pin.sym} 1480 -500 0 0 {name=l48 lab=VDD}
 C {lab_pin.sym} 1520 -470 0 1 {name=l49 lab=nsel}
 C {lab_pin.sym} 1520 -500 0 1 {name=l50 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -340 0 0 {name=MNA l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -370 0 1 {name=l51 lab=nsel}
+C {lab_pin.sym} 1320 -370 0 1 {name=l51 lab=kill}
 C {lab_pin.sym} 1280 -340 0 0 {name=l52 lab=line}
 C {lab_pin.sym} 1320 -310 0 1 {name=l53 lab=stack}
 C {lab_pin.sym} 1320 -340 0 1 {name=l54 lab=VSS}
@@ -137,3 +138,13 @@ C {lab_pin.sym} 320 -840 0 1 {name=l87 lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 460 -840 0 0 {name=CEN model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 460 -870 0 1 {name=l88 lab=EN}
 C {lab_pin.sym} 460 -810 0 1 {name=l89 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -1100 0 0 {name=MPK l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 -1130 0 1 {name=l900 lab=VDD}
+C {lab_pin.sym} 3680 -1100 0 0 {name=l901 lab=VDD}
+C {lab_pin.sym} 3720 -1070 0 1 {name=l902 lab=nsel}
+C {lab_pin.sym} 3720 -1100 0 1 {name=l903 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -820 0 0 {name=MNK l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -850 0 1 {name=l904 lab=nsel}
+C {lab_pin.sym} 3480 -820 0 0 {name=l905 lab=VDD}
+C {lab_pin.sym} 3520 -790 0 1 {name=l906 lab=kill}
+C {lab_pin.sym} 3520 -820 0 1 {name=l907 lab=VSS}

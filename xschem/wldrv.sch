@@ -7,9 +7,12 @@ E {}
 T {------------------------------------------------------------------
 wldrv.sch  row select gate and word-line driver
 ------------------------------------------------------------------} 0 -560 0 0 0.3 0.3 {}
-T {NAND2 pull-up 0.8 each
-turns the word line off} 80 -340 0 0 0.2 0.2 {}
-T {NAND2 pull-down 2.6 each
+T {NAND3 pull-up 0.8 on the address
+inputs. When the amplifiers fire, WLON
+falls: the 1.2 pull-up lifts nsel, and
+the kill device on top of the stack cuts
+it off, so nsel carries no stack node} 80 -340 0 0 0.2 0.2 {}
+T {NAND3 pull-down 2.6 each
 stack pulls the driver
 gate, about 11 fF} 80 -40 0 0 0.2 0.2 {}
 T {driver 5.0/1.2, skewed for the
@@ -20,6 +23,7 @@ C {ipin.sym} 40 -450 0 0 {name=p2 lab=B}
 C {opin.sym} 200 -480 0 0 {name=p3 lab=WL}
 C {iopin.sym} 40 -420 0 0 {name=p4 lab=VDD}
 C {iopin.sym} 40 -390 0 0 {name=p5 lab=VSS}
+C {ipin.sym} 40 -360 0 0 {name=p6 lab=WLON}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -260 0 0 {name=MPA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -290 0 1 {name=l1 lab=VDD}
@@ -32,7 +36,7 @@ C {lab_pin.sym} 280 -260 0 0 {name=l6 lab=B}
 C {lab_pin.sym} 320 -230 0 1 {name=l7 lab=nsel}
 C {lab_pin.sym} 320 -260 0 1 {name=l8 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -160 0 0 {name=MNA l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -190 0 1 {name=l9 lab=nsel}
+C {lab_pin.sym} 120 -190 0 1 {name=l9 lab=kill}
 C {lab_pin.sym} 80 -160 0 0 {name=l10 lab=A}
 C {lab_pin.sym} 120 -130 0 1 {name=l11 lab=stack}
 C {lab_pin.sym} 120 -160 0 1 {name=l12 lab=VSS}
@@ -52,3 +56,13 @@ C {lab_pin.sym} 520 -150 0 1 {name=l21 lab=WL}
 C {lab_pin.sym} 480 -120 0 0 {name=l22 lab=nsel}
 C {lab_pin.sym} 520 -90 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 520 -120 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -360 0 0 {name=MPK l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -390 0 1 {name=l900 lab=VDD}
+C {lab_pin.sym} 280 -360 0 0 {name=l901 lab=WLON}
+C {lab_pin.sym} 320 -330 0 1 {name=l902 lab=nsel}
+C {lab_pin.sym} 320 -360 0 1 {name=l903 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -160 0 0 {name=MNK l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -190 0 1 {name=l900 lab=nsel}
+C {lab_pin.sym} 680 -160 0 0 {name=l901 lab=WLON}
+C {lab_pin.sym} 720 -130 0 1 {name=l902 lab=kill}
+C {lab_pin.sym} 720 -160 0 1 {name=l903 lab=VSS}
