@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# bench_measure.test  measurements inside the bl_diff and offset decks
+# bench_measure.test  measurements inside the bl_diff deck
 # ------------------------------------------------------------------
 
 # Each test runs the .control block of a bench deck, as committed, on a
@@ -120,56 +120,5 @@ test bl-missing-input {an amplifier input that is not in the circuit stops the r
         code figures errors
     list $code [dict exists $figures dv_mv] $errors
 } -result {1 0 {{error: the differential was not read for a stored 1}}}
-
-# ------------------------------------------------------------------
-# offset
-# ------------------------------------------------------------------
-
-# Eleven halvings of 160 mV leave 0.08 mV
-test offset-known-answer {offsets of both amplifiers, each its own} -body {
-    lassign [run_probe offset offset_probe \
-        {@VOS_S@ 0.007 @VOS_P@ -0.023 @SWING@ 1}] code figures
-    list $code [rounded $figures {vos_mv vos_plain_mv}]
-} -result {0 {7.0 -23.0}}
-
-test offset-other-order {the amplifiers are not swapped} -body {
-    lassign [run_probe offset offset_probe \
-        {@VOS_S@ -0.031 @VOS_P@ 0.012 @SWING@ 1}] code figures
-    list $code [rounded $figures {vos_mv vos_plain_mv}]
-} -result {0 {-31.0 12.0}}
-
-# all eleven decisions of both amplifiers
-test offset-undecided {an output short of 0.8 VDD stops the run} -body {
-    lassign [run_probe offset offset_probe \
-        {@VOS_S@ 0.007 @VOS_P@ -0.023 @SWING@ 0.7}] code figures errors
-    list $code [dict exists $figures vos_mv] $errors
-} -result {1 0 {{error: 22 amplifier decisions below 0.8 VDD}}}
-
-test offset-pinned-high {an offset above the range stops the run} -body {
-    lassign [run_probe offset offset_probe \
-        {@VOS_S@ 0.1 @VOS_P@ -0.023 @SWING@ 1}] code figures errors
-    list $code [dict exists $figures vos_mv] $errors
-} -result {1 0 {{error: the search reached the end of the +/-80 mV range}}}
-
-test offset-pinned-low {an offset below the range stops the run} -body {
-    lassign [run_probe offset offset_probe \
-        {@VOS_S@ 0.007 @VOS_P@ -0.1 @SWING@ 1}] code figures errors
-    list $code [dict exists $figures vos_mv] $errors
-} -result {1 0 {{error: the search reached the end of the +/-80 mV range}}}
-
-test offset-no-step {a line that the step does not reach stops the run} -body {
-    lassign [run_probe offset offset_probe \
-        {@VOS_S@ 0.007 @VOS_P@ -0.023 @SWING@ 1 "0.25*v(kb_p)" "0*v(kb_p)"}] \
-        code figures errors
-    list $code [dict exists $figures vos_mv] $errors
-} -result {1 0 {{error: coupling ratio outside 0.01 to 1}}}
-
-# the eleven decisions of the plain amplifier
-test offset-missing-output {an output that is not in the circuit stops the run} -body {
-    lassign [run_probe offset offset_probe \
-        {@VOS_S@ 0.007 @VOS_P@ -0.023 @SWING@ 1 "bso_p  so_p" "bso_p  so_q"}] \
-        code figures errors
-    list $code [dict exists $figures vos_mv] $errors
-} -result {1 0 {{error: 11 amplifier decisions below 0.8 VDD}}}
 
 cleanupTests

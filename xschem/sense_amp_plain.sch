@@ -79,19 +79,22 @@ C {lab_pin.sym} 820 220 0 1 {name=l1028 lab=TAIL}
 C {lab_pin.sym} 780 250 0 0 {name=l1029 lab=sae_d}
 C {lab_pin.sym} 820 280 0 1 {name=l1030 lab=VSS}
 C {lab_pin.sym} 820 250 0 1 {name=l1031 lab=VSS}
-T {delay pair 0.3/0.15,
-minimum, about 40 ps at typ} 1060 300 0 0 0.2 0.2 {}
+T {delay pair 0.3/0.15 with the firing
+edges on 0.4 um length: the small tail
+runs alone about 100 ps at typ. At
+minimum length the share kept through
+firing fell to 0.65 at fast} 1060 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 250 0 0 {name=MID1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 220 0 1 {name=l1032 lab=VDD}
 C {lab_pin.sym} 1080 250 0 0 {name=l1033 lab=SAE}
 C {lab_pin.sym} 1120 280 0 1 {name=l1034 lab=sae_n}
 C {lab_pin.sym} 1120 250 0 1 {name=l1035 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MID1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MID1N l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 370 0 1 {name=l1036 lab=sae_n}
 C {lab_pin.sym} 1080 400 0 0 {name=l1037 lab=SAE}
 C {lab_pin.sym} 1120 430 0 1 {name=l1038 lab=VSS}
 C {lab_pin.sym} 1120 400 0 1 {name=l1039 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 250 0 0 {name=MID2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 250 0 0 {name=MID2P l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 220 0 1 {name=l1040 lab=VDD}
 C {lab_pin.sym} 1280 250 0 0 {name=l1041 lab=sae_n}
 C {lab_pin.sym} 1320 280 0 1 {name=l1042 lab=sae_d}

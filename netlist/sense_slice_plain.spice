@@ -1,0 +1,31 @@
+* ------------------------------------------------------------------
+* sense_slice_plain.spice  slice with the conventional twin amplifier
+* ------------------------------------------------------------------
+
+.subckt sense_slice_plain BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WBL WBLB PRE_N
++ RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3 WSEL0 WSEL1 WSEL2 WSEL3 SAE SO SOB VDD VSS
+
+* column precharge
+xpre0 BL0 BLB0 PRE_N VDD precharge
+xpre1 BL1 BLB1 PRE_N VDD precharge
+xpre2 BL2 BLB2 PRE_N VDD precharge
+xpre3 BL3 BLB3 PRE_N VDD precharge
+
+* column mux
+xmux0 BL0 BLB0 SBL SBLB WBL WBLB RSEL_N0 WSEL0 VDD VSS colmux
+xmux1 BL1 BLB1 SBL SBLB WBL WBLB RSEL_N1 WSEL1 VDD VSS colmux
+xmux2 BL2 BLB2 SBL SBLB WBL WBLB RSEL_N2 WSEL2 VDD VSS colmux
+xmux3 BL3 BLB3 SBL SBLB WBL WBLB RSEL_N3 WSEL3 VDD VSS colmux
+
+* amplifier, stabilizers strapped off
+xamp SBL SBLB SAE PRE_N SO SOB VDD VSS sense_amp_plain
+
+* wire loads, as in sense_slice
+xwsbl   SBL   VSS cparasitic C=2f
+xwsblb  SBLB  VSS cparasitic C=2f
+xwwbl   WBL   VSS cparasitic C=1f
+xwwblb  WBLB  VSS cparasitic C=1f
+xwpre   PRE_N VSS cparasitic C=1.5f
+xwsae   SAE   VSS cparasitic C=1.5f
+
+.ends sense_slice_plain

@@ -1,0 +1,152 @@
+# ------------------------------------------------------------------
+# offset_run.test  paired offset runs of bench/offset.sp
+# ------------------------------------------------------------------
+
+# The committed deck runs through scripts/offset.tcl on stand-in cells
+# whose slices are ideal comparators with known offsets.
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases bench]
+set ::env(ROOT) $root
+source [file join $root scripts offset.tcl]
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set template [read_file [file join $root bench offset.sp]]
+
+# Runs the pair on the stand-in cells with $fields filled in, and on the
+# deck with $edits applied. Returns the offsets rounded to 0.1 mV and the
+# shares to 0.01, or the error.
+proc run_pair {fields {edits {}}} {
+    global root cases template
+    set folder [file join [temporaryDirectory] offset_[pid]_[incr ::offset_count]]
+    file mkdir $folder
+    set cells [string map $fields [read_file [file join $cases offset_cells.spice]]]
+    if {[regexp {@[A-Z_]+@} $cells field]} {
+        error "field $field of offset_cells.spice is not filled"
+    }
+    set netlist [file join $folder cells.spice]
+    set channel [open $netlist w]
+    puts $channel $cells
+    close $channel
+    set failed [catch {offset_pair [string map $edits $template] \
+        [file join $cases offset_header.spice] $netlist $root $folder} figures]
+    file delete -force $folder
+    if {$failed} {
+        return [list error $figures]
+    }
+    set result {}
+    foreach name {vos_mv share vos_plain_mv share_plain} digits {1 2 1 2} {
+        lappend result [format %.${digits}f [dict get $figures $name]]
+    }
+    return $result
+}
+
+set known {@VOS_S@ 0.007 @VOS_P@ -0.023 @SWING@ 1 @SHARE@ 0.6}
+
+# ------------------------------------------------------------------
+# Offsets and share
+# ------------------------------------------------------------------
+
+# Eleven halvings of 160 mV leave 0.08 mV
+test pair-known-answer {each twin's offset and share, each its own} -body {
+    run_pair $known
+} -result {7.0 0.60 -23.0 0.60}
+
+test pair-other-order {the twins are not swapped} -body {
+    run_pair {@VOS_S@ -0.031 @VOS_P@ 0.012 @SWING@ 1 @SHARE@ 0.25}
+} -result {-31.0 0.25 12.0 0.25}
+
+test pair-share-factor {a share of 0.5 is not read as 1} -body {
+    lrange [run_pair {@VOS_S@ 0.002 @VOS_P@ 0.002 @SWING@ 1 @SHARE@ 0.5}] 1 1
+} -result {0.50}
+
+# ------------------------------------------------------------------
+# Runs that must stop
+# ------------------------------------------------------------------
+
+test pair-undecided {an output short of 0.8 VDD stops the run} -body {
+    run_pair {@VOS_S@ 0.007 @VOS_P@ -0.023 @SWING@ 0.7 @SHARE@ 0.6}
+} -result {error {error: 11 amplifier decisions below 0.8 VDD}}
+
+test pair-pinned-high {an offset above the range stops the run} -body {
+    run_pair {@VOS_S@ 0.1 @VOS_P@ -0.023 @SWING@ 1 @SHARE@ 0.6}
+} -result {error {error: the search reached the end of the +/-80 mV range}}
+
+test pair-pinned-low {an offset below the range of the twin stops the run} -body {
+    run_pair {@VOS_S@ 0.007 @VOS_P@ -0.1 @SWING@ 1 @SHARE@ 0.6}
+} -result {error {error: the search reached the end of the +/-80 mV range}}
+
+test pair-no-step {a line that the step does not reach stops the run} -body {
+    run_pair $known {"xckb kb blb cparasitic" "xckb kb 0 cparasitic"}
+} -result {error {error: coupling ratio outside 0.01 to 1}}
+
+test pair-missing-output {an output that is not in the circuit stops the run} -body {
+    run_pair [concat $known {"bso   so " "bso   so_other "}]
+} -result {error {error: 11 amplifier decisions below 0.8 VDD}}
+
+test pair-missing-input {an amplifier input that cannot be read stops the share run} -body {
+    run_pair [concat $known {"bsbl  sbl " "bsbl  sbl_other "}]
+} -result {error {error: the input difference was not read in the share run}}
+
+# ------------------------------------------------------------------
+# Decks and figures
+# ------------------------------------------------------------------
+
+test deck-plain-instance {the plain deck differs only on the slice instance} -body {
+    set netlist [file join $cases offset_cells.spice]
+    set header [file join $cases offset_header.spice]
+    set stabilized [split [offset_deck $template $header $netlist $root stabilized] \n]
+    set plain [split [offset_deck $template $header $netlist $root plain] \n]
+    set differ {}
+    foreach one $stabilized other $plain {
+        if {$one ne $other} {
+            lappend differ [lindex $other end]
+        }
+    }
+    list [llength $stabilized] [expr {[llength $plain] == [llength $stabilized]}] $differ
+} -match glob -result {* 1 sense_slice_plain}
+
+test deck-levels {the hand-written slice levels come in only where the cells lack them} -body {
+    set folder [file join [temporaryDirectory] levels_[pid]]
+    file mkdir $folder
+    set netlist [file join $folder cells.spice]
+    set channel [open $netlist w]
+    puts $channel ".subckt sense_slice a b\n.ends sense_slice"
+    close $channel
+    set deck [offset_deck $template header.spice $netlist $root stabilized]
+    file delete -force $folder
+    list [regexp {netlist/sense_slice\.spice} $deck] [regexp {netlist/sense_slice_plain\.spice} $deck] \
+        [string range $deck 0 [string first \n $deck]]
+} -result [list 0 1 "* offset\n"]
+
+test deck-no-slice {a deck without the slice instance fails} -body {
+    offset_deck "* t\nxother a b sense_slice_extra\n" h n $root plain
+} -returnCodes error -result {the offset deck has no xslice instance of sense_slice}
+
+test deck-unknown-twin {an unknown twin fails} -body {
+    offset_deck "* t\nxslice a b sense_slice\n" h [file join $cases offset_cells.spice] $root other
+} -returnCodes error -result {unknown twin other}
+
+test figures-missing {a run without its figure fails} -body {
+    offset_figures "vos_mv = 1.5\ncpu_s = 2" {vos_mv share cpu_s}
+} -returnCodes error -result {no share in the run}
+
+test figures-garbled {an unreadable figure fails} -body {
+    offset_figures "vos_mv = 1.5x\nshare = 1\ncpu_s = 2" {vos_mv share cpu_s}
+} -returnCodes error -result {unreadable figure: vos_mv = 1.5x}
+
+test figures-error-line {an error line fails} -body {
+    offset_figures "error: something\nvos_mv = 1.5" {vos_mv}
+} -returnCodes error -result {error: something}
+
+cleanupTests
