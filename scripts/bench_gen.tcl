@@ -9,6 +9,8 @@ namespace eval bench {
     variable period     5e-9
     variable edge       50e-12
     variable first_edge 5e-9
+    variable ramp_end   1e-9
+    variable hold_end   1.5e-9
     variable reset_end  2e-9
 }
 
@@ -184,24 +186,33 @@ proc bench::cell_node {row column} {
     return xdut.xarray.xcol$column.xcell$row
 }
 
-proc bench::initial_conditions {} {
+# Both supplies rise from 0 V, so the operating point at 0 s is all zeros
+# and takes no search. While they rise, a switch ties each cell and output
+# latch node to its start level, and the switches open after the ramp and
+# before RST_N rises, so the whole macro starts from the fixed pattern.
+proc bench::start_state {} {
     variable rows
     variable columns
+    variable hold_end
+    variable edge
+    set open [format_time [expr {$hold_end - $edge}]]
     set lines {}
-    lappend lines "* cells and output latches start at full level"
+    lappend lines "* cells and output latches held at full level until [format_time $hold_end]"
+    lappend lines "vhold hold 0 pwl(0 1 $open 1 [format_time $hold_end] 0)"
+    lappend lines ".model start_hold sw vt=0.5 vh=0.1 ron=100 roff=1e12"
     set memory [start_memory]
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
             set node [cell_node $row $column]
-            if {[dict get $memory $row,$column]} {
-                lappend lines ".ic v($node.q)={vdd} v($node.qb)=0"
-            } else {
-                lappend lines ".ic v($node.q)=0 v($node.qb)={vdd}"
-            }
+            set high [expr {[dict get $memory $row,$column] ? "q" : "qb"}]
+            set low [expr {$high eq "q" ? "qb" : "q"}]
+            lappend lines "shold_${row}_${column}_$high $node.$high vdd hold 0 start_hold"
+            lappend lines "shold_${row}_${column}_$low $node.$low 0 hold 0 start_hold"
         }
     }
     for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines ".ic v(xdut.xdout$bit.l)=0 v(xdut.xdout$bit.lb)={vdd}"
+        lappend lines "shold_dout${bit}_l xdut.xdout$bit.l 0 hold 0 start_hold"
+        lappend lines "shold_dout${bit}_lb xdut.xdout$bit.lb vdd hold 0 start_hold"
     }
     return $lines
 }
@@ -276,7 +287,7 @@ proc bench::checks {expected} {
 
 # Every cell is compared, with its sign, against the contents that the
 # cycle list leaves, and must hold more than 0.8 VDD across its nodes
-proc bench::cell_checks {memory time} {
+proc bench::cell_checks {memory time {counter cell_errors}} {
     variable rows
     variable columns
     set lines {}
@@ -287,10 +298,43 @@ proc bench::cell_checks {memory time} {
             lappend lines {*}[measure cell_q "meas tran cell_q find v($node.q) at=$at"]
             lappend lines {*}[measure cell_qb "meas tran cell_qb find v($node.qb) at=$at"]
             set sign [expr {[dict get $memory $row,$column] ? "" : "-"}]
-            lappend lines "let cell_errors = cell_errors + (${sign}(cell_q - cell_qb) lt 1.6 * half)"
+            lappend lines "let $counter = $counter + (${sign}(cell_q - cell_qb) lt 1.6 * half)"
         }
     }
     return $lines
+}
+
+# Just before the first clock edge every cell must still hold the start
+# pattern, Q must be low and precharge on, and no word line may have risen
+# since the switches opened. Word lines float up during the ramp itself,
+# while the cells are held.
+proc bench::start_checks {} {
+    variable rows
+    variable first_edge
+    variable hold_end
+    set time [expr {$first_edge - 0.1e-9}]
+    set at [format_time $time]
+    set lines [cell_checks [start_memory] $time start_errors]
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend lines {*}[measure word_line "meas tran word_line max v(xdut.WL$row) from=[format_time $hold_end] to=$at"]
+        lappend lines "let start_errors = start_errors + (word_line gt half)"
+    }
+    lappend lines {*}[measure precharge_n "meas tran precharge_n find v(xdut.PRE_N) at=$at"]
+    lappend lines "let start_errors = start_errors + (precharge_n gt half)"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines {*}[measure q_start "meas tran q_start find v(Q$bit) at=$at"]
+        lappend lines "let start_errors = start_errors + (q_start gt half)"
+    }
+    return $lines
+}
+
+proc bench::start_saves {} {
+    variable rows
+    set nodes [list v(Q0) v(Q1) v(Q2) v(Q3) v(xdut.PRE_N)]
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend nodes v(xdut.WL$row)
+    }
+    return $nodes
 }
 
 proc bench::cell_saves {} {
@@ -310,6 +354,11 @@ proc bench::cell_saves {} {
 # Decks
 # ------------------------------------------------------------------
 
+proc bench::supply_ramp {} {
+    variable ramp_end
+    return "pwl(0 0 [format_time $ramp_end] {vdd})"
+}
+
 proc bench::header {title} {
     return [list \
         "* $title" \
@@ -322,9 +371,10 @@ proc bench::header {title} {
         ".include \$ROOT/build/ctrl/ctrl.spice" \
         ".include \$ROOT/netlist/zapsen.spice" \
         "" \
-        "* macro supply, kept apart from the bench buffers" \
-        "vdd vdd 0 {vdd}" \
-        "vbench vddb 0 {vdd}" \
+        "* macro supply, kept apart from the bench buffers. Both rise from 0 V," \
+        "* so the operating point is all zeros and needs no search." \
+        "vdd vdd 0 [supply_ramp]" \
+        "vbench vddb 0 [supply_ramp]" \
         "" \
         "xdut CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 vdd 0 zapsen" \
         "" \
@@ -339,20 +389,16 @@ proc bench::header {title} {
         "cwire2 Q2 0 10f" \
         "cwire3 Q3 0 10f" \
         "" \
-        "* With the cells set by .ic, Newton and gmin stepping failed to find the" \
-        "* operating point at every corner in the CI run of 2f9c48d, and source" \
-        "* stepping took from half an hour to over an hour. With 1 Tohm from each" \
-        "* node to ground (1 pA at VDD) and no Newton attempt first, gmin stepping" \
-        "* took 2 to 4 minutes in scratch runs at the five rw corners." \
-        ".options method=gear rshunt=1e12 noopiter"]
+        ".options method=gear"]
 }
 
 proc bench::counters {} {
     return [list \
-        "let half = v(vdd)\[0\] / 2" \
+        "let half = v(vdd)\[length(v(vdd)) - 1\] / 2" \
         "let read_errors = 0" \
         "let q_changes = 0" \
         "let cell_errors = 0" \
+        "let start_errors = 0" \
         "let access_count = 0" \
         "let t_access = 0" \
         "let missing = 0"]
@@ -383,7 +429,7 @@ proc bench::access_lines {expected} {
 # Every error counts against the bits that the bench declares
 proc bench::bits_lines {total} {
     return [list \
-        "let bits_correct = $total - read_errors - q_changes - cell_errors" \
+        "let bits_correct = $total - read_errors - q_changes - cell_errors - start_errors" \
         "if bits_correct lt 0" \
         "let bits_correct = 0" \
         "end"]
@@ -451,6 +497,14 @@ proc bench::costliest_read {cycles} {
     error "no read in which all six address bits and WE change"
 }
 
+proc bench::unique {items} {
+    set result {}
+    foreach item $items {
+        if {$item ni $result} { lappend result $item }
+    }
+    return $result
+}
+
 proc bench::deck {name title cycles total extra_saves extra_checks figures} {
     lassign [expect $cycles] expected memory
     set end [edge_time [llength $cycles]]
@@ -458,16 +512,17 @@ proc bench::deck {name title cycles total extra_saves extra_checks figures} {
     lappend lines ""
     lappend lines {*}[stimulus $cycles]
     lappend lines ""
-    lappend lines {*}[initial_conditions]
+    lappend lines {*}[start_state]
     lappend lines ""
     lappend lines {*}[tran_lines $cycles]
     lappend lines ""
     lappend lines ".control"
     lappend lines "set num_threads=1"
-    lappend lines "save v(vdd) i(vdd) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) $extra_saves"
+    lappend lines "save [join [unique [list v(vdd) i(vdd) v(CLK) {*}[start_saves] {*}$extra_saves]]]"
     foreach node [cell_saves] { lappend lines "save $node" }
     lappend lines "run"
     lappend lines {*}[counters]
+    lappend lines {*}[start_checks]
     lappend lines {*}[checks $expected]
     lappend lines {*}[cell_checks $memory [expr {$end - 0.1e-9}]]
     lappend lines {*}$extra_checks
@@ -486,7 +541,7 @@ proc bench::deck {name title cycles total extra_saves extra_checks figures} {
 proc bench::rw_deck {} {
     return [deck rw "Zapsen rw: checkerboard and inverse over 16 rows, mux writes" \
         [rw_cycles] 128 "" {} \
-        {bits_correct t_access_ns read_errors q_changes cell_errors}]
+        {bits_correct t_access_ns read_errors q_changes cell_errors start_errors}]
 }
 
 proc bench::walk_deck {} {
@@ -510,7 +565,7 @@ proc bench::walk_deck {} {
         "let bl_swing_mv = abs(bl_swing) * 1e3"]
     return [deck walk "Zapsen walk: eight words, costliest read, Q hold" \
         $cycles 32 "v(xdut.BL0) v(xdut.BLB0) v(xdut.WL0)" $extra \
-        {bits_correct e_read_pj bl_swing_mv read_errors q_changes cell_errors}]
+        {bits_correct e_read_pj bl_swing_mv read_errors q_changes cell_errors start_errors}]
 }
 
 # ------------------------------------------------------------------
@@ -527,26 +582,29 @@ proc bench::standby_deck {} {
         lappend lines "xbuf_[string tolower $pin] $pin 0 vddb 0 sg13g2_buf_1"
     }
     lappend lines ""
-    lappend lines {*}[initial_conditions]
+    lappend lines {*}[start_state]
     lappend lines ""
     lappend lines "* mean current over the last 100 ns, after 100 ns to settle"
     lappend lines ".tran 100p 200n 0 1n"
     lappend lines ""
     lappend lines ".control"
     lappend lines "set num_threads=1"
-    lappend lines "save v(vdd) i(vdd)"
+    lappend lines "save [join [list v(vdd) i(vdd) {*}[start_saves]]]"
     foreach node [cell_saves] { lappend lines "save $node" }
     lappend lines "run"
-    lappend lines "let half = v(vdd)\[0\] / 2"
+    lappend lines "let half = v(vdd)\[length(v(vdd)) - 1\] / 2"
     lappend lines "let cell_errors = 0"
+    lappend lines "let start_errors = 0"
     lappend lines "let missing = 0"
+    lappend lines {*}[start_checks]
     lappend lines {*}[cell_checks [start_memory] 199.9e-9]
     lappend lines {*}[measure i_mean "meas tran i_mean avg i(vdd) from=100n to=200n"]
     lappend lines {*}[missing_lines]
     lappend lines "let i_leak_ua = -i_mean * 1e6"
     lappend lines "echo \"cell_errors = \$&cell_errors\""
-    lappend lines "* a cell that lost its level voids the run"
-    lappend lines "if cell_errors eq 0"
+    lappend lines "echo \"start_errors = \$&start_errors\""
+    lappend lines "* a cell that lost its level, or a wrong start, voids the run"
+    lappend lines "if cell_errors + start_errors eq 0"
     lappend lines "echo \"i_leak_ua = \$&i_leak_ua\""
     lappend lines "end"
     lappend lines "shell tclsh \$ROOT/scripts/cpu_seconds.tcl"

@@ -136,6 +136,75 @@ test rw-bits {the rw list reads 128 bits at mux position 0} -body {
 
 
 # ------------------------------------------------------------------
+# Start state
+# ------------------------------------------------------------------
+
+# The pwl times of a source line, in seconds
+proc pwl_times {line} {
+    regexp {pwl\(([^)]*)\)} $line -> points
+    set times {}
+    foreach {time value} $points {
+        lappend times [expr {[string map {n e-9} $time] * 1.0}]
+    }
+    return $times
+}
+
+proc deck_line {text pattern} {
+    foreach line [split $text \n] {
+        if {[string match $pattern $line]} { return $line }
+    }
+    error "no line matches $pattern"
+}
+
+test start-hold-one {a cell that starts at 1 is held with q at VDD and qb at ground} -body {
+    set lines [bench::start_state]
+    list [bench::start_bit 0 2] \
+        [lsearch -inline $lines "shold_0_2_q *"] [lsearch -inline $lines "shold_0_2_qb *"]
+} -result {1 {shold_0_2_q xdut.xarray.xcol2.xcell0.q vdd hold 0 start_hold} {shold_0_2_qb xdut.xarray.xcol2.xcell0.qb 0 hold 0 start_hold}}
+
+test start-hold-zero {a cell that starts at 0 is held the other way round} -body {
+    set lines [bench::start_state]
+    list [bench::start_bit 0 0] \
+        [lsearch -inline $lines "shold_0_0_q *"] [lsearch -inline $lines "shold_0_0_qb *"]
+} -result {0 {shold_0_0_q xdut.xarray.xcol0.xcell0.q 0 hold 0 start_hold} {shold_0_0_qb xdut.xarray.xcol0.xcell0.qb vdd hold 0 start_hold}}
+
+test start-hold-every-node {both nodes of all 256 cells and four latches, once each} -body {
+    set nodes {}
+    foreach line [lsearch -all -inline [bench::start_state] "shold_*"] {
+        lappend nodes [lindex $line 1]
+    }
+    list [llength $nodes] [llength [lsort -unique $nodes]] \
+        [lsearch -inline [bench::start_state] "shold_dout3_lb *"]
+} -result {520 520 {shold_dout3_lb xdut.xdout3.lb vdd hold 0 start_hold}}
+
+# Supply up, then switches open, then reset released, then the first edge
+test start-order {the supply is up before the switches open, and both before reset ends} -body {
+    set text [bench::rw_deck]
+    set ramp [lindex [pwl_times [deck_line $text "vdd vdd 0 *"]] end]
+    set bench_ramp [lindex [pwl_times [deck_line $text "vbench vddb 0 *"]] end]
+    lassign [pwl_times [deck_line $text "vhold hold 0 *"]] -> opening open
+    lassign [pwl_times [deck_line $text "vrst rst_source 0 *"]] -> reset
+    list [expr {$ramp == $bench_ramp}] [expr {$ramp < $opening}] [expr {$open < $reset}] \
+        [expr {$reset < [bench::edge_time 0]}] [format %.2e $ramp] [format %.2e $open]
+} -result {1 1 1 1 1.00e-09 1.50e-09}
+
+test start-no-search {no deck sets an initial condition, and every supply starts at 0 V} -body {
+    set found {}
+    foreach maker {rw_deck walk_deck standby_deck} {
+        set text [bench::$maker]
+        lappend found [regexp -line -nocase {^\.ic|\muic\M} $text] \
+            [llength [regexp -all -line -inline {^v\S+ vddb? 0 pwl\(0 0 } $text]]
+    }
+    set found
+} -result {0 2 0 2 0 2}
+
+test start-checks {word lines are watched from the switches opening to the first edge} -body {
+    set lines [bench::start_checks]
+    list [lsearch -inline $lines "meas tran word_line max v(xdut.WL15) *"] \
+        [llength [lsearch -all $lines "let start_errors = *"]]
+} -result {{meas tran word_line max v(xdut.WL15) from=1.500n to=4.900n} 277}
+
+# ------------------------------------------------------------------
 # Committed decks
 # ------------------------------------------------------------------
 

@@ -4,9 +4,10 @@
 
 # Each test runs the .tran line and the .control block of a generated
 # deck, as committed, on a stand-in circuit of sources. The stand-in gives
-# the nets that the deck reads (CLK, Q0 to Q3, the 256 cells, the supply
-# and, for walk, BL0, BLB0 and WL0) known levels and edges, with one thing
-# changed per test, and the test reads the figures that the deck prints.
+# the nets that the deck reads (CLK, Q0 to Q3, the 256 cells, the word
+# lines, PRE_N, the supply and, for walk, BL0 and BLB0) known levels and
+# edges, with one thing changed per test, and the test reads the figures
+# that the deck prints.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -52,13 +53,18 @@ proc volts {level} {
 # Q of every bit over the cycles, from the expected Q of each cycle.
 # Options: delay (CLK to Q of every read), slow {cycle bit delay ...},
 # wrong {cycle bit ...} (that read gives the other value), glitch
-# {cycle bit ...} (a 200 ps pulse 2 ns into that cycle), stuck (Q stays 0).
+# {cycle bit ...} (a 200 ps pulse 2 ns into that cycle), stuck (Q stays 0),
+# high_start {bit ...} (Q starts high and falls 50 ps before the first edge).
 proc q_sources {expected options} {
     set delay [dict get $options delay]
     set lines {}
     for {set bit 0} {$bit < 4} {incr bit} {
         set level 0
         set points [list 0 0]
+        if {$bit in [dict get $options high_start]} {
+            set fall [expr {[bench::edge_time 0] - 50e-12}]
+            set points [list 0 1.2 [expr {$fall - 25e-12}] 1.2 $fall 0]
+        }
         set index 0
         foreach cycle $expected {
             lassign $cycle kind word data q
@@ -98,23 +104,53 @@ proc q_sources {expected options} {
     return $lines
 }
 
-# Every cell at the contents that the cycles leave, full level, unless
-# cells {row column q qb ...} sets it otherwise
+# Every cell at the start pattern until the first clock edge and at the
+# contents that the cycles leave after it, full level, unless start_cells
+# or cells {row column q qb ...} sets it otherwise
 proc cell_sources {memory options} {
+    set start [bench::start_memory]
+    set edge [bench::edge_time 0]
     set lines {}
     for {set row 0} {$row < 16} {incr row} {
         for {set column 0} {$column < 16} {incr column} {
-            set q [volts [dict get $memory $row,$column]]
-            set qb [expr {1.2 - $q}]
-            foreach {cell_row cell_column cell_q cell_qb} [dict get $options cells] {
-                if {$cell_row == $row && $cell_column == $column} {
-                    set q $cell_q
-                    set qb $cell_qb
+            set levels {}
+            foreach {contents key} [list $start start_cells $memory cells] {
+                set q [volts [dict get $contents $row,$column]]
+                set qb [expr {1.2 - $q}]
+                foreach {cell_row cell_column cell_q cell_qb} [dict get $options $key] {
+                    if {$cell_row == $row && $cell_column == $column} {
+                        set q $cell_q
+                        set qb $cell_qb
+                    }
                 }
+                lappend levels $q $qb
             }
+            lassign $levels start_q start_qb q qb
             set node [bench::cell_node $row $column]
-            lappend lines "vc${row}_${column}q $node.q 0 $q"
-            lappend lines "vc${row}_${column}qb $node.qb 0 $qb"
+            set after [expr {$edge + 50e-12}]
+            foreach name {q qb} {
+                set from [set start_$name]
+                set to [set $name]
+                set source [expr {$from == $to ? $to : "pwl(0 $from $edge $from $after $to)"}]
+                lappend lines "vc${row}_${column}$name $node.$name 0 $source"
+            }
+        }
+    }
+    return $lines
+}
+
+# Word lines and PRE_N held low, except those that the extra lines drive
+proc control_sources {extra} {
+    set nets {xdut.PRE_N}
+    for {set row 0} {$row < 16} {incr row} { lappend nets xdut.WL$row }
+    set lines {}
+    foreach net $nets {
+        set driven 0
+        foreach line $extra {
+            if {[lindex $line 1] eq $net} { set driven 1 }
+        }
+        if {!$driven} {
+            lappend lines "v_[string map {. _} $net] $net 0 0"
         }
     }
     return $lines
@@ -125,15 +161,16 @@ proc cell_sources {memory options} {
 # stand-in, to take a net away)
 proc standin {memory expected clock options} {
     set options [dict merge \
-        {delay 1e-9 slow {} wrong {} glitch {} cells {} load {} extra {} rename {}} \
+        {delay 1e-9 slow {} wrong {} glitch {} high_start {} cells {} start_cells {} load {} extra {} rename {}} \
         $options]
     set lines [list ".param vdd=1.2" "vdd vdd 0 {vdd}"]
     lappend lines {*}[dict get $options load]
     if {$clock ne ""} {
         lappend lines "vclk CLK 0 $clock"
-        lappend lines {*}[q_sources $expected $options]
     }
+    lappend lines {*}[q_sources $expected $options]
     lappend lines {*}[cell_sources $memory $options]
+    lappend lines {*}[control_sources [dict get $options extra]]
     lappend lines {*}[dict get $options extra]
     return [string map [dict get $options rename] [join $lines \n]]
 }
@@ -273,6 +310,70 @@ test rw-missing-cell {a cell node that is not in the circuit stops the run} -bod
     lassign [run_deck rw {rename {xdut.xarray.xcol9.xcell4.qb xdut.xarray.xcol9.xcell4.qx}}] \
         code figures errors
     list $code [dict exists $figures bits_correct] $errors
+} -result {1 0 {{error: 2 measurements failed}}}
+
+# ------------------------------------------------------------------
+# Start state
+# ------------------------------------------------------------------
+
+# A cell that starts at 1 and one that starts at 0, both in column 7,
+# which the rw cycles never write
+proc start_cell {level} {
+    for {set row 0} {$row < 16} {incr row} {
+        if {[bench::start_bit $row 7] == $level} {
+            return [list $row 7]
+        }
+    }
+    error "no cell starts at $level in column 7"
+}
+
+set start_names {bits_correct start_errors cell_errors}
+
+test rw-start-lost-one {a cell that starts at 0 instead of 1 is one start error} -body {
+    lassign [start_cell 1] row column
+    lassign [run_deck rw [list start_cells [list $row $column 0 1.2]]] code figures
+    list $code [rounded $figures $::start_names]
+} -result {0 {127.00 1.00 0.00}}
+
+test rw-start-lost-zero {a cell that starts at 1 instead of 0 is one start error} -body {
+    lassign [start_cell 0] row column
+    lassign [run_deck rw [list start_cells [list $row $column 1.2 0]]] code figures
+    list $code [rounded $figures $::start_names]
+} -result {0 {127.00 1.00 0.00}}
+
+test rw-start-weak {a cell short of 0.8 VDD at the first edge is one start error} -body {
+    lassign [start_cell 1] row column
+    lassign [run_deck rw [list start_cells [list $row $column 1.05 0.15]]] code figures
+    list $code [rounded $figures $::start_names]
+} -result {0 {127.00 1.00 0.00}}
+
+# The switches open at 1.5 ns; a word line may float up before, not after
+test rw-start-word-line {a word line up after the switches open is one start error} -body {
+    set extra {"vwl7 xdut.WL7 0 pwl(0 0 2n 0 2.05n 1.2 2.2n 1.2 2.25n 0)"}
+    lassign [run_deck rw [list extra $extra]] code figures
+    list $code [rounded $figures $::start_names]
+} -result {0 {127.00 1.00 0.00}}
+
+test rw-start-ramp {a word line up during the ramp, with the cells held, is no error} -body {
+    set extra {"vwl7 xdut.WL7 0 pwl(0 0 0.5n 0 0.55n 1.2 1.2n 1.2 1.25n 0)"}
+    lassign [run_deck rw [list extra $extra]] code figures
+    list $code [rounded $figures $::start_names]
+} -result {0 {128.00 0.00 0.00}}
+
+test rw-start-precharge {precharge off at the first edge is one start error} -body {
+    set extra {"vpre xdut.PRE_N 0 pwl(0 0 4n 0 4.05n 1.2)"}
+    lassign [run_deck rw [list extra $extra]] code figures
+    list $code [rounded $figures $::start_names]
+} -result {0 {127.00 1.00 0.00}}
+
+test rw-start-q {Q high at the first edge is one start error} -body {
+    lassign [run_deck rw {high_start 2}] code figures
+    list $code [rounded $figures {bits_correct start_errors q_changes}]
+} -result {0 {127.00 1.00 0.00}}
+
+test rw-missing-word-line {a word line that is not in the circuit stops the run} -body {
+    lassign [run_deck rw {rename {xdut.WL9 xdut.WLx}}] code figures errors
+    list $code [dict exists $figures bits_correct] $errors
 } -result {1 0 {{error: 1 measurements failed}}}
 
 # ------------------------------------------------------------------
@@ -356,6 +457,12 @@ test standby-missing-cell {a cell node that is not in the circuit stops the run}
         rename {xdut.xarray.xcol15.xcell15.qb xdut.xarray.xcol15.xcell15.qx}]] \
         code figures errors
     list $code [dict exists $figures i_leak_ua] $errors
-} -result {1 0 {{error: 1 measurements failed}}}
+} -result {1 0 {{error: 2 measurements failed}}}
+
+test standby-start {a word line up after the switches open voids the figure} -body {
+    set extra {"vwl0 xdut.WL0 0 pwl(0 0 3n 0 3.05n 1.2 3.2n 1.2 3.25n 0)"}
+    lassign [run_deck standby [list load $::standby_load extra $extra]] code figures
+    list $code [rounded $figures {i_leak_ua start_errors cell_errors}]
+} -result {0 {missing 1.00 0.00}}
 
 cleanupTests
