@@ -12,6 +12,24 @@ set size(read_w)        1.0
 set size(write_w)       1.5
 set size(column_l)      0.13
 
+set size(input_precharge_w)  0.5
+set size(input_precharge_l)  0.13
+set size(stabilizer_w)       1.0
+set size(stabilizer_l)       0.13
+set size(latch_p_w)          1.0
+set size(latch_p_l)          0.2
+set size(output_precharge_w) 0.5
+set size(output_precharge_l) 0.13
+set size(inverter_p_w)       1.0
+set size(inverter_n_w)       0.5
+set size(inverter_l)         0.13
+set size(latch_n_w)          2.0
+set size(latch_n_l)          0.3
+set size(input_w)            2.5
+set size(input_l)            0.4
+set size(tail_w)             3.0
+set size(tail_l)             0.13
+
 # ------------------------------------------------------------------
 # Slice frame and kit rules (um)
 # ------------------------------------------------------------------
@@ -22,6 +40,19 @@ set width        [expr {$pitch * $columns}]
 set bl_x         0.5
 set blb_x        2.1
 set track        0.41
+
+# Metal2 and Metal4 columns of the nets that leave their rows
+set riser_x(VSS)      1.3
+set riser_x(PRE_N)    2.6
+set riser_x(SBL)      3.1
+set riser_x(INT1)     3.6
+set riser_x(O1)       4.1
+set riser_x(SAE)      4.6
+set riser_x(O2)       6.3
+set riser_x(INT2)     6.8
+set riser_x(SBLB)     7.3
+set riser_x(VDD_LINK) 7.8
+set riser_x(VDD)      9.1
 
 set rule(contact)      0.16
 set rule(contact_diff) 0.07
@@ -38,7 +69,8 @@ proc snap {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -54,12 +86,13 @@ proc strip {kind left bottom width length nets} {
     set right [expr {$left + [strip_length $contacts $gates $length]}]
     rect ${kind}diff $left $bottom $right $top
     set x [expr {$left + 0.07}]
+    set half [expr {max(0.08, ceil(0.045 / ($width - 0.04) * 200.0) / 200.0)}]
     set centres {}
     set index 0
     foreach net $nets {
         if {$index % 2 == 0} {
             rect ${kind}dc $x [expr {$bottom + 0.07}] [expr {$x + 0.16}] [expr {$top - 0.07}]
-            rect m1 $x [expr {$bottom + 0.02}] [expr {$x + 0.16}] [expr {$top - 0.02}]
+            rect m1 [expr {$x + 0.08 - $half}] [expr {$bottom + 0.02}] [expr {$x + 0.08 + $half}] [expr {$top - 0.02}]
             lappend centres [expr {$x + 0.08}]
             set x [expr {$x + 0.16 + 0.11}]
         } else {
@@ -104,7 +137,35 @@ proc stub {x y1 y2} {
 }
 
 proc track {y x1 x2} {
-    rect m3 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+    rect m3 [expr {min($x1, $x2)}] [expr {$y - 0.1}] [expr {max($x1, $x2)}] [expr {$y + 0.1}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    rect m4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Vertical Metal4 between two via centres
+proc riser {x y1 y2} {
+    rect m4 [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.15}]
+}
+
+# Supply rail on Metal1 over a row of taps
+proc rail {kind y} {
+    global width
+    rect m1 0 [expr {$y - 0.2}] $width [expr {$y + 0.2}]
+    rect ${kind}sd 0.3 [expr {$y - 0.15}] [expr {$width - 0.3}] [expr {$y + 0.15}]
+    rect ${kind}sc 0.37 [expr {$y - 0.08}] [expr {$width - 0.37}] [expr {$y + 0.08}]
+}
+
+# From a rail up to Metal4
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+    rect m2 [expr {$x - 0.36}] [expr {$y - 0.1}] [expr {$x + 0.36}] [expr {$y + 0.1}]
+    rect m3 [expr {$x - 0.36}] [expr {$y - 0.1}] [expr {$x + 0.36}] [expr {$y + 0.1}]
 }
 
 proc port_label {name layer x y} {
@@ -117,7 +178,7 @@ proc port_label {name layer x y} {
 # ------------------------------------------------------------------
 
 proc draw_columns {} {
-    global size pitch columns width bl_x blb_x track rule y
+    global size pitch columns width bl_x blb_x track rule y riser_x
     set l $size(column_l)
     set gate_left  [expr {$bl_x + 0.255}]
     set gate_right [expr {$blb_x - 0.255}]
@@ -128,14 +189,17 @@ proc draw_columns {} {
     rect psd 0.2 -0.5 [expr {$width - 0.2}] -0.2
     rect psc 0.27 -0.43 [expr {$width - 0.27}] -0.27
     port_label VSS m1 0.2 -0.35
+    stack $riser_x(VSS) -0.35
+    set y(vss_top) -0.35
 
     # write data tracks
-    set y_wbl  -0.35
-    set y_wblb -0.76
-    track $y_wbl  0.3 [expr {$width - 0.3}]
-    track $y_wblb 0.3 [expr {$width - 0.3}]
-    port_label WBL  m3 0.4 $y_wbl
-    port_label WBLB m3 0.4 $y_wblb
+    set y_wbl  -0.9
+    set y_wblb -1.31
+    set inner [expr {$bl_x + 0.36}]
+    track $y_wbl  $inner [expr {$width - $inner}]
+    track $y_wblb $inner [expr {$width - $inner}]
+    port_label WBL  m3 [expr {$inner + 0.1}] $y_wbl
+    port_label WBLB m3 [expr {$inner + 0.1}] $y_wblb
 
     # write mux
     set top -1.0
@@ -269,12 +333,405 @@ proc draw_columns {} {
         port_label BLB$i m2 [expr {$cx + $blb_x}] -0.1
     }
 
-    track $y_sbl  0.3 [expr {$width - 0.3}]
-    track $y_sblb 0.3 [expr {$width - 0.3}]
-    set y(sbl) $y_sbl
-    set y(sblb) $y_sblb
-    set y(well_top) $well_top
-    set y(columns_bottom) [expr {$y_sblb - 0.1}]
+    track $y_sbl  $inner [expr {$width - $inner}]
+    track $y_sblb $inner [expr {$width - $inner}]
+    set y(sbl)       $y_sbl
+    set y(sblb)      $y_sblb
+    set y(precharge) $y_precharge
+    set y(well_top)  $well_top
+    set y(vdd_top)   [expr {$rail_top - 0.2}]
+}
+
+# ------------------------------------------------------------------
+# Amplifier
+# ------------------------------------------------------------------
+
+proc island_width {length nets} {
+    set contacts [expr {([llength $nets] + 1) / 2}]
+    return [strip_length $contacts [expr {[llength $nets] / 2}] $length]
+}
+
+# Left edges of islands {length nets} placed side by side about a centre
+proc lefts {centre islands} {
+    set total -0.21
+    foreach one $islands {
+        set total [expr {$total + [island_width {*}$one] + 0.21}]
+    }
+    set x [expr {$centre - $total / 2.0}]
+    set found {}
+    foreach one $islands {
+        lappend found $x
+        set x [expr {$x + [island_width {*}$one] + 0.21}]
+    }
+    return $found
+}
+
+proc island {kind left top width length nets} {
+    return [strip $kind $left [expr {$top - $width}] $width $length $nets]
+}
+
+# Contact strip of a net carried up or down to a pad level
+proc extend {x from to} {
+    rect m1 [expr {$x - 0.08}] [expr {min($from, $to)}] [expr {$x + 0.08}] [expr {max($from, $to)}]
+}
+
+# Metal2 from a via at y_from to the channel track of the net
+proc drop {channel net x y_from {landing 1}} {
+    upvar #0 tracks_$channel tracks spans_$channel spans
+    via1 $x $y_from
+    stub $x $y_from $tracks($net)
+    if {$landing} { via2 $x $tracks($net) }
+    lappend spans($net) $x
+}
+
+proc lay_tracks {channel} {
+    upvar #0 tracks_$channel tracks spans_$channel spans
+    foreach net [array names spans] {
+        set xs [lsort -real $spans($net)]
+        track $tracks($net) [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]
+    }
+}
+
+proc draw_amplifier {plain} {
+    global size width y riser_x
+    set x0 [expr {$width / 2.0}]
+    foreach channel {c1 c2 c3 c4 c5 c6} {
+        global tracks_$channel spans_$channel
+        array unset tracks_$channel
+        array unset spans_$channel
+    }
+
+    # VDD rail under the column tracks
+    set v1 [expr {$y(sblb) - 0.7}]
+    rail n $v1
+    via1 $riser_x(VDD_LINK) $y(vdd_top)
+    stub $riser_x(VDD_LINK) $y(vdd_top) $v1
+    via1 $riser_x(VDD_LINK) $v1
+    stack $riser_x(VDD) $v1
+
+    # input precharge
+    set l $size(input_precharge_l)
+    set nets {VDD g SBL g SBLB g VDD}
+    set top [expr {$v1 - 0.55}]
+    set bottom [expr {$top - $size(input_precharge_w)}]
+    set mid [expr {($top + $bottom) / 2.0}]
+    set c [strip p [expr {$x0 - [island_width $l $nets] / 2.0}] $bottom $size(input_precharge_w) $l $nets]
+    foreach index {0 6} { extend [lindex $c $index] [expr {$top - 0.1}] $v1 }
+    foreach index {2 4} net {sbl sblb} {
+        via1 [lindex $c $index] $mid
+        stub [lindex $c $index] $mid $y($net)
+        via2 [lindex $c $index] $y($net)
+    }
+    set pad [expr {$bottom - 0.33}]
+    rect poly [expr {$riser_x(PRE_N) - 0.15}] [expr {$pad - 0.15}] [expr {[lindex $c 5] + $l / 2.0}] [expr {$pad + 0.15}]
+    foreach index {1 3 5} { gate_to [lindex $c $index] $l $bottom $pad }
+    poly_contact $riser_x(PRE_N) $pad
+    via1 $riser_x(PRE_N) $pad
+    stub $riser_x(PRE_N) $pad $y(precharge)
+    via2 $riser_x(PRE_N) $y(precharge)
+
+    # stabilizers, ABBA with dummies, gates strapped up
+    set l $size(stabilizer_l)
+    set w [expr {$size(stabilizer_w) / 2.0}]
+    set stabilizers [list {VDD g VDD} {SBLB g INT1} {INT2 g SBL} {SBL g INT2} {INT1 g SBLB} {VDD g VDD}]
+    set gate_nets {VDD SBL SBLB SBLB SBL VDD}
+    set islands {}
+    foreach nets $stabilizers { lappend islands [list $l $nets] }
+    set gates {}
+    set top [expr {$bottom - 2.03}]
+    set bottom [expr {$top - $w}]
+    set mid [expr {($top + $bottom) / 2.0}]
+    set pad [expr {$top + 0.33}]
+    array set tracks_c1 [list SBL [expr {$pad + 0.6}] SBLB [expr {$pad + 1.01}] VDD [expr {$pad + 1.42}]]
+    array set tracks_c2 [list SBL [expr {$bottom - 0.45}] SBLB [expr {$bottom - 0.86}] \
+        INT1 [expr {$bottom - 1.27}] INT2 [expr {$bottom - 1.68}]]
+    set v2 [expr {$bottom - 0.7}]
+    rail n $v2
+    stack $riser_x(VDD) $v2
+    foreach left [lefts $x0 $islands] nets $stabilizers gate $gate_nets {
+        set c [island p $left $top $w $l $nets]
+        if {$gate eq "VDD"} {
+            gate_to [lindex $c 1] $l $top $pad
+            poly_contact [lindex $c 1] $pad
+            rect m1 [expr {[lindex $c 0] - 0.08}] [expr {$top - 0.1}] \
+                [expr {[lindex $c 2] + 0.08}] [expr {$pad + 0.155}]
+            foreach index {0 2} { extend [lindex $c $index] [expr {$bottom + 0.1}] $v2 }
+            continue
+        }
+        gate_to [lindex $c 1] $l $top $pad
+        poly_contact [lindex $c 1] $pad
+        set strap [expr {$plain ? "VDD" : $gate}]
+        via1 [lindex $c 1] $pad
+        stub [lindex $c 1] $pad $tracks_c1($strap)
+        via2 [lindex $c 1] $tracks_c1($strap)
+        foreach index {0 2} { drop c2 [lindex $nets $index] [lindex $c $index] $mid }
+        lappend gates [lindex $c 1]
+    }
+    foreach net {SBL SBLB VDD} {
+        set xs [lsort -real [concat $gates $riser_x($net)]]
+        track $tracks_c1($net) [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]
+    }
+    lappend spans_c2(SBL) $riser_x(SBL)
+    lappend spans_c2(SBLB) $riser_x(SBLB)
+    lappend spans_c2(INT1) $riser_x(INT1)
+    lappend spans_c2(INT2) $riser_x(INT2)
+    lay_tracks c2
+
+    # latch PMOS, interdigitated, cross-coupled through poly bars
+    set l $size(latch_p_l)
+    set w [expr {$size(latch_p_w) / 2.0}]
+    set nets {O1 g VDD g O2}
+    set top [expr {$v2 - 1.1}]
+    set bottom [expr {$top - $w}]
+    set mid [expr {($top + $bottom) / 2.0}]
+    array set tracks_c3 [list O1 [expr {$bottom - 0.95}] O2 [expr {$bottom - 1.36}] SAE [expr {$bottom - 1.98}]]
+    foreach left [lefts $x0 [list [list $l $nets] [list $l $nets]]] {
+        set c [island p $left $top $w $l $nets]
+        lassign $c o1 a vdd b o2
+        extend $vdd [expr {$top - 0.1}] $v2
+        set up [expr {$top + 0.51}]
+        rect poly [expr {$a - $l / 2.0}] [expr {$up - 0.15}] [expr {$o2 + 0.15}] [expr {$up + 0.15}]
+        gate_to $a $l $top $up
+        poly_contact $o2 $up
+        extend $o2 [expr {$top - 0.1}] $up
+        set down [expr {$bottom - 0.51}]
+        rect poly [expr {$o1 - 0.15}] [expr {$down - 0.15}] [expr {$b + $l / 2.0}] [expr {$down + 0.15}]
+        gate_to $b $l $bottom $down
+        poly_contact $o1 $down
+        extend $o1 [expr {$bottom + 0.1}] $down
+        drop c3 O1 $o1 $mid
+        drop c3 O2 $o2 $mid
+    }
+
+    # NMOS latch and output inverters: left edges shared with the PMOS inverters
+    set n_islands [list [list $size(inverter_l) {SO g VSS}] \
+        [list $size(latch_n_l) {INT1 g O1}] [list $size(latch_n_l) {O2 g INT2}] \
+        [list $size(latch_n_l) {INT1 g O1}] [list $size(latch_n_l) {O2 g INT2}] \
+        [list $size(inverter_l) {VSS g SOB}]]
+    set n_lefts [lefts $x0 $n_islands]
+
+    # output precharge and PMOS inverters
+    set pad [expr {$tracks_c3(SAE) - 0.6}]
+    set top [expr {$pad - 0.33}]
+    set l $size(inverter_l)
+    set c [island p [lindex $n_lefts 0] $top $size(inverter_p_w) $l {SO g VDD}]
+    lassign $c so gate vdd
+    set so_mid [expr {$top - $size(inverter_p_w) / 2.0}]
+    gate_to $gate $l $top $pad
+    poly_contact $gate $pad
+    drop c3 O1 $gate $pad
+    set left_vdd $vdd
+    set c [island p [lindex $n_lefts 5] $top $size(inverter_p_w) $l {VDD g SOB}]
+    lassign $c vdd gate sob
+    gate_to $gate $l $top $pad
+    poly_contact $gate $pad
+    drop c3 O2 $gate $pad
+    set right_vdd $vdd
+    set l $size(output_precharge_l)
+    set nets {O2 g VDD g O1}
+    set c [island p [expr {$x0 - [island_width $l $nets] / 2.0}] $top $size(output_precharge_w) $l $nets]
+    lassign $c o2 a vdd b o1
+    set mid [expr {$top - $size(output_precharge_w) / 2.0}]
+    rect poly [expr {$a - $l / 2.0}] [expr {$pad - 0.15}] [expr {$b + $l / 2.0}] [expr {$pad + 0.15}]
+    foreach gate [list $a $b] { gate_to $gate $l $top $pad }
+    poly_contact $vdd $pad
+    drop c3 SAE $vdd $pad
+    drop c3 O2 $o2 $mid 0
+    drop c3 O1 $o1 $mid 0
+    foreach net {O1 O2} {
+        set xs [lsort -real $spans_c3($net)]
+        foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+            if {$x2 - $x1 < 0.41} {
+                rect m2 [expr {$x1 - 0.1}] [expr {$tracks_c3($net) - 0.15}] \
+                    [expr {$x2 + 0.1}] [expr {$tracks_c3($net) + 0.15}]
+            }
+        }
+    }
+    foreach net {O1 O2 SAE} { lappend spans_c3($net) $riser_x($net) }
+    lay_tracks c3
+    via3 $riser_x(O1) $tracks_c3(O1)
+    via3 $riser_x(O2) $tracks_c3(O2)
+    via3 $riser_x(SAE) $tracks_c3(SAE)
+
+    # VDD rail at the well edge
+    set inverter_bottom [expr {$top - $size(inverter_p_w)}]
+    set n_top [expr {$inverter_bottom - 1.4}]
+    set v3 [expr {$n_top + 0.9}]
+    rail n $v3
+    stack $riser_x(VDD) $v3
+    foreach x [list $left_vdd $vdd $right_vdd] { extend $x [expr {$top - 0.1}] $v3 }
+    set y(well_bottom) [expr {$n_top + 0.4}]
+
+    # NMOS latch and inverters
+    set top $n_top
+    array set tracks_c4 [list O1 [expr {$top + 0.95}] O2 [expr {$top + 1.36}]]
+    set pad [expr {$top + 0.33}]
+    set latch {}
+    foreach left $n_lefts one $n_islands index {0 1 2 3 4 5} {
+        lassign $one l nets
+        if {$index == 0 || $index == 5} {
+            set w $size(inverter_n_w)
+        } else {
+            set w [expr {$size(latch_n_w) / 2.0}]
+        }
+        lappend latch [island n $left $top $w $l $nets]
+    }
+    set latch_mid [expr {$top - $size(latch_n_w) / 4.0}]
+    set inverter_mid [expr {$top - $size(inverter_n_w) / 2.0}]
+    set bottom [expr {$top - $size(latch_n_w) / 2.0}]
+    set l $size(latch_n_l)
+    foreach index {1 3} {
+        lassign [lindex $latch $index] int1 a o1
+        lassign [lindex $latch [expr {$index + 1}]] o2 b int2
+        gate_to $a $l $top $pad
+        poly_contact $a $pad
+        rect m1 [expr {$a - 0.15}] [expr {$pad - 0.155}] [expr {$o2 + 0.08}] [expr {$pad + 0.155}]
+        extend $o2 [expr {$top - 0.1}] $pad
+        set down [expr {$bottom - 0.33}]
+        gate_to $b $l $bottom $down
+        poly_contact $b $down
+        rect m1 [expr {$o1 - 0.08}] [expr {$down - 0.155}] [expr {$b + 0.15}] [expr {$down + 0.155}]
+        extend $o1 [expr {$bottom + 0.1}] $down
+        drop c4 O1 $o1 $latch_mid
+        drop c4 O2 $o2 $latch_mid
+    }
+    set l $size(inverter_l)
+    lassign [lindex $latch 0] so gate left_vss
+    set jog [expr {[lindex $n_lefts 1] - 0.125}]
+    gate_to $gate $l $top $pad
+    poly_contact $gate $pad
+    rect m1 [expr {$gate - 0.15}] [expr {$pad - 0.155}] [expr {$jog + 0.105}] [expr {$pad + 0.155}]
+    drop c4 O1 $jog $pad
+    via1 $so $inverter_mid
+    stub $so $so_mid $inverter_mid
+    port_label SO m2 $so [expr {$inverter_mid + 0.6}]
+    lassign [lindex $latch 5] right_vss gate sob
+    set jog [expr {[lindex $n_lefts 5] - 0.21 + 0.125}]
+    gate_to $gate $l $top $pad
+    poly_contact $gate $pad
+    rect m1 [expr {$jog - 0.105}] [expr {$pad - 0.155}] [expr {$gate + 0.15}] [expr {$pad + 0.155}]
+    drop c4 O2 $jog $pad
+    via1 $sob $inverter_mid
+    stub $sob $so_mid $inverter_mid
+    port_label SOB m2 $sob [expr {$inverter_mid + 0.6}]
+    foreach x [list $so $sob] { via1 $x $so_mid }
+    lappend spans_c4(O1) $riser_x(O1)
+    lappend spans_c4(O2) $riser_x(O2)
+    lay_tracks c4
+    foreach net {O1 O2} {
+        via3 $riser_x($net) $tracks_c4($net)
+        riser $riser_x($net) $tracks_c3($net) $tracks_c4($net)
+    }
+
+    # VSS rail between latch and input pair
+    set r5 [expr {$bottom - 0.9}]
+    rail p $r5
+    stack $riser_x(VSS) $r5
+    riser $riser_x(VSS) $y(vss_top) $r5
+    foreach x [list $left_vss $right_vss] { extend $x [expr {$top - $size(inverter_n_w) + 0.1}] $r5 }
+    array set tracks_c5 [list INT1 [expr {$bottom - 0.25}] INT2 [expr {$bottom - 0.66}] SBL [expr {$bottom - 1.28}]]
+    foreach index {1 3} {
+        drop c5 INT1 [lindex [lindex $latch $index] 0] $latch_mid
+        drop c5 INT2 [lindex [lindex $latch [expr {$index + 1}]] 2] $latch_mid
+    }
+
+    # input pair, ABBA with shorted dummies
+    set l $size(input_l)
+    set w [expr {$size(input_w) / 2.0}]
+    set inputs [list {TAIL g TAIL g INT1} {INT2 g TAIL g INT2} {INT1 g TAIL g TAIL}]
+    set islands {}
+    foreach nets $inputs { lappend islands [list $l $nets] }
+    set top [expr {$tracks_c5(SBL) - 0.96}]
+    set bottom [expr {$top - $w}]
+    set mid [expr {($top + $bottom) / 2.0}]
+    set pair {}
+    foreach left [lefts $x0 $islands] nets $inputs {
+        lappend pair [island n $left $top $w $l $nets]
+    }
+    set r6 [expr {$bottom - 0.9}]
+    array set tracks_c6 [list SBLB [expr {$bottom - 0.93}] TAIL [expr {$bottom - 1.34}]]
+    rail p $r6
+    rect m1 0.1 $r6 0.5 $r5
+    rect m1 [expr {$width - 0.5}] $r6 [expr {$width - 0.1}] $r5
+    foreach c $pair nets $inputs {
+        foreach index {0 2 4} {
+            set net [lindex $nets $index]
+            if {$net eq "TAIL"} {
+                if {abs([lindex $c $index] - $x0) > 0.01} { drop c6 TAIL [lindex $c $index] $mid }
+            } else {
+                drop c5 $net [lindex $c $index] $mid
+            }
+        }
+    }
+    lassign [lindex $pair 0] tail dummy_left tail a_left int1
+    lassign [lindex $pair 1] int2 b_left tail b_right int2
+    lassign [lindex $pair 2] int1 a_right tail dummy_right tail
+    set up [expr {$top + 0.51}]
+    rect poly [expr {$a_left - $l / 2.0}] [expr {$up - 0.15}] [expr {$a_right + $l / 2.0}] [expr {$up + 0.15}]
+    foreach x [list $a_left $a_right] { gate_to $x $l $top $up }
+    poly_contact $x0 $up
+    drop c5 SBL $x0 $up
+    set down [expr {$bottom - 0.33}]
+    set sblb_x [expr {$x0 - 0.8}]
+    rect poly [expr {$sblb_x - 0.15}] [expr {$down - 0.15}] [expr {$b_right + $l / 2.0}] [expr {$down + 0.15}]
+    foreach x [list $b_left $b_right] { gate_to $x $l $bottom $down }
+    poly_contact $sblb_x $down
+    drop c6 SBLB $sblb_x $down
+    foreach c [list [lindex $pair 0] [lindex $pair 2]] x [list $dummy_left $dummy_right] {
+        set ends [expr {$x == $dummy_left ? [lrange $c 0 2] : [lrange $c 2 4]}]
+        gate_to $x $l $bottom $down
+        poly_contact $x $down
+        rect m1 [expr {[lindex $ends 0] - 0.08}] [expr {$down - 0.155}] \
+            [expr {[lindex $ends 2] + 0.08}] [expr {$down + 0.155}]
+        foreach end [list [lindex $ends 0] [lindex $ends 2]] { extend $end [expr {$bottom + 0.1}] $down }
+    }
+    lappend spans_c5(INT1) $riser_x(INT1)
+    lappend spans_c5(INT2) $riser_x(INT2)
+    lappend spans_c5(SBL) $riser_x(SBL)
+    lay_tracks c5
+
+    # tail
+    set l $size(tail_l)
+    set w [expr {$size(tail_w) / 2.0}]
+    set nets {VSS g TAIL g VSS}
+    set top [expr {$bottom - 1.4}]
+    set tail_bottom [expr {$top - $w}]
+    set c [island n [expr {$x0 - [island_width $l $nets] / 2.0}] $top $w $l $nets]
+    lassign $c vss_left a tail b vss_right
+    foreach x [list $vss_left $vss_right] { extend $x [expr {$top - 0.1}] $r6 }
+    via1 $x0 $mid
+    via1 $x0 [expr {$top - $w / 2.0}]
+    stub $x0 $mid [expr {$top - $w / 2.0}]
+    via2 $x0 $tracks_c6(TAIL)
+    lappend spans_c6(TAIL) $x0
+    lappend spans_c6(SBLB) $riser_x(SBLB)
+    lay_tracks c6
+    set pad [expr {$tail_bottom - 0.33}]
+    set y_sae [expr {$pad - 0.6}]
+    rect poly [expr {$a - $l / 2.0}] [expr {$pad - 0.15}] [expr {$b + $l / 2.0}] [expr {$pad + 0.15}]
+    foreach x [list $a $b] { gate_to $x $l $tail_bottom $pad }
+    poly_contact $x0 $pad
+    via1 $x0 $pad
+    stub $x0 $pad $y_sae
+    via2 $x0 $y_sae
+    track $y_sae 0 $width
+    port_label SAE m3 0.2 $y_sae
+
+    # risers between channels
+    riser $riser_x(SBL)  $y(sbl)  $tracks_c5(SBL)
+    riser $riser_x(SBLB) $y(sblb) $tracks_c6(SBLB)
+    foreach level [list $y(sbl) $tracks_c1(SBL) $tracks_c2(SBL) $tracks_c5(SBL)] { via3 $riser_x(SBL) $level }
+    foreach level [list $y(sblb) $tracks_c1(SBLB) $tracks_c2(SBLB) $tracks_c6(SBLB)] { via3 $riser_x(SBLB) $level }
+    foreach net {INT1 INT2} {
+        riser $riser_x($net) $tracks_c2($net) $tracks_c5($net)
+        via3 $riser_x($net) $tracks_c2($net)
+        via3 $riser_x($net) $tracks_c5($net)
+    }
+    riser $riser_x(SAE) $tracks_c3(SAE) $y_sae
+    via3 $riser_x(SAE) $y_sae
+    riser $riser_x(VDD) $v1 $v3
+    via3 $riser_x(VDD) $tracks_c1(VDD)
+    set y(bottom) [expr {$y_sae - 0.3}]
 }
 
 # ------------------------------------------------------------------
@@ -285,7 +742,8 @@ proc draw_slice {cell plain} {
     global width y
     load $cell
     draw_columns
-    rect nwell -0.0 [expr {$y(columns_bottom) - 0.5}] $width $y(well_top)
+    draw_amplifier $plain
+    rect nwell 0 $y(well_bottom) $width $y(well_top)
     file mkdir build/slice
     gds write build/slice/$cell.gds
 }
