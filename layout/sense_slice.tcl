@@ -442,9 +442,9 @@ proc draw_amplifier {plain} {
     set bottom [expr {$top - $w}]
     set mid [expr {($top + $bottom) / 2.0}]
     set pad [expr {$top + 0.33}]
-    array set tracks_c1 [list SBL [expr {$pad + 0.6}] SBLB [expr {$pad + 1.01}] VDD [expr {$pad + 1.42}]]
-    array set tracks_c2 [list SBL [expr {$bottom - 0.45}] SBLB [expr {$bottom - 0.86}] \
-        INT1 [expr {$bottom - 1.27}] INT2 [expr {$bottom - 1.68}]]
+    array set tracks_c1 [list SBL [expr {$pad + 0.6}] VDD [expr {$pad + 1.01}] SBLB [expr {$pad + 1.42}]]
+    array set tracks_c2 [list INT1 [expr {$bottom - 0.45}] SBL [expr {$bottom - 0.86}] \
+        SBLB [expr {$bottom - 1.27}] INT2 [expr {$bottom - 1.68}]]
     set v2 [expr {$bottom - 0.7}]
     rail n $v2
     stack $riser_x(VDD) $v2
@@ -564,7 +564,7 @@ proc draw_amplifier {plain} {
 
     # NMOS latch and inverters
     set top $n_top
-    array set tracks_c4 [list O1 [expr {$top + 0.95}] O2 [expr {$top + 1.36}]]
+    array set tracks_c4 [list O2 [expr {$top + 0.95}] O1 [expr {$top + 1.36}]]
     set pad [expr {$top + 0.33}]
     set latch {}
     foreach left $n_lefts one $n_islands index {0 1 2 3 4 5} {
@@ -649,7 +649,7 @@ proc draw_amplifier {plain} {
         lappend pair [island n $left $top $w $l $nets]
     }
     set r6 [expr {$bottom - 0.9}]
-    array set tracks_c6 [list SBLB [expr {$bottom - 0.93}] TAIL [expr {$bottom - 1.34}]]
+    array set tracks_c6 [list SBLB [expr {$bottom - 0.93}] TAIL [expr {$bottom - 1.55}]]
     rail p $r6
     rect m1 0.1 $r6 0.5 $r5
     rect m1 [expr {$width - 0.5}] $r6 [expr {$width - 0.1}] $r5
@@ -744,6 +744,9 @@ proc draw_slice {cell plain} {
     draw_columns
     draw_amplifier $plain
     rect nwell 0 $y(well_bottom) $width $y(well_top)
+    box 0 [snap $y(bottom)]um ${width}um 0
+    select area
+    move to 0 0
     file mkdir build/slice
     gds write build/slice/$cell.gds
 }
