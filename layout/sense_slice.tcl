@@ -753,4 +753,5 @@ proc draw_slice {cell plain} {
 
 drc off
 draw_slice sense_slice 0
+draw_slice sense_slice_plain 1
 quit -noprompt
