@@ -42,17 +42,18 @@ set blb_x        2.1
 set track        0.41
 
 # Metal2 and Metal4 columns of the nets that leave their rows
-set riser_x(VSS)      1.3
+set riser_x(VSS_TOP)  1.3
+set riser_x(VSS)      0.5
 set riser_x(PRE_N)    2.6
-set riser_x(SBL)      3.1
-set riser_x(INT1)     3.6
-set riser_x(O1)       4.1
-set riser_x(SAE)      4.6
-set riser_x(O2)       6.3
-set riser_x(INT2)     6.8
-set riser_x(SBLB)     7.3
+set riser_x(SBL)      2.0
+set riser_x(INT1)     2.9
+set riser_x(O1)       3.9
+set riser_x(SAE)      5.2
+set riser_x(O2)       6.5
+set riser_x(INT2)     7.5
+set riser_x(SBLB)     8.4
 set riser_x(VDD_LINK) 7.8
-set riser_x(VDD)      9.1
+set riser_x(VDD)      9.9
 
 set rule(contact)      0.16
 set rule(contact_diff) 0.07
@@ -137,7 +138,8 @@ proc stub {x y1 y2} {
 }
 
 proc track {y x1 x2} {
-    rect m3 [expr {min($x1, $x2)}] [expr {$y - 0.1}] [expr {max($x1, $x2)}] [expr {$y + 0.1}]
+    set grow [expr {max(0.0, (0.72 - abs($x2 - $x1)) / 2.0)}]
+    rect m3 [expr {min($x1, $x2) - $grow}] [expr {$y - 0.1}] [expr {max($x1, $x2) + $grow}] [expr {$y + 0.1}]
 }
 
 proc via3 {x y} {
@@ -160,12 +162,14 @@ proc rail {kind y} {
 }
 
 # From a rail up to Metal4
-proc stack {x y} {
+proc stack {x y {long h}} {
     via1 $x $y
     via2 $x $y
     via3 $x $y
-    rect m2 [expr {$x - 0.36}] [expr {$y - 0.1}] [expr {$x + 0.36}] [expr {$y + 0.1}]
-    rect m3 [expr {$x - 0.36}] [expr {$y - 0.1}] [expr {$x + 0.36}] [expr {$y + 0.1}]
+    set dx [expr {$long eq "h" ? 0.36 : 0.1}]
+    set dy [expr {$long eq "h" ? 0.1 : 0.36}]
+    rect m2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect m3 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
 proc port_label {name layer x y} {
@@ -189,7 +193,7 @@ proc draw_columns {} {
     rect psd 0.2 -0.5 [expr {$width - 0.2}] -0.2
     rect psc 0.27 -0.43 [expr {$width - 0.27}] -0.27
     port_label VSS m1 0.2 -0.35
-    stack $riser_x(VSS) -0.35
+    stack $riser_x(VSS_TOP) -0.35
     set y(vss_top) -0.35
 
     # write data tracks
@@ -351,17 +355,23 @@ proc island_width {length nets} {
     return [strip_length $contacts [expr {[llength $nets] / 2}] $length]
 }
 
-# Left edges of islands {length nets} placed side by side about a centre
-proc lefts {centre islands} {
-    set total -0.21
-    foreach one $islands {
-        set total [expr {$total + [island_width {*}$one] + 0.21}]
+# Left edges of islands {length nets} placed side by side about a centre.
+# Islands whose facing contacts carry the two nets of a pair stand wider
+# apart, since their stubs would otherwise couple the pair.
+proc lefts {centre islands {gaps {}}} {
+    set count [llength $islands]
+    for {set index [llength $gaps]} {$index < $count - 1} {incr index} {
+        lappend gaps 0.21
+    }
+    set total 0
+    foreach one $islands gap [concat 0 $gaps] {
+        set total [expr {$total + [island_width {*}$one] + $gap}]
     }
     set x [expr {$centre - $total / 2.0}]
     set found {}
-    foreach one $islands {
+    foreach one $islands gap [concat $gaps 0] {
         lappend found $x
-        set x [expr {$x + [island_width {*}$one] + 0.21}]
+        set x [expr {$x + [island_width {*}$one] + $gap}]
     }
     return $found
 }
@@ -448,7 +458,7 @@ proc draw_amplifier {plain} {
     set v2 [expr {$bottom - 0.7}]
     rail n $v2
     stack $riser_x(VDD) $v2
-    foreach left [lefts $x0 $islands] nets $stabilizers gate $gate_nets {
+    foreach left [lefts $x0 $islands {0.21 0.62 0.21 0.62 0.21}] nets $stabilizers gate $gate_nets {
         set c [island p $left $top $w $l $nets]
         if {$gate eq "VDD"} {
             gate_to [lindex $c 1] $l $top $pad
@@ -484,8 +494,8 @@ proc draw_amplifier {plain} {
     set top [expr {$v2 - 1.1}]
     set bottom [expr {$top - $w}]
     set mid [expr {($top + $bottom) / 2.0}]
-    array set tracks_c3 [list O1 [expr {$bottom - 0.95}] O2 [expr {$bottom - 1.36}] SAE [expr {$bottom - 1.98}]]
-    foreach left [lefts $x0 [list [list $l $nets] [list $l $nets]]] {
+    array set tracks_c3 [list O1 [expr {$bottom - 0.95}] O2 [expr {$bottom - 1.77}] SAE [expr {$bottom - 2.39}]]
+    foreach left [lefts $x0 [list [list $l $nets] [list $l $nets]] 0.41] {
         set c [island p $left $top $w $l $nets]
         lassign $c o1 a vdd b o2
         extend $vdd [expr {$top - 0.1}] $v2
@@ -508,7 +518,10 @@ proc draw_amplifier {plain} {
         [list $size(latch_n_l) {INT1 g O1}] [list $size(latch_n_l) {O2 g INT2}] \
         [list $size(latch_n_l) {INT1 g O1}] [list $size(latch_n_l) {O2 g INT2}] \
         [list $size(inverter_l) {VSS g SOB}]]
-    set n_lefts [lefts $x0 $n_islands]
+    set middle [expr {[island_width $size(input_l) {INT2 g TAIL g INT2}] - 0.6}]
+    # The middle INT contacts sit over those of the input pair, so that one
+    # Metal2 line joins both rows.
+    set n_lefts [lefts $x0 $n_islands [list 0.21 0.62 $middle 0.62 0.21]]
 
     # output precharge and PMOS inverters
     set pad [expr {$tracks_c3(SAE) - 0.6}]
@@ -555,16 +568,16 @@ proc draw_amplifier {plain} {
 
     # VDD rail at the well edge
     set inverter_bottom [expr {$top - $size(inverter_p_w)}]
-    set n_top [expr {$inverter_bottom - 1.4}]
+    set n_top [expr {$inverter_bottom - 1.81}]
     set v3 [expr {$n_top + 0.9}]
     rail n $v3
-    stack $riser_x(VDD) $v3
+    stack $riser_x(VDD) $v3 v
     foreach x [list $left_vdd $vdd $right_vdd] { extend $x [expr {$top - 0.1}] $v3 }
     set y(well_bottom) [expr {$n_top + 0.4}]
 
     # NMOS latch and inverters
     set top $n_top
-    array set tracks_c4 [list O2 [expr {$top + 0.95}] O1 [expr {$top + 1.36}]]
+    array set tracks_c4 [list O2 [expr {$top + 0.95}] O1 [expr {$top + 1.77}]]
     set pad [expr {$top + 0.33}]
     set latch {}
     foreach left $n_lefts one $n_islands index {0 1 2 3 4 5} {
@@ -626,10 +639,15 @@ proc draw_amplifier {plain} {
     # VSS rail between latch and input pair
     set r5 [expr {$bottom - 0.9}]
     rail p $r5
-    stack $riser_x(VSS) $r5
-    riser $riser_x(VSS) $y(vss_top) $r5
+    stack $riser_x(VSS) $r5 v
+    # The VSS riser steps out to the edge below the bit-lines, as far from
+    # SBL as the VDD riser is from SBLB.
+    riser $riser_x(VSS_TOP) $y(vss_top) $y(precharge)
+    rect m4 [expr {$riser_x(VSS) - 0.1}] [expr {$y(precharge) - 0.1}] \
+        [expr {$riser_x(VSS_TOP) + 0.1}] [expr {$y(precharge) + 0.1}]
+    riser $riser_x(VSS) $y(precharge) $r5
     foreach x [list $left_vss $right_vss] { extend $x [expr {$top - $size(inverter_n_w) + 0.1}] $r5 }
-    array set tracks_c5 [list INT1 [expr {$bottom - 0.25}] INT2 [expr {$bottom - 0.66}] SBL [expr {$bottom - 1.28}]]
+    array set tracks_c5 [list INT1 [expr {$bottom - 0.25}] SBL [expr {$bottom - 0.66}] INT2 [expr {$bottom - 1.07}]]
     foreach index {1 3} {
         drop c5 INT1 [lindex [lindex $latch $index] 0] $latch_mid
         drop c5 INT2 [lindex [lindex $latch [expr {$index + 1}]] 2] $latch_mid
@@ -641,11 +659,11 @@ proc draw_amplifier {plain} {
     set inputs [list {TAIL g TAIL g INT1} {INT2 g TAIL g INT2} {INT1 g TAIL g TAIL}]
     set islands {}
     foreach nets $inputs { lappend islands [list $l $nets] }
-    set top [expr {$tracks_c5(SBL) - 0.96}]
+    set top [expr {$tracks_c5(INT2) - 0.96}]
     set bottom [expr {$top - $w}]
     set mid [expr {($top + $bottom) / 2.0}]
     set pair {}
-    foreach left [lefts $x0 $islands] nets $inputs {
+    foreach left [lefts $x0 $islands {0.62 0.62}] nets $inputs {
         lappend pair [island n $left $top $w $l $nets]
     }
     set r6 [expr {$bottom - 0.9}]
