@@ -55,11 +55,9 @@ set riser_x(SBLB)     8.4
 set riser_x(VDD_LINK) 7.8
 set riser_x(VDD)      9.9
 
-set rule(contact)      0.16
-set rule(contact_diff) 0.07
-set rule(contact_gate) 0.11
-set rule(endcap)       0.18
-set rule(pad_offset)   0.33
+# Gate contacts sit this far off their diffusion, so that their Metal1
+# clears the Metal1 of the contact strips beside the gate by 0.18 um.
+set pad_offset   0.33
 
 # ------------------------------------------------------------------
 # Painting
@@ -87,6 +85,7 @@ proc strip {kind left bottom width length nets} {
     set right [expr {$left + [strip_length $contacts $gates $length]}]
     rect ${kind}diff $left $bottom $right $top
     set x [expr {$left + 0.07}]
+    # Narrow devices get wider contact Metal1 to reach the minimum area (M1.d)
     set half [expr {max(0.08, ceil(0.045 / ($width - 0.04) * 200.0) / 200.0)}]
     set centres {}
     set index 0
@@ -182,16 +181,14 @@ proc port_label {name layer x y} {
 # ------------------------------------------------------------------
 
 proc draw_columns {} {
-    global size pitch columns width bl_x blb_x track rule y riser_x
+    global size pitch columns width bl_x blb_x track pad_offset y riser_x
     set l $size(column_l)
     set gate_left  [expr {$bl_x + 0.255}]
     set gate_right [expr {$blb_x - 0.255}]
     set middle     [expr {$pitch / 2.0}]
 
     # substrate ties and VSS rail
-    rect m1 0 -0.55 $width -0.15
-    rect psd 0.2 -0.5 [expr {$width - 0.2}] -0.2
-    rect psc 0.27 -0.43 [expr {$width - 0.27}] -0.27
+    rail p -0.35
     port_label VSS m1 0.2 -0.35
     stack $riser_x(VSS_TOP) -0.35
     set y(vss_top) -0.35
@@ -208,7 +205,7 @@ proc draw_columns {} {
     # write mux
     set top -1.0
     set bottom [expr {$top - $size(write_w)}]
-    set pad [expr {$bottom - $rule(pad_offset)}]
+    set pad [expr {$bottom - $pad_offset}]
     for {set i 0} {$i < $columns} {incr i} {
         set cx [expr {$pitch * $i}]
         strip n [expr {$cx + $bl_x - 0.15}] $bottom $size(write_w) $l {BL g WBL}
@@ -241,9 +238,7 @@ proc draw_columns {} {
     # n-well ties and VDD rail
     set well_top [expr {$bottom - 0.35}]
     set rail_top [expr {$bottom - 0.7}]
-    rect m1 0 [expr {$rail_top - 0.4}] $width $rail_top
-    rect nsd 0.3 [expr {$rail_top - 0.35}] [expr {$width - 0.3}] [expr {$rail_top - 0.05}]
-    rect nsc 0.37 [expr {$rail_top - 0.28}] [expr {$width - 0.37}] [expr {$rail_top - 0.12}]
+    rail n [expr {$rail_top - 0.2}]
     port_label VDD m1 0.2 [expr {$rail_top - 0.2}]
 
     # precharge
@@ -270,7 +265,7 @@ proc draw_columns {} {
     # equalizer
     set top [expr {$bottom - 0.45}]
     set bottom [expr {$top - $size(equalizer_w)}]
-    set pad [expr {$bottom - $rule(pad_offset)}]
+    set pad [expr {$bottom - $pad_offset}]
     set y_precharge [expr {$pad - 0.6}]
     for {set i 0} {$i < $columns} {incr i} {
         set cx [expr {$pitch * $i}]
@@ -295,7 +290,7 @@ proc draw_columns {} {
     # read mux
     set y_first [expr {$y_precharge - 0.62}]
     set pad [expr {$y_first - $track * ($columns - 1) - 0.6}]
-    set top [expr {$pad - $rule(pad_offset)}]
+    set top [expr {$pad - $pad_offset}]
     set bottom [expr {$top - $size(read_w)}]
     set y_mid [expr {($top + $bottom) / 2.0}]
     set y_sbl  [expr {$bottom - 0.6}]
@@ -403,7 +398,7 @@ proc lay_tracks {channel} {
 }
 
 proc draw_amplifier {plain} {
-    global size width y riser_x
+    global size width y riser_x pad_offset
     set x0 [expr {$width / 2.0}]
     foreach channel {c1 c2 c3 c4 c5 c6} {
         global tracks_$channel spans_$channel
@@ -432,7 +427,7 @@ proc draw_amplifier {plain} {
         stub [lindex $c $index] $mid $y($net)
         via2 [lindex $c $index] $y($net)
     }
-    set pad [expr {$bottom - 0.33}]
+    set pad [expr {$bottom - $pad_offset}]
     rect poly [expr {$riser_x(PRE_N) - 0.15}] [expr {$pad - 0.15}] [expr {[lindex $c 5] + $l / 2.0}] [expr {$pad + 0.15}]
     foreach index {1 3 5} { gate_to [lindex $c $index] $l $bottom $pad }
     poly_contact $riser_x(PRE_N) $pad
@@ -441,6 +436,7 @@ proc draw_amplifier {plain} {
     via2 $riser_x(PRE_N) $y(precharge)
 
     # stabilizers, ABBA with dummies, gates strapped up
+    # The plain twin lands the same gate stubs on the VDD track instead.
     set l $size(stabilizer_l)
     set w [expr {$size(stabilizer_w) / 2.0}]
     set stabilizers [list {VDD g VDD} {SBLB g INT1} {INT2 g SBL} {SBL g INT2} {INT1 g SBLB} {VDD g VDD}]
@@ -451,7 +447,7 @@ proc draw_amplifier {plain} {
     set top [expr {$bottom - 2.03}]
     set bottom [expr {$top - $w}]
     set mid [expr {($top + $bottom) / 2.0}]
-    set pad [expr {$top + 0.33}]
+    set pad [expr {$top + $pad_offset}]
     array set tracks_c1 [list SBL [expr {$pad + 0.6}] VDD [expr {$pad + 1.01}] SBLB [expr {$pad + 1.42}]]
     array set tracks_c2 [list INT1 [expr {$bottom - 0.45}] SBL [expr {$bottom - 0.86}] \
         SBLB [expr {$bottom - 1.27}] INT2 [expr {$bottom - 1.68}]]
@@ -525,7 +521,7 @@ proc draw_amplifier {plain} {
 
     # output precharge and PMOS inverters
     set pad [expr {$tracks_c3(SAE) - 0.6}]
-    set top [expr {$pad - 0.33}]
+    set top [expr {$pad - $pad_offset}]
     set l $size(inverter_l)
     set c [island p [lindex $n_lefts 0] $top $size(inverter_p_w) $l {SO g VDD}]
     lassign $c so gate vdd
@@ -578,7 +574,7 @@ proc draw_amplifier {plain} {
     # NMOS latch and inverters
     set top $n_top
     array set tracks_c4 [list O2 [expr {$top + 0.95}] O1 [expr {$top + 1.77}]]
-    set pad [expr {$top + 0.33}]
+    set pad [expr {$top + $pad_offset}]
     set latch {}
     foreach left $n_lefts one $n_islands index {0 1 2 3 4 5} {
         lassign $one l nets
@@ -600,7 +596,7 @@ proc draw_amplifier {plain} {
         poly_contact $a $pad
         rect m1 [expr {$a - 0.15}] [expr {$pad - 0.155}] [expr {$o2 + 0.08}] [expr {$pad + 0.155}]
         extend $o2 [expr {$top - 0.1}] $pad
-        set down [expr {$bottom - 0.33}]
+        set down [expr {$bottom - $pad_offset}]
         gate_to $b $l $bottom $down
         poly_contact $b $down
         rect m1 [expr {$o1 - 0.08}] [expr {$down - 0.155}] [expr {$b + 0.15}] [expr {$down + 0.155}]
@@ -689,7 +685,7 @@ proc draw_amplifier {plain} {
     foreach x [list $a_left $a_right] { gate_to $x $l $top $up }
     poly_contact $x0 $up
     drop c5 SBL $x0 $up
-    set down [expr {$bottom - 0.33}]
+    set down [expr {$bottom - $pad_offset}]
     set sblb_x [expr {$x0 - 0.8}]
     rect poly [expr {$sblb_x - 0.15}] [expr {$down - 0.15}] [expr {$b_right + $l / 2.0}] [expr {$down + 0.15}]
     foreach x [list $b_left $b_right] { gate_to $x $l $bottom $down }
@@ -724,7 +720,7 @@ proc draw_amplifier {plain} {
     lappend spans_c6(TAIL) $x0
     lappend spans_c6(SBLB) $riser_x(SBLB)
     lay_tracks c6
-    set pad [expr {$tail_bottom - 0.33}]
+    set pad [expr {$tail_bottom - $pad_offset}]
     set y_sae [expr {$pad - 0.6}]
     rect poly [expr {$a - $l / 2.0}] [expr {$pad - 0.15}] [expr {$b + $l / 2.0}] [expr {$pad + 0.15}]
     foreach x [list $a $b] { gate_to $x $l $tail_bottom $pad }
@@ -770,6 +766,11 @@ proc draw_slice {cell plain} {
 }
 
 drc off
-draw_slice sense_slice 0
-draw_slice sense_slice_plain 1
+if {[catch {
+    draw_slice sense_slice 0
+    draw_slice sense_slice_plain 1
+} problem]} {
+    puts stderr "sense_slice: $problem"
+    exit 1
+}
 quit -noprompt
