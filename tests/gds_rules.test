@@ -11,7 +11,10 @@ source [file join $here gds_write.tcl]
 source [file join $root layout gds.tcl]
 source [file join $root layout region.tcl]
 
-set scratch [file join [temporaryDirectory] gds_rules.[pid]]
+# Scratch folder beside the system's temporary files
+close [file tempfile probe]
+file delete $probe
+set scratch [file join [file dirname $probe] gds_rules.[pid]]
 file mkdir $scratch
 
 # Kit layers used below
