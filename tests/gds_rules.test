@@ -249,7 +249,7 @@ test lub-two-ties {the point midway between two ties} -body {
     }]] 1
 } -result 19.900
 
-test lub-classes {Activ in NWell and ties in NWell do not count, Activ under pSD is a tie} -body {
+test lub-classes {Activ in NWell, nSD:block or PWell:block and ties in NWell do not count, Activ under pSD is a tie} -body {
     lub [layout lub_classes [list top [concat $tie {
         {rect 1/0 3 3 12.94 16.92}
         {rect 1/0 14 16 15 17}
@@ -259,6 +259,10 @@ test lub-classes {Activ in NWell and ties in NWell do not count, Activ under pSD
         {rect 14/0 60 0 61 1}
         {rect 1/0 80 80 81 81}
         {rect 31/0 79 79 82 82}
+        {rect 1/0 80 0 81 1}
+        {rect 7/21 79 -1 82 2}
+        {rect 1/0 0 80 1 81}
+        {rect 46/21 -1 79 2 82}
     }]]]
 } -result {0 19.900 {12.940 16.920}}
 
@@ -413,6 +417,10 @@ test wide-tm2-inside {TopMetal2 at 4.9 um beside a 6 um line fails} -body {
 test wide-tm2-outside {TopMetal2 at 5.1 um beside a 6 um line passes} -body {
     wide [layout tm2_51 {top {{rect 134/0 0 0 6 60} {rect 134/0 11.1 0 13.1 60}}}] $tm2
 } -result {0 {5.100 rule 5} {8.550 30.000}}
+
+test wide-tm2-inductor {TopMetal2 inside an inductor is not a wide line} -body {
+    wide [layout tm2_ind {top {{rect 134/0 0 0 6 60} {rect 134/0 10.9 0 12.9 60} {rect 27/0 -1 -1 7 61}}}] $tm2
+} -result {0 {none rule 5 (no line wider than 5 um)} missing}
 
 # Mirrored, turned and shifted to (10, 20), the child line covers x 10
 # to 15 and y 20 to 20.5, so only the right transform faces the neighbour
