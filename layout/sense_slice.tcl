@@ -16,19 +16,23 @@ set size(input_precharge_w)  0.5
 set size(input_precharge_l)  0.13
 set size(stabilizer_w)       1.0
 set size(stabilizer_l)       0.13
-set size(latch_p_w)          1.0
-set size(latch_p_l)          0.2
+set size(latch_p_w)          3.0
+set size(latch_p_l)          0.3
+set size(latch_n_w)          6.0
+set size(latch_n_l)          0.5
 set size(output_precharge_w) 0.5
 set size(output_precharge_l) 0.13
-set size(inverter_p_w)       1.0
-set size(inverter_n_w)       0.5
+set size(inverter_p_w)       0.4
+set size(inverter_n_w)       1.0
 set size(inverter_l)         0.13
-set size(latch_n_w)          2.0
-set size(latch_n_l)          0.3
-set size(input_w)            2.5
+set size(input_w)            6.0
 set size(input_l)            0.4
 set size(tail_w)             3.0
+set size(tail_start_w)       0.3
 set size(tail_l)             0.13
+set size(delay_p_w)          0.3
+set size(delay_n_w)          0.15
+set size(delay_l)            0.13
 
 # ------------------------------------------------------------------
 # Slice frame and kit rules (um)
@@ -44,12 +48,10 @@ set track        0.41
 # Metal2 and Metal4 columns of the nets that leave their rows
 set riser_x(VSS_TOP)  1.3
 set riser_x(VSS)      0.5
+set riser_x(SAE)      1.3
 set riser_x(PRE_N)    2.6
 set riser_x(SBL)      2.0
 set riser_x(INT1)     2.9
-set riser_x(O1)       3.9
-set riser_x(SAE)      5.2
-set riser_x(O2)       6.5
 set riser_x(INT2)     7.5
 set riser_x(SBLB)     8.4
 set riser_x(VDD_LINK) 7.8
@@ -107,6 +109,40 @@ proc strip {kind left bottom width length nets} {
     return $centres
 }
 
+proc narrow_width {length nets} {
+    set contacts [expr {([llength $nets] + 1) / 2}]
+    return [expr {0.14 + 0.16 * $contacts + ($length + 0.3) * ([llength $nets] / 2)}]
+}
+
+# Strip of devices too narrow for the contact strips above: each contact
+# sits on a 0.3 um pad of diffusion 0.15 um from its gate, so that the pad
+# clears the poly by 0.08 um (Gat.d). Returns centres.
+proc narrow_strip {kind left centre width length nets} {
+    set half [expr {$width / 2.0}]
+    set x [expr {$left + 0.07}]
+    set centres {}
+    set index 0
+    foreach net $nets {
+        if {$index % 2 == 0} {
+            rect ${kind}diff [expr {$x - 0.07}] [expr {$centre - 0.15}] [expr {$x + 0.23}] [expr {$centre + 0.15}]
+            rect ${kind}dc $x [expr {$centre - 0.08}] [expr {$x + 0.16}] [expr {$centre + 0.08}]
+            rect m1 $x [expr {$centre - 0.13}] [expr {$x + 0.16}] [expr {$centre + 0.13}]
+            lappend centres [expr {$x + 0.08}]
+            set x [expr {$x + 0.16 + 0.15}]
+        } else {
+            rect ${kind}diff [expr {$x - 0.15}] [expr {$centre - $half}] $x [expr {$centre + $half}]
+            rect ${kind}diff [expr {$x + $length}] [expr {$centre - $half}] [expr {$x + $length + 0.15}] [expr {$centre + $half}]
+            rect ${kind}fet $x [expr {$centre - $half}] [expr {$x + $length}] [expr {$centre + $half}]
+            rect poly $x [expr {$centre - $half - 0.18}] [expr {$x + $length}] [expr {$centre - $half}]
+            rect poly $x [expr {$centre + $half}] [expr {$x + $length}] [expr {$centre + $half + 0.18}]
+            lappend centres [expr {$x + $length / 2.0}]
+            set x [expr {$x + $length + 0.15}]
+        }
+        incr index
+    }
+    return $centres
+}
+
 # Poly from a gate to a contact row above or below its strip
 proc gate_to {x length from to} {
     rect poly [expr {$x - $length / 2.0}] [expr {min($from, $to)}] \
@@ -129,6 +165,13 @@ proc via2 {x y} {
     rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
     rect m3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# From a gate contact up to Metal3, with Metal2 enough for its minimum area
+proc gate_via {x y} {
+    via1 $x $y
+    via2 $x $y
+    rect m2 [expr {$x - 0.36}] [expr {$y - 0.1}] [expr {$x + 0.36}] [expr {$y + 0.1}]
 }
 
 # Vertical Metal2 between two via centres
@@ -400,7 +443,7 @@ proc lay_tracks {channel} {
 proc draw_amplifier {plain} {
     global size width y riser_x pad_offset
     set x0 [expr {$width / 2.0}]
-    foreach channel {c1 c2 c3 c4 c5 c6} {
+    foreach channel {c1 c2 c5 c6} {
         global tracks_$channel spans_$channel
         array unset tracks_$channel
         array unset spans_$channel
@@ -483,157 +526,140 @@ proc draw_amplifier {plain} {
     lappend spans_c2(INT2) $riser_x(INT2)
     lay_tracks c2
 
-    # latch PMOS, interdigitated, cross-coupled through poly bars
-    set l $size(latch_p_l)
-    set w [expr {$size(latch_p_w) / 2.0}]
-    set nets {O1 g VDD g O2}
-    set top [expr {$v2 - 1.1}]
-    set bottom [expr {$top - $w}]
-    set mid [expr {($top + $bottom) / 2.0}]
-    array set tracks_c3 [list O1 [expr {$bottom - 0.95}] O2 [expr {$bottom - 1.77}] SAE [expr {$bottom - 2.39}]]
-    foreach left [lefts $x0 [list [list $l $nets] [list $l $nets]] 0.41] {
-        set c [island p $left $top $w $l $nets]
-        lassign $c o1 a vdd b o2
-        extend $vdd [expr {$top - 0.1}] $v2
-        set up [expr {$top + 0.51}]
-        rect poly [expr {$a - $l / 2.0}] [expr {$up - 0.15}] [expr {$o2 + 0.15}] [expr {$up + 0.15}]
-        gate_to $a $l $top $up
-        poly_contact $o2 $up
-        extend $o2 [expr {$top - 0.1}] $up
-        set down [expr {$bottom - 0.51}]
-        rect poly [expr {$o1 - 0.15}] [expr {$down - 0.15}] [expr {$b + $l / 2.0}] [expr {$down + 0.15}]
-        gate_to $b $l $bottom $down
-        poly_contact $o1 $down
-        extend $o1 [expr {$bottom + 0.1}] $down
-        drop c3 O1 $o1 $mid
-        drop c3 O2 $o2 $mid
+    # ------------------------------------------------------------------
+    # Latch, output precharge and output inverters
+    # ------------------------------------------------------------------
+
+    # Each latch finger is a column: PMOS above, NMOS below, one poly gate
+    # through the well edge and one Metal1 drain line between the rows.
+    # The columns run O1 g S, S g O2, O1 g S, S g O2, so every gate reaches
+    # its cross-coupled drain on Metal1 without crossing the other drain.
+    # O1 and O2 stay inside the gap between the rows, on two rows of gate
+    # contacts and one Metal2 line each.
+    set lp $size(latch_p_l)
+    set ln $size(latch_n_l)
+    set wp [expr {$size(latch_p_w) / 2.0}]
+    set wn [expr {$size(latch_n_w) / 2.0}]
+    set n_island [island_width $ln {O1 g INT1}]
+    set p_island [island_width $lp {O1 g VDD}]
+    set narrow [island_width $size(inverter_l) {SO g VDD}]
+    set pair_gap   0.21
+    set middle_gap 0.49
+    set a1 [expr {$x0 - $middle_gap / 2.0 - $pair_gap - 2 * $n_island}]
+    set b1 [expr {$a1 + $n_island + $pair_gap}]
+    set a2 [expr {$x0 + $middle_gap / 2.0}]
+    set b2 [expr {$a2 + $n_island + $pair_gap}]
+    set precharge_left  [expr {$a1 - 0.21 - $narrow}]
+    set precharge_right [expr {$b2 + $n_island + 0.21}]
+    set inverter_left   [expr {$precharge_left - 0.21 - $narrow}]
+    set inverter_right  [expr {$precharge_right + $narrow + 0.21}]
+
+    # rows
+    set y_sae_top [expr {$tracks_c2(INT2) - 0.41}]
+    set p_top     [expr {$y_sae_top - $pad_offset}]
+    set p_bottom  [expr {$p_top - $wp}]
+    set y_o2      [expr {$p_bottom - $pad_offset}]
+    set y_o1      [expr {$y_o2 - 0.6}]
+    set n_top     [expr {$y_o1 - $pad_offset}]
+    set n_bottom  [expr {$n_top - $wn}]
+    set y(well_bottom) [expr {($p_bottom + $n_top) / 2.0}]
+    set r5 [expr {$n_bottom - 0.9}]
+    # INT2 above INT1, so that the drops of the latch's INT2 and of the
+    # input pair's INT1, which nearly line up, never overlap in height
+    array set tracks_c5 [list INT2 [expr {$n_bottom - 0.25}] SBL [expr {$n_bottom - 0.66}] \
+        INT1 [expr {$n_bottom - 1.07}]]
+
+    # latch columns
+    set drains(O1) {}
+    set drains(O2) {}
+    foreach left [list $a1 $a2] {
+        lassign [island p $left $p_top $wp $lp {O1 g VDD}] - - vdd
+        lassign [island n $left $n_top $wn $ln {O1 g INT1}] o1 gate int1
+        rect poly [expr {$left + 0.34}] $n_top [expr {$left + 0.34 + $lp}] $p_bottom
+        poly_contact $gate $y_o2
+        extend $o1 [expr {$n_top - 0.1}] [expr {$p_bottom + 0.1}]
+        extend $vdd [expr {$p_top - 0.1}] $v2
+        drop c5 INT1 $int1 [expr {$n_bottom + 0.3}]
+        lappend drains(O1) $o1
+        set gate_o2($left) $gate
+    }
+    foreach left [list $b1 $b2] {
+        set shift [expr {$n_island - $p_island}]
+        lassign [island p [expr {$left + $shift}] $p_top $wp $lp {VDD g O2}] vdd
+        lassign [island n $left $n_top $wn $ln {INT2 g O2}] int2 gate o2
+        rect poly [expr {$left + $shift + 0.34}] $n_top [expr {$left + $shift + 0.34 + $lp}] $p_bottom
+        poly_contact $gate $y_o1
+        extend $o2 [expr {$n_top - 0.1}] [expr {$p_bottom + 0.1}]
+        extend $vdd [expr {$p_top - 0.1}] $v2
+        drop c5 INT2 $int2 [expr {$n_bottom + 0.3}]
+        lappend drains(O2) $o2
+        set gate_o1($left) $gate
+    }
+    lassign $drains(O1) o1_left o1_right
+    lassign $drains(O2) o2_left o2_right
+    foreach net {O1 O2} row [list $y_o1 $y_o2] {
+        lassign $drains($net) first second
+        via1 $first $row
+        via1 $second $row
+        rect m2 [expr {$first - 0.1}] [expr {$row - 0.1}] [expr {$second + 0.1}] [expr {$row + 0.1}]
     }
 
-    # NMOS latch and output inverters: left edges shared with the PMOS inverters
-    set n_islands [list [list $size(inverter_l) {SO g VSS}] \
-        [list $size(latch_n_l) {INT1 g O1}] [list $size(latch_n_l) {O2 g INT2}] \
-        [list $size(latch_n_l) {INT1 g O1}] [list $size(latch_n_l) {O2 g INT2}] \
-        [list $size(inverter_l) {VSS g SOB}]]
-    set middle [expr {[island_width $size(input_l) {INT2 g TAIL g INT2}] - 0.6}]
-    # The middle INT contacts sit over those of the input pair, so that one
-    # Metal2 line joins both rows.
-    set n_lefts [lefts $x0 $n_islands [list 0.21 0.62 $middle 0.62 0.21]]
-
-    # output precharge and PMOS inverters
-    set pad [expr {$tracks_c3(SAE) - 0.6}]
-    set top [expr {$pad - $pad_offset}]
-    set l $size(inverter_l)
-    set c [island p [lindex $n_lefts 0] $top $size(inverter_p_w) $l {SO g VDD}]
-    lassign $c so gate vdd
-    set so_mid [expr {$top - $size(inverter_p_w) / 2.0}]
-    gate_to $gate $l $top $pad
-    poly_contact $gate $pad
-    drop c3 O1 $gate $pad
-    set left_vdd $vdd
-    set c [island p [lindex $n_lefts 5] $top $size(inverter_p_w) $l {VDD g SOB}]
-    lassign $c vdd gate sob
-    gate_to $gate $l $top $pad
-    poly_contact $gate $pad
-    drop c3 O2 $gate $pad
-    set right_vdd $vdd
+    # output precharge, gates on the SAE line above the rows
+    set w $size(output_precharge_w)
     set l $size(output_precharge_l)
-    set nets {O2 g VDD g O1}
-    set c [island p [expr {$x0 - [island_width $l $nets] / 2.0}] $top $size(output_precharge_w) $l $nets]
-    lassign $c o2 a vdd b o1
-    set mid [expr {$top - $size(output_precharge_w) / 2.0}]
-    rect poly [expr {$a - $l / 2.0}] [expr {$pad - 0.15}] [expr {$b + $l / 2.0}] [expr {$pad + 0.15}]
-    foreach gate [list $a $b] { gate_to $gate $l $top $pad }
-    poly_contact $vdd $pad
-    drop c3 SAE $vdd $pad
-    drop c3 O2 $o2 $mid 0
-    drop c3 O1 $o1 $mid 0
-    foreach net {O1 O2} {
-        set xs [lsort -real $spans_c3($net)]
-        foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
-            if {$x2 - $x1 < 0.41} {
-                rect m2 [expr {$x1 - 0.1}] [expr {$tracks_c3($net) - 0.15}] \
-                    [expr {$x2 + 0.1}] [expr {$tracks_c3($net) + 0.15}]
-            }
-        }
+    lassign [island p $precharge_left $p_top $w $l {VDD g O1}] vdd gate o1
+    extend $vdd [expr {$p_top - 0.1}] $v2
+    rect m1 [expr {$o1 - 0.08}] [expr {$p_top - 0.32}] [expr {$o1_left + 0.08}] [expr {$p_top - 0.02}]
+    set sae_left [expr {$gate + 0.2}]
+    rect poly [expr {$gate - $l / 2.0}] $p_top [expr {$gate + $l / 2.0}] $y_sae_top
+    rect poly [expr {$gate - $l / 2.0}] [expr {$y_sae_top - 0.15}] [expr {$sae_left + 0.15}] [expr {$y_sae_top + 0.15}]
+    lassign [island p $precharge_right $p_top $w $l {O2 g VDD}] o2 gate vdd
+    extend $vdd [expr {$p_top - 0.1}] $v2
+    rect m1 [expr {$o2_right - 0.08}] [expr {$p_top - 0.32}] [expr {$o2 + 0.08}] [expr {$p_top - 0.02}]
+    set sae_right [expr {$gate - 0.2}]
+    rect poly [expr {$gate - $l / 2.0}] $p_top [expr {$gate + $l / 2.0}] $y_sae_top
+    rect poly [expr {$sae_right - 0.15}] [expr {$y_sae_top - 0.15}] [expr {$gate + $l / 2.0}] [expr {$y_sae_top + 0.15}]
+    foreach x [list $sae_left $sae_right] {
+        poly_contact $x $y_sae_top
+        gate_via $x $y_sae_top
     }
-    foreach net {O1 O2 SAE} { lappend spans_c3($net) $riser_x($net) }
-    lay_tracks c3
-    via3 $riser_x(O1) $tracks_c3(O1)
-    via3 $riser_x(O2) $tracks_c3(O2)
-    via3 $riser_x(SAE) $tracks_c3(SAE)
+    track $y_sae_top [expr {$riser_x(SAE) - 0.15}] [expr {$sae_right + 0.15}]
+    via3 $riser_x(SAE) $y_sae_top
 
-    # VDD rail at the well edge
-    set inverter_bottom [expr {$top - $size(inverter_p_w)}]
-    set n_top [expr {$inverter_bottom - 1.81}]
-    set v3 [expr {$n_top + 0.9}]
-    rail n $v3
-    stack $riser_x(VDD) $v3 v
-    foreach x [list $left_vdd $vdd $right_vdd] { extend $x [expr {$top - 0.1}] $v3 }
-    set y(well_bottom) [expr {$n_top + 0.4}]
-
-    # NMOS latch and inverters
-    set top $n_top
-    array set tracks_c4 [list O2 [expr {$top + 0.95}] O1 [expr {$top + 1.77}]]
-    set pad [expr {$top + $pad_offset}]
-    set latch {}
-    foreach left $n_lefts one $n_islands index {0 1 2 3 4 5} {
-        lassign $one l nets
-        if {$index == 0 || $index == 5} {
-            set w $size(inverter_n_w)
-        } else {
-            set w [expr {$size(latch_n_w) / 2.0}]
-        }
-        lappend latch [island n $left $top $w $l $nets]
-    }
-    set latch_mid [expr {$top - $size(latch_n_w) / 4.0}]
-    set inverter_mid [expr {$top - $size(inverter_n_w) / 2.0}]
-    set bottom [expr {$top - $size(latch_n_w) / 2.0}]
-    set l $size(latch_n_l)
-    foreach index {1 3} {
-        lassign [lindex $latch $index] int1 a o1
-        lassign [lindex $latch [expr {$index + 1}]] o2 b int2
-        gate_to $a $l $top $pad
-        poly_contact $a $pad
-        rect m1 [expr {$a - 0.15}] [expr {$pad - 0.155}] [expr {$o2 + 0.08}] [expr {$pad + 0.155}]
-        extend $o2 [expr {$top - 0.1}] $pad
-        set down [expr {$bottom - $pad_offset}]
-        gate_to $b $l $bottom $down
-        poly_contact $b $down
-        rect m1 [expr {$o1 - 0.08}] [expr {$down - 0.155}] [expr {$b + 0.15}] [expr {$down + 0.155}]
-        extend $o1 [expr {$bottom + 0.1}] $down
-        drop c4 O1 $o1 $latch_mid
-        drop c4 O2 $o2 $latch_mid
-    }
+    # output inverters, gates on the O1 and O2 rows beside their drains
     set l $size(inverter_l)
-    lassign [lindex $latch 0] so gate left_vss
-    set jog [expr {[lindex $n_lefts 1] - 0.125}]
-    gate_to $gate $l $top $pad
-    poly_contact $gate $pad
-    rect m1 [expr {$gate - 0.15}] [expr {$pad - 0.155}] [expr {$jog + 0.105}] [expr {$pad + 0.155}]
-    drop c4 O1 $jog $pad
-    via1 $so $inverter_mid
-    stub $so $so_mid $inverter_mid
-    port_label SO m2 $so [expr {$inverter_mid + 0.6}]
-    lassign [lindex $latch 5] right_vss gate sob
-    set jog [expr {[lindex $n_lefts 5] - 0.21 + 0.125}]
-    gate_to $gate $l $top $pad
-    poly_contact $gate $pad
-    rect m1 [expr {$jog - 0.105}] [expr {$pad - 0.155}] [expr {$gate + 0.15}] [expr {$pad + 0.155}]
-    drop c4 O2 $jog $pad
-    via1 $sob $inverter_mid
-    stub $sob $so_mid $inverter_mid
-    port_label SOB m2 $sob [expr {$inverter_mid + 0.6}]
-    foreach x [list $so $sob] { via1 $x $so_mid }
-    lappend spans_c4(O1) $riser_x(O1)
-    lappend spans_c4(O2) $riser_x(O2)
-    lay_tracks c4
-    foreach net {O1 O2} {
-        via3 $riser_x($net) $tracks_c4($net)
-        riser $riser_x($net) $tracks_c3($net) $tracks_c4($net)
-    }
+    lassign [island p $inverter_left $p_top $size(inverter_p_w) $l {SO g VDD}] so gate vdd
+    island n $inverter_left $n_top $size(inverter_n_w) $l {SO g VSS}
+    set vss_left [expr {$inverter_left + 0.66}]
+    extend $vdd [expr {$p_top - 0.1}] $v2
+    extend $so [expr {$n_top - 0.1}] [expr {$p_top - $size(inverter_p_w) + 0.1}]
+    rect poly [expr {$gate - $l / 2.0}] $n_top [expr {$gate + $l / 2.0}] [expr {$p_top - $size(inverter_p_w)}]
+    set so_gate [expr {$inverter_left + 0.6}]
+    rect poly [expr {$gate - $l / 2.0}] [expr {$y_o1 - 0.15}] [expr {$so_gate + 0.15}] [expr {$y_o1 + 0.15}]
+    poly_contact $so_gate $y_o1
+    port_label SO m1 $so $y_o2
+    lassign [island p $inverter_right $p_top $size(inverter_p_w) $l {VDD g SOB}] vdd gate sob
+    island n $inverter_right $n_top $size(inverter_n_w) $l {VSS g SOB}
+    set vss_right [expr {$inverter_right + 0.15}]
+    extend $vdd [expr {$p_top - 0.1}] $v2
+    extend $sob [expr {$n_top - 0.1}] [expr {$p_top - $size(inverter_p_w) + 0.1}]
+    rect poly [expr {$gate - $l / 2.0}] $n_top [expr {$gate + $l / 2.0}] [expr {$p_top - $size(inverter_p_w)}]
+    set sob_gate [expr {$inverter_right + 0.21}]
+    rect poly [expr {$sob_gate - 0.15}] [expr {$y_o2 - 0.15}] [expr {$gate + $l / 2.0}] [expr {$y_o2 + 0.15}]
+    poly_contact $sob_gate $y_o2
+    port_label SOB m1 $sob $y_o1
+
+    # gate rows: each pad to the nearest drain of the other side
+    rect m1 [expr {$so_gate - 0.15}] [expr {$y_o1 - 0.1}] [expr {$gate_o1($b1) + 0.15}] [expr {$y_o1 + 0.1}]
+    rect m1 [expr {$o1_right - 0.08}] [expr {$y_o1 - 0.1}] [expr {$gate_o1($b2) + 0.15}] [expr {$y_o1 + 0.1}]
+    rect m1 [expr {$gate_o2($a1) - 0.15}] [expr {$y_o2 - 0.1}] [expr {$o2_left + 0.08}] [expr {$y_o2 + 0.1}]
+    rect m1 [expr {$gate_o2($a2) - 0.15}] [expr {$y_o2 - 0.1}] [expr {$sob_gate + 0.15}] [expr {$y_o2 + 0.1}]
+
+    # ------------------------------------------------------------------
+    # Input pair and tail
+    # ------------------------------------------------------------------
 
     # VSS rail between latch and input pair
-    set r5 [expr {$bottom - 0.9}]
     rail p $r5
     stack $riser_x(VSS) $r5 v
     # The VSS riser steps out to the edge below the bit-lines, as far from
@@ -642,12 +668,7 @@ proc draw_amplifier {plain} {
     rect m4 [expr {$riser_x(VSS) - 0.1}] [expr {$y(precharge) - 0.1}] \
         [expr {$riser_x(VSS_TOP) + 0.1}] [expr {$y(precharge) + 0.1}]
     riser $riser_x(VSS) $y(precharge) $r5
-    foreach x [list $left_vss $right_vss] { extend $x [expr {$top - $size(inverter_n_w) + 0.1}] $r5 }
-    array set tracks_c5 [list INT1 [expr {$bottom - 0.25}] SBL [expr {$bottom - 0.66}] INT2 [expr {$bottom - 1.07}]]
-    foreach index {1 3} {
-        drop c5 INT1 [lindex [lindex $latch $index] 0] $latch_mid
-        drop c5 INT2 [lindex [lindex $latch [expr {$index + 1}]] 2] $latch_mid
-    }
+    foreach x [list $vss_left $vss_right] { extend $x [expr {$n_top - $size(inverter_n_w) + 0.1}] $r5 }
 
     # input pair, ABBA with shorted dummies
     set l $size(input_l)
@@ -655,14 +676,14 @@ proc draw_amplifier {plain} {
     set inputs [list {TAIL g TAIL g INT1} {INT2 g TAIL g INT2} {INT1 g TAIL g TAIL}]
     set islands {}
     foreach nets $inputs { lappend islands [list $l $nets] }
-    set top [expr {$tracks_c5(INT2) - 0.96}]
+    set top [expr {$tracks_c5(INT1) - 0.96}]
     set bottom [expr {$top - $w}]
     set mid [expr {($top + $bottom) / 2.0}]
     set pair {}
     foreach left [lefts $x0 $islands {0.62 0.62}] nets $inputs {
         lappend pair [island n $left $top $w $l $nets]
     }
-    set r6 [expr {$bottom - 0.9}]
+    set r6 [expr {$bottom - 0.95}]
     array set tracks_c6 [list SBLB [expr {$bottom - 0.93}] TAIL [expr {$bottom - 1.55}]]
     rail p $r6
     rect m1 0.1 $r6 0.5 $r5
@@ -691,11 +712,13 @@ proc draw_amplifier {plain} {
     foreach x [list $b_left $b_right] { gate_to $x $l $bottom $down }
     poly_contact $sblb_x $down
     drop c6 SBLB $sblb_x $down
+    # Dummy straps stay 0.3 um high: a taller strap is wide metal and
+    # would need 0.22 um to the rail below.
     foreach c [list [lindex $pair 0] [lindex $pair 2]] x [list $dummy_left $dummy_right] {
         set ends [expr {$x == $dummy_left ? [lrange $c 0 2] : [lrange $c 2 4]}]
         gate_to $x $l $bottom $down
         poly_contact $x $down
-        rect m1 [expr {[lindex $ends 0] - 0.08}] [expr {$down - 0.155}] \
+        rect m1 [expr {[lindex $ends 0] - 0.08}] [expr {$down - 0.145}] \
             [expr {[lindex $ends 2] + 0.08}] [expr {$down + 0.155}]
         foreach end [list [lindex $ends 0] [lindex $ends 2]] { extend $end [expr {$bottom + 0.1}] $down }
     }
@@ -704,30 +727,74 @@ proc draw_amplifier {plain} {
     lappend spans_c5(SBL) $riser_x(SBL)
     lay_tracks c5
 
-    # tail
+    # split tail: the wide half on sae_d, the narrow one on SAE
     set l $size(tail_l)
     set w [expr {$size(tail_w) / 2.0}]
+    set tail_bottom [expr {$bottom - 1.5 - $w}]
     set nets {VSS g TAIL g VSS}
-    set top [expr {$bottom - 1.4}]
-    set tail_bottom [expr {$top - $w}]
-    set c [island n [expr {$x0 - [island_width $l $nets] / 2.0}] $top $w $l $nets]
-    lassign $c vss_left a tail b vss_right
-    foreach x [list $vss_left $vss_right] { extend $x [expr {$top - 0.1}] $r6 }
+    set c [strip n [expr {$x0 - [island_width $l $nets] / 2.0}] $tail_bottom $w $l $nets]
+    lassign $c vss_a a tail b vss_b
+    foreach x [list $vss_a $vss_b] { extend $x [expr {$tail_bottom + $w - 0.1}] $r6 }
     via1 $x0 $mid
-    via1 $x0 [expr {$top - $w / 2.0}]
-    stub $x0 $mid [expr {$top - $w / 2.0}]
+    via1 $x0 [expr {$tail_bottom + $w / 2.0}]
+    stub $x0 $mid [expr {$tail_bottom + $w / 2.0}]
     via2 $x0 $tracks_c6(TAIL)
     lappend spans_c6(TAIL) $x0
+    set y_sae [expr {$tail_bottom - $pad_offset}]
+    set y_delay [expr {$y_sae - 0.52}]
+    rect poly [expr {$a - $l / 2.0}] [expr {$y_delay - 0.15}] [expr {$b + $l / 2.0}] [expr {$y_delay + 0.15}]
+    foreach x [list $a $b] { gate_to $x $l $tail_bottom $y_delay }
+    poly_contact $x0 $y_delay
+    set sae_d_end [expr {$x0 + 0.15}]
+
+    set w $size(tail_start_w)
+    lassign [narrow_strip n [expr {$x0 + 0.66 + 0.21}] [expr {$tail_bottom + 0.15}] $w $l {VSS g TAIL}] \
+        vss gate tail
+    extend $vss [expr {$tail_bottom + 0.1}] $r6
+    rect m1 [expr {$tail - 0.105}] [expr {$tail_bottom + 0.02}] [expr {$tail + 0.105}] [expr {$tail_bottom + 0.5}]
+    via1 $tail [expr {$tail_bottom + 0.3}]
+    stub $tail [expr {$tail_bottom + 0.3}] $tracks_c6(TAIL)
+    via2 $tail $tracks_c6(TAIL)
+    lappend spans_c6(TAIL) $tail
+    gate_to $gate $l $tail_bottom $y_sae
+    poly_contact $gate $y_sae
+    set sae_gates [list $gate]
+
     lappend spans_c6(SBLB) $riser_x(SBLB)
     lay_tracks c6
-    set pad [expr {$tail_bottom - $pad_offset}]
-    set y_sae [expr {$pad - 0.6}]
-    rect poly [expr {$a - $l / 2.0}] [expr {$pad - 0.15}] [expr {$b + $l / 2.0}] [expr {$pad + 0.15}]
-    foreach x [list $a $b] { gate_to $x $l $tail_bottom $pad }
-    poly_contact $x0 $pad
-    via1 $x0 $pad
-    stub $x0 $pad $y_sae
-    via2 $x0 $y_sae
+
+    # delay pair: NMOS beside the tail, PMOS below it in a well of its own
+    set l $size(delay_l)
+    set nets {sae_n g VSS g sae_d}
+    set left [expr {$x0 - 0.66 - 0.21 - [narrow_width $l $nets]}]
+    lassign [narrow_strip n $left [expr {$tail_bottom + 0.15}] $size(delay_n_w) $l $nets] \
+        sae_n first vss second sae_d
+    extend $vss [expr {$tail_bottom + 0.1}] $r6
+    set p_top [expr {$tail_bottom - 1.25}]
+    set p_mid [expr {$p_top - $size(delay_p_w) / 2.0}]
+    lassign [narrow_strip p $left $p_mid $size(delay_p_w) $l {sae_n g VDD g sae_d}] - - vdd
+    set v4 [expr {$p_top - $size(delay_p_w) - 0.55}]
+    rail n $v4
+    stack $riser_x(VDD) $v4
+    extend $vdd [expr {$p_mid - 0.1}] $v4
+    foreach x [list $sae_n $sae_d] { extend $x [expr {$p_mid - 0.1}] [expr {$tail_bottom + 0.2}] }
+    set n_edge [expr {$tail_bottom + 0.15 - $size(delay_n_w) / 2.0}]
+    foreach x [list $first $second] {
+        gate_to $x $l $n_edge $p_top
+    }
+    set first_pad [expr {$first + 0.15}]
+    rect poly [expr {$first - $l / 2.0}] [expr {$y_sae - 0.15}] [expr {$first_pad + 0.15}] [expr {$y_sae + 0.15}]
+    poly_contact $first_pad $y_sae
+    lappend sae_gates $first_pad
+    set second_pad [expr {$second - 0.15}]
+    rect poly [expr {$second_pad - 0.15}] [expr {$y_delay - 0.15}] [expr {$second + $l / 2.0}] [expr {$y_delay + 0.15}]
+    poly_contact $second_pad $y_delay
+    rect m1 [expr {$sae_n - 0.08}] [expr {$y_delay - 0.1}] [expr {$second_pad + 0.15}] [expr {$y_delay + 0.1}]
+    rect m1 [expr {$sae_d - 0.08}] [expr {$y_delay - 0.1}] $sae_d_end [expr {$y_delay + 0.1}]
+    rect nwell 0 [expr {$v4 - 0.45}] $width [expr {$tail_bottom - 0.5}]
+
+    # SAE across the slice
+    foreach x $sae_gates { gate_via $x $y_sae }
     track $y_sae 0 $width
     port_label SAE m3 0.2 $y_sae
 
@@ -741,11 +808,11 @@ proc draw_amplifier {plain} {
         via3 $riser_x($net) $tracks_c2($net)
         via3 $riser_x($net) $tracks_c5($net)
     }
-    riser $riser_x(SAE) $tracks_c3(SAE) $y_sae
+    riser $riser_x(SAE) $y_sae_top $y_sae
     via3 $riser_x(SAE) $y_sae
-    riser $riser_x(VDD) $v1 $v3
+    riser $riser_x(VDD) $v1 $v4
     via3 $riser_x(VDD) $tracks_c1(VDD)
-    set y(bottom) [expr {$y_sae - 0.3}]
+    set y(bottom) [expr {$v4 - 0.45}]
 }
 
 # ------------------------------------------------------------------
