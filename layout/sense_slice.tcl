@@ -48,13 +48,14 @@ set track        0.41
 # Metal2 and Metal4 columns of the nets that leave their rows
 set riser_x(VSS_TOP)  1.3
 set riser_x(VSS)      0.5
-set riser_x(SAE)      1.3
+set riser_x(SAE_LEFT) 1.0
 set riser_x(PRE_N)    2.6
 set riser_x(SBL)      2.0
 set riser_x(INT1)     2.9
 set riser_x(INT2)     7.5
 set riser_x(SBLB)     8.4
 set riser_x(VDD_LINK) 7.8
+set riser_x(SAE_RIGHT) 9.4
 set riser_x(VDD)      9.9
 
 # Gate contacts sit this far off their diffusion, so that their Metal1
@@ -559,15 +560,14 @@ proc draw_amplifier {plain} {
     set p_top     [expr {$y_sae_top - $pad_offset}]
     set p_bottom  [expr {$p_top - $wp}]
     set y_o2      [expr {$p_bottom - $pad_offset}]
-    set y_o1      [expr {$y_o2 - 0.6}]
+    set y_o1      [expr {$y_o2 - 0.9}]
     set n_top     [expr {$y_o1 - $pad_offset}]
     set n_bottom  [expr {$n_top - $wn}]
     set y(well_bottom) [expr {($p_bottom + $n_top) / 2.0}]
-    set r5 [expr {$n_bottom - 0.9}]
+    set r5 [expr {$n_bottom - 0.6}]
     # INT2 above INT1, so that the drops of the latch's INT2 and of the
     # input pair's INT1, which nearly line up, never overlap in height
-    array set tracks_c5 [list INT2 [expr {$n_bottom - 0.25}] SBL [expr {$n_bottom - 0.66}] \
-        INT1 [expr {$n_bottom - 1.07}]]
+    array set tracks_c5 [list INT2 [expr {$n_bottom - 0.25}] INT1 [expr {$n_bottom - 0.86}]]
 
     # latch columns
     set drains(O1) {}
@@ -604,7 +604,8 @@ proc draw_amplifier {plain} {
         rect m2 [expr {$first - 0.1}] [expr {$row - 0.1}] [expr {$second + 0.1}] [expr {$row + 0.1}]
     }
 
-    # output precharge, gates on the SAE line above the rows
+    # output precharge, gates reached from SAE risers at both edges
+    # A track across the slice here would lie beside the INT2 track alone.
     set w $size(output_precharge_w)
     set l $size(output_precharge_l)
     lassign [island p $precharge_left $p_top $w $l {VDD g O1}] vdd gate o1
@@ -623,8 +624,11 @@ proc draw_amplifier {plain} {
         poly_contact $x $y_sae_top
         gate_via $x $y_sae_top
     }
-    track $y_sae_top [expr {$riser_x(SAE) - 0.15}] [expr {$sae_right + 0.15}]
-    via3 $riser_x(SAE) $y_sae_top
+    track $y_sae_top $riser_x(SAE_LEFT) $sae_left
+    track $y_sae_top $sae_right $riser_x(SAE_RIGHT)
+    foreach side {LEFT RIGHT} {
+        via3 $riser_x(SAE_$side) $y_sae_top
+    }
 
     # output inverters, gates on the O1 and O2 rows beside their drains
     set l $size(inverter_l)
@@ -684,7 +688,7 @@ proc draw_amplifier {plain} {
         lappend pair [island n $left $top $w $l $nets]
     }
     set r6 [expr {$bottom - 0.95}]
-    array set tracks_c6 [list SBLB [expr {$bottom - 0.93}] TAIL [expr {$bottom - 1.55}]]
+    array set tracks_c6 [list SBLB [expr {$bottom - 0.93}] TAIL [expr {$bottom - 1.95}]]
     rail p $r6
     rect m1 0.1 $r6 0.5 $r5
     rect m1 [expr {$width - 0.5}] $r6 [expr {$width - 0.1}] $r5
@@ -702,10 +706,12 @@ proc draw_amplifier {plain} {
     lassign [lindex $pair 1] int2 b_left tail b_right int2
     lassign [lindex $pair 2] int1 a_right tail dummy_right tail
     set up [expr {$top + 0.51}]
-    rect poly [expr {$a_left - $l / 2.0}] [expr {$up - 0.15}] [expr {$a_right + $l / 2.0}] [expr {$up + 0.15}]
+    # SBL lands straight from its riser, so that no SBL track runs beside
+    # the INT tracks
+    rect poly [expr {$riser_x(SBL) - 0.15}] [expr {$up - 0.15}] [expr {$a_right + $l / 2.0}] [expr {$up + 0.15}]
     foreach x [list $a_left $a_right] { gate_to $x $l $top $up }
-    poly_contact $x0 $up
-    drop c5 SBL $x0 $up
+    poly_contact $riser_x(SBL) $up
+    stack $riser_x(SBL) $up
     set down [expr {$bottom - $pad_offset}]
     set sblb_x [expr {$x0 - 0.8}]
     rect poly [expr {$sblb_x - 0.15}] [expr {$down - 0.15}] [expr {$b_right + $l / 2.0}] [expr {$down + 0.15}]
@@ -724,7 +730,6 @@ proc draw_amplifier {plain} {
     }
     lappend spans_c5(INT1) $riser_x(INT1)
     lappend spans_c5(INT2) $riser_x(INT2)
-    lappend spans_c5(SBL) $riser_x(SBL)
     lay_tracks c5
 
     # split tail: the wide half on sae_d, the narrow one on SAE
@@ -799,17 +804,21 @@ proc draw_amplifier {plain} {
     port_label SAE m3 0.2 $y_sae
 
     # risers between channels
-    riser $riser_x(SBL)  $y(sbl)  $tracks_c5(SBL)
+    # The SBL riser runs on to the level of the SBLB track below the pair,
+    # so that both see the same length of the SAE risers beside them.
+    riser $riser_x(SBL)  $y(sbl)  $tracks_c6(SBLB)
     riser $riser_x(SBLB) $y(sblb) $tracks_c6(SBLB)
-    foreach level [list $y(sbl) $tracks_c1(SBL) $tracks_c2(SBL) $tracks_c5(SBL)] { via3 $riser_x(SBL) $level }
+    foreach level [list $y(sbl) $tracks_c1(SBL) $tracks_c2(SBL)] { via3 $riser_x(SBL) $level }
     foreach level [list $y(sblb) $tracks_c1(SBLB) $tracks_c2(SBLB) $tracks_c6(SBLB)] { via3 $riser_x(SBLB) $level }
     foreach net {INT1 INT2} {
         riser $riser_x($net) $tracks_c2($net) $tracks_c5($net)
         via3 $riser_x($net) $tracks_c2($net)
         via3 $riser_x($net) $tracks_c5($net)
     }
-    riser $riser_x(SAE) $y_sae_top $y_sae
-    via3 $riser_x(SAE) $y_sae
+    foreach side {LEFT RIGHT} {
+        riser $riser_x(SAE_$side) $y_sae_top $y_sae
+        via3 $riser_x(SAE_$side) $y_sae
+    }
     riser $riser_x(VDD) $v1 $v4
     via3 $riser_x(VDD) $tracks_c1(VDD)
     set y(bottom) [expr {$v4 - 0.45}]
