@@ -535,8 +535,9 @@ proc draw_amplifier {plain} {
     # through the well edge and one Metal1 drain line between the rows.
     # The columns run O1 g S, S g O2, O1 g S, S g O2, so every gate reaches
     # its cross-coupled drain on Metal1 without crossing the other drain.
-    # O1 and O2 stay inside the gap between the rows, on two rows of gate
-    # contacts and one Metal2 line each.
+    # The two gate rows swap nets from the left pair to the right one, so
+    # that O1 and O2 each pass the NMOS sources once and the PMOS sources
+    # once; unequal neighbours there offset the latch by several mV.
     set lp $size(latch_p_l)
     set ln $size(latch_n_l)
     set wp [expr {$size(latch_p_w) / 2.0}]
@@ -572,11 +573,15 @@ proc draw_amplifier {plain} {
     # latch columns
     set drains(O1) {}
     set drains(O2) {}
+    set row(O2,$a1) $y_o2
+    set row(O2,$a2) $y_o1
+    set row(O1,$b1) $y_o1
+    set row(O1,$b2) $y_o2
     foreach left [list $a1 $a2] {
         lassign [island p $left $p_top $wp $lp {O1 g VDD}] - - vdd
         lassign [island n $left $n_top $wn $ln {O1 g INT1}] o1 gate int1
         rect poly [expr {$left + 0.34}] $n_top [expr {$left + 0.34 + $lp}] $p_bottom
-        poly_contact $gate $y_o2
+        poly_contact $gate $row(O2,$left)
         extend $o1 [expr {$n_top - 0.1}] [expr {$p_bottom + 0.1}]
         extend $vdd [expr {$p_top - 0.1}] $v2
         drop c5 INT1 $int1 [expr {$n_bottom + 0.3}]
@@ -588,7 +593,7 @@ proc draw_amplifier {plain} {
         lassign [island p [expr {$left + $shift}] $p_top $wp $lp {VDD g O2}] vdd
         lassign [island n $left $n_top $wn $ln {INT2 g O2}] int2 gate o2
         rect poly [expr {$left + $shift + 0.34}] $n_top [expr {$left + $shift + 0.34 + $lp}] $p_bottom
-        poly_contact $gate $y_o1
+        poly_contact $gate $row(O1,$left)
         extend $o2 [expr {$n_top - 0.1}] [expr {$p_bottom + 0.1}]
         extend $vdd [expr {$p_top - 0.1}] $v2
         drop c5 INT2 $int2 [expr {$n_bottom + 0.3}]
@@ -597,11 +602,13 @@ proc draw_amplifier {plain} {
     }
     lassign $drains(O1) o1_left o1_right
     lassign $drains(O2) o2_left o2_right
-    foreach net {O1 O2} row [list $y_o1 $y_o2] {
+    # The two halves of each drain meet on Metal2 over the NMOS fingers,
+    # where both lines cross the same sources and gates.
+    foreach net {O1 O2} level [list [expr {$n_top - 0.9}] [expr {$n_top - 1.5}]] {
         lassign $drains($net) first second
-        via1 $first $row
-        via1 $second $row
-        rect m2 [expr {$first - 0.1}] [expr {$row - 0.1}] [expr {$second + 0.1}] [expr {$row + 0.1}]
+        via1 $first $level
+        via1 $second $level
+        rect m2 [expr {$first - 0.1}] [expr {$level - 0.1}] [expr {$second + 0.1}] [expr {$level + 0.1}]
     }
 
     # output precharge, gates reached from SAE risers at both edges
@@ -649,15 +656,15 @@ proc draw_amplifier {plain} {
     extend $sob [expr {$n_top - 0.1}] [expr {$p_top - $size(inverter_p_w) + 0.1}]
     rect poly [expr {$gate - $l / 2.0}] $n_top [expr {$gate + $l / 2.0}] [expr {$p_top - $size(inverter_p_w)}]
     set sob_gate [expr {$inverter_right + 0.21}]
-    rect poly [expr {$sob_gate - 0.15}] [expr {$y_o2 - 0.15}] [expr {$gate + $l / 2.0}] [expr {$y_o2 + 0.15}]
-    poly_contact $sob_gate $y_o2
-    port_label SOB m1 $sob $y_o1
+    rect poly [expr {$sob_gate - 0.15}] [expr {$y_o1 - 0.15}] [expr {$gate + $l / 2.0}] [expr {$y_o1 + 0.15}]
+    poly_contact $sob_gate $y_o1
+    port_label SOB m1 $sob $y_o2
 
     # gate rows: each pad to the nearest drain of the other side
     rect m1 [expr {$so_gate - 0.15}] [expr {$y_o1 - 0.1}] [expr {$gate_o1($b1) + 0.15}] [expr {$y_o1 + 0.1}]
-    rect m1 [expr {$o1_right - 0.08}] [expr {$y_o1 - 0.1}] [expr {$gate_o1($b2) + 0.15}] [expr {$y_o1 + 0.1}]
     rect m1 [expr {$gate_o2($a1) - 0.15}] [expr {$y_o2 - 0.1}] [expr {$o2_left + 0.08}] [expr {$y_o2 + 0.1}]
-    rect m1 [expr {$gate_o2($a2) - 0.15}] [expr {$y_o2 - 0.1}] [expr {$sob_gate + 0.15}] [expr {$y_o2 + 0.1}]
+    rect m1 [expr {$o1_right - 0.08}] [expr {$y_o2 - 0.1}] [expr {$gate_o1($b2) + 0.15}] [expr {$y_o2 + 0.1}]
+    rect m1 [expr {$gate_o2($a2) - 0.15}] [expr {$y_o1 - 0.1}] [expr {$sob_gate + 0.15}] [expr {$y_o1 + 0.1}]
 
     # ------------------------------------------------------------------
     # Input pair and tail
