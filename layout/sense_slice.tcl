@@ -46,17 +46,17 @@ set blb_x        2.1
 set track        0.41
 
 # Metal2 and Metal4 columns of the nets that leave their rows
-set riser_x(VSS_TOP)  1.3
-set riser_x(VSS)      0.5
-set riser_x(SAE_LEFT) 1.0
-set riser_x(PRE_N)    2.6
-set riser_x(SBL)      2.0
-set riser_x(INT1)     2.9
-set riser_x(INT2)     7.5
-set riser_x(SBLB)     8.4
-set riser_x(VDD_LINK) 7.8
-set riser_x(SAE_RIGHT) 9.4
-set riser_x(VDD)      9.9
+set riser_x(VSS_TOP)     1.3
+set riser_x(VSS)         0.5
+set riser_x(SAE_LEFT)    1.0
+set riser_x(PRE_N)       2.6
+set riser_x(SBL)         2.0
+set riser_x(INT1)        2.9
+set riser_x(INT2)        7.5
+set riser_x(SBLB)        8.4
+set riser_x(VDD_LINK)    7.8
+set riser_x(SAE_RIGHT)   9.4
+set riser_x(VDD)         9.9
 
 # Gate contacts sit this far off their diffusion, so that their Metal1
 # clears the Metal1 of the contact strips beside the gate by 0.18 um.
