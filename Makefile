@@ -17,7 +17,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists ctrl decks test read check clean
+SLICES := sense_slice sense_slice_plain
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all netlists ctrl layout slice rules slice_png decks test read check clean
 
 all: netlists ctrl
 
@@ -48,6 +51,35 @@ build/ctrl/ctrl.spice: build/ctrl/ctrl.v scripts/ctrl_netlist.tcl scripts/cdl_to
 	openroad -exit -no_init scripts/ctrl_netlist.tcl
 
 # ------------------------------------------------------------------
+# Drawn sense slice and its twin, and the project's own rule checks
+# ------------------------------------------------------------------
+
+layout: $(SLICES:%=build/slice/%.gds)
+
+# One Magic run draws both
+build/slice/sense_slice.gds build/slice/sense_slice_plain.gds &: layout/sense_slice.tcl
+	$(MAGIC) layout/sense_slice.tcl
+
+# Draw, check and extract the slice: the extracted netlists go to
+# build/extracted
+slice: layout netlists
+	signoff run signoff/sense_slice.toml
+	signoff extract signoff/sense_slice.toml $(SLICES)
+
+# LU.b and the space beside wide metal, on both slices
+rules: layout
+	@status=0; for slice in $(SLICES); do \
+	    for rule in rule_lub rule_wide_space; do \
+	        tclsh layout/$$rule.tcl build/slice/$$slice.gds $$slice || status=1; \
+	    done; \
+	done; exit $$status
+
+# The picture of the slice in doc/ (needs a virtual display)
+slice_png: layout
+	xvfb-run -a $(MAGIC:-dnull=-d XR) scripts/slice_png.tcl
+	cp build/slice/sense_slice.png doc/sense_slice.png
+
+# ------------------------------------------------------------------
 # Generated bench decks (committed)
 # ------------------------------------------------------------------
 
@@ -68,7 +100,7 @@ read: all
 	    | tee build/read.$(CORNER).log
 	@grep -E '(bits_correct|t_access_ns)' build/read.$(CORNER).log
 
-check: all test
+check: all layout rules test
 	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \

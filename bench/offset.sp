@@ -68,18 +68,22 @@ xlat so sob q vdd 0 dout_latch
 * Bisection
 * ------------------------------------------------------------------
 
-* Eleven steps over +/-80 mV give 0.08 mV. Each step decides on the sign
-* of SO - SOB at the end of a 3 ns transient: near the end of the search
+* Eight steps over +/-64 mV give 0.5 mV, whose rounding (0.14 mV rms)
+* adds under 0.1% to a sigma of 6 mV. Each step decides on the sign of
+* SO - SOB at the end of a 3 ns transient: near the end of the search
 * the input lies within a millivolt of the offset, and at slow such a
-* latch was still short of full swing at 1.2 ns in a scratch run. The
-* first run only measures how much of a step reaches the line.
+* latch was still short of 0.8 VDD at 2 ns in a scratch run of the
+* extracted slice. A decision short of 0.8 VDD at the end stops the run.
+* The share run starts 40 mV from the offset, so 2 ns serve it. The
+* first run, 110 ps long, only measures how much of a step reaches the
+* line; the offset itself is read back from the lines.
 .control
 set num_threads=1
 save vdd bl blb so sob xslice.sbl xslice.sblb
 
 * coupling ratio
 alter @vkb[pwl] = [ 0 0 40p 0 60p -0.2 ]
-tran 2p 3n 0 20p
+tran 2p 110p 0 20p
 let before = time le 100.5p
 let k = mean(before)*length(before) - 1
 let ratio = 0
@@ -92,13 +96,13 @@ end
 set ratio = "$&ratio"
 destroy all
 
-set low = -0.08
-set high = 0.08
-set seen_low = -0.08
-set seen_high = 0.08
+set low = -0.064
+set high = 0.064
+set seen_low = -0.064
+set seen_high = 0.064
 let step = 0
 let undecided = 0
-while step lt 11
+while step lt 8
   let mid = ($low + $high)/2
   let height = mid/$ratio
   let step_bl = (height lt 0)*height
@@ -134,8 +138,8 @@ if undecided gt 0
   echo "error: $&undecided amplifier decisions below 0.8 VDD"
   quit 1
 end
-if ($high ge 0.08) or ($low le -0.08)
-  echo "error: the search reached the end of the +/-80 mV range"
+if ($high ge 0.064) or ($low le -0.064)
+  echo "error: the search reached the end of the +/-64 mV range"
   quit 1
 end
 let vos_mv = ($seen_low + $seen_high)/2*1000
@@ -154,7 +158,7 @@ let step_bl = (height lt 0)*height
 let step_blb = (height gt 0)*(-height)
 alter @vk[pwl] = [ 0 0 40p 0 60p $&step_bl ]
 alter @vkb[pwl] = [ 0 0 40p 0 60p $&step_blb ]
-tran 2p 3n 0 20p
+tran 2p 2n 0 20p
 let before = time le 100.5p
 let k = mean(before)*length(before) - 1
 let tenth = 0.1*v(vdd)[0]

@@ -257,7 +257,7 @@ full swing. The bench stops with an error if any decision stays below 0.8 VDD or
 never turns at one end of its range. The CI run of e257f8a, the first with that guard, stopped 6 of 200 runs,
 because samples 13, 23 and 25 lay beyond 40 mV at fast or fs (sample 13 also at typ). The old
 bench had reported them near the end of the range, which held the sigma down. The search now
-covers +/-80 mV in eleven steps, which keeps the 0.08 mV resolution.
+covers +/-64 mV in eight steps, a resolution of 0.5 mV.
 
 7.3 Test runner
 ---------------

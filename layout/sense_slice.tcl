@@ -33,6 +33,7 @@ set size(tail_l)             0.13
 set size(delay_p_w)          0.3
 set size(delay_n_w)          0.15
 set size(delay_l)            0.13
+set size(delay_edge_l)       0.4
 
 # ------------------------------------------------------------------
 # Slice frame and kit rules (um)
@@ -110,15 +111,25 @@ proc strip {kind left bottom width length nets} {
     return $centres
 }
 
+# length is one value for every gate, or a list of one value a gate
+proc gate_length {length index} {
+    if {[llength $length] == 1} { return $length }
+    return [lindex $length $index]
+}
+
 proc narrow_width {length nets} {
     set contacts [expr {([llength $nets] + 1) / 2}]
-    return [expr {0.14 + 0.16 * $contacts + ($length + 0.3) * ([llength $nets] / 2)}]
+    set total [expr {0.14 + 0.16 * $contacts}]
+    for {set gate 0} {$gate < [llength $nets] / 2} {incr gate} {
+        set total [expr {$total + [gate_length $length $gate] + 0.3}]
+    }
+    return $total
 }
 
 # Strip of devices too narrow for the contact strips above: each contact
 # sits on a 0.3 um pad of diffusion 0.15 um from its gate, so that the pad
 # clears the poly by 0.08 um (Gat.d). Returns centres.
-proc narrow_strip {kind left centre width length nets} {
+proc narrow_strip {kind left centre width lengths nets} {
     set half [expr {$width / 2.0}]
     set x [expr {$left + 0.07}]
     set centres {}
@@ -131,6 +142,7 @@ proc narrow_strip {kind left centre width length nets} {
             lappend centres [expr {$x + 0.08}]
             set x [expr {$x + 0.16 + 0.15}]
         } else {
+            set length [gate_length $lengths [expr {$index / 2}]]
             rect ${kind}diff [expr {$x - 0.15}] [expr {$centre - $half}] $x [expr {$centre + $half}]
             rect ${kind}diff [expr {$x + $length}] [expr {$centre - $half}] [expr {$x + $length + 0.15}] [expr {$centre + $half}]
             rect ${kind}fet $x [expr {$centre - $half}] [expr {$x + $length}] [expr {$centre + $half}]
@@ -775,21 +787,34 @@ proc draw_amplifier {plain} {
     lappend spans_c6(SBLB) $riser_x(SBLB)
     lay_tracks c6
 
-    # delay pair: NMOS beside the tail, PMOS below it in a well of its own
+    # delay pair: NMOS beside the tail, PMOS below it in a well of its own.
+    # The devices of the firing edges (MID1N, MID2P) are 0.4 um long, so
+    # the NMOS strip runs long-short and the PMOS strip short-long; the
+    # PMOS strip moves right by the difference, so that both gates of a
+    # column share its centre, and the poly between them is drawn at the
+    # shorter length.
     set l $size(delay_l)
+    set le $size(delay_edge_l)
     set nets {sae_n g VSS g sae_d}
-    set left [expr {$x0 - 0.66 - 0.21 - [narrow_width $l $nets]}]
-    lassign [narrow_strip n $left [expr {$tail_bottom + 0.15}] $size(delay_n_w) $l $nets] \
+    set left [expr {$x0 - 0.66 - 0.21 - [narrow_width [list $le $l] $nets]}]
+    lassign [narrow_strip n $left [expr {$tail_bottom + 0.15}] $size(delay_n_w) [list $le $l] $nets] \
         sae_n first vss second sae_d
     extend $vss [expr {$tail_bottom + 0.1}] $r6
     set p_top [expr {$tail_bottom - 1.25}]
     set p_mid [expr {$p_top - $size(delay_p_w) / 2.0}]
-    lassign [narrow_strip p $left $p_mid $size(delay_p_w) $l {sae_n g VDD g sae_d}] - - vdd
+    set p_left [expr {$left + ($le - $l) / 2.0}]
+    lassign [narrow_strip p $p_left $p_mid $size(delay_p_w) [list $l $le] {sae_n g VDD g sae_d}] \
+        p_sae_n - vdd - p_sae_d
     set v4 [expr {$p_top - $size(delay_p_w) - 0.55}]
     rail n $v4
     stack $riser_x(VDD) $v4
     extend $vdd [expr {$p_mid - 0.1}] $v4
-    foreach x [list $sae_n $sae_d] { extend $x [expr {$p_mid - 0.1}] [expr {$tail_bottom + 0.2}] }
+    foreach {x p} [list $sae_n $p_sae_n $sae_d $p_sae_d] {
+        extend $x [expr {$p_mid - 0.1}] [expr {$tail_bottom + 0.2}]
+        if {abs($x - $p) > 1e-6} {
+            rect m1 [expr {min($x, $p) - 0.08}] [expr {$p_mid - 0.13}] [expr {max($x, $p) + 0.08}] [expr {$p_mid + 0.13}]
+        }
+    }
     set n_edge [expr {$tail_bottom + 0.15 - $size(delay_n_w) / 2.0}]
     foreach x [list $first $second] {
         gate_to $x $l $n_edge $p_top
@@ -801,6 +826,12 @@ proc draw_amplifier {plain} {
     set second_pad [expr {$second - 0.15}]
     rect poly [expr {$second_pad - 0.15}] [expr {$y_delay - 0.15}] [expr {$second + $l / 2.0}] [expr {$y_delay + 0.15}]
     poly_contact $second_pad $y_delay
+    # Fill between each pad and the 0.4 um gate's end beside it, which
+    # would otherwise leave a poly notch under 0.18 um (Gat.b)
+    rect poly [expr {$first - $l / 2.0}] [expr {$y_sae + 0.15}] \
+        [expr {$first + $le / 2.0}] [expr {$n_edge - 0.18}]
+    rect poly [expr {$second - $le / 2.0}] [expr {$p_top + 0.18}] \
+        [expr {$second + $l / 2.0}] [expr {$y_delay - 0.15}]
     rect m1 [expr {$sae_n - 0.08}] [expr {$y_delay - 0.1}] [expr {$second_pad + 0.15}] [expr {$y_delay + 0.1}]
     rect m1 [expr {$sae_d - 0.08}] [expr {$y_delay - 0.1}] $sae_d_end [expr {$y_delay + 0.1}]
     rect nwell 0 [expr {$v4 - 0.45}] $width [expr {$tail_bottom - 0.5}]

@@ -20,16 +20,8 @@ xmux3 BL3 BLB3 SBL SBLB WBL WBLB RSEL_N3 WSEL3 VDD VSS colmux
 * amplifier
 xamp SBL SBLB SAE PRE_N SO SOB VDD VSS sense_amp_plain
 
-* wire loads
-* Estimates at 0.1 fF/um on Metal2 and Metal3 until the slice is drawn.
-* SBL/SBLB cross the 10.4 um slice and drop about 10 um to the amplifier.
-xwsbl   SBL   VSS cparasitic C=2f
-xwsblb  SBLB  VSS cparasitic C=2f
-* WBL/WBLB cross the slice once
-xwwbl   WBL   VSS cparasitic C=1f
-xwwblb  WBLB  VSS cparasitic C=1f
-* PRE_N and SAE cross the slice on Metal3 with drops to the gates
-xwpre   PRE_N VSS cparasitic C=1.5f
-xwsae   SAE   VSS cparasitic C=1.5f
+* wires
+* The slice is drawn (layout/sense_slice.tcl); its extraction carries the
+* capacitance of its wires, so no estimate stands here.
 
 .ends sense_slice_plain

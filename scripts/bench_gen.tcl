@@ -367,7 +367,8 @@ proc bench::header {title} {
         ".include \$ROOT/netlist/column.spice" \
         ".include \$ROOT/netlist/array.spice" \
         ".include \$ROOT/netlist/rowdec.spice" \
-        ".include \$ROOT/netlist/sense_slice.spice" \
+        "* sense_slice is a cell of the configuration: signoff gives the" \
+        "* extraction of its drawn layout in the cells file." \
         ".include \$ROOT/build/ctrl/ctrl.spice" \
         ".include \$ROOT/netlist/zapsen.spice" \
         "" \

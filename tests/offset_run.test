@@ -24,7 +24,8 @@ proc read_file {path} {
 set template [read_file [file join $root bench offset.sp]]
 
 # Runs the pair on the stand-in cells with $fields filled in, and on the
-# deck with $edits applied. Returns the offsets rounded to 0.1 mV and the
+# deck with $edits applied. Returns the offsets rounded to 1 mV (the
+# search ends on a 0.5 mV interval) and the
 # shares to 0.01, or the error.
 proc run_pair {fields {edits {}}} {
     global root cases template
@@ -45,7 +46,7 @@ proc run_pair {fields {edits {}}} {
         return [list error $figures]
     }
     set result {}
-    foreach name {vos_mv share vos_plain_mv share_plain} digits {1 2 1 2} {
+    foreach name {vos_mv share vos_plain_mv share_plain} digits {0 2 0 2} {
         lappend result [format %.${digits}f [dict get $figures $name]]
     }
     return $result
@@ -57,14 +58,14 @@ set known {@VOS_S@ 0.007 @VOS_P@ -0.023 @SWING@ 1 @SHARE@ 0.6}
 # Offsets and share
 # ------------------------------------------------------------------
 
-# Eleven halvings of 160 mV leave 0.08 mV
+# Eight halvings of 128 mV leave 0.5 mV
 test pair-known-answer {each twin's offset and share, each its own} -body {
     run_pair $known
-} -result {7.0 0.60 -23.0 0.60}
+} -result {7 0.60 -23 0.60}
 
 test pair-other-order {the twins are not swapped} -body {
     run_pair {@VOS_S@ -0.031 @VOS_P@ 0.012 @SWING@ 1 @SHARE@ 0.25}
-} -result {-31.0 0.25 12.0 0.25}
+} -result {-31 0.25 12 0.25}
 
 test pair-share-factor {a share of 0.5 is not read as 1} -body {
     lrange [run_pair {@VOS_S@ 0.002 @VOS_P@ 0.002 @SWING@ 1 @SHARE@ 0.5}] 1 1
@@ -76,15 +77,15 @@ test pair-share-factor {a share of 0.5 is not read as 1} -body {
 
 test pair-undecided {an output short of 0.8 VDD stops the run} -body {
     run_pair {@VOS_S@ 0.007 @VOS_P@ -0.023 @SWING@ 0.7 @SHARE@ 0.6}
-} -result {error {error: 11 amplifier decisions below 0.8 VDD}}
+} -result {error {error: 8 amplifier decisions below 0.8 VDD}}
 
 test pair-pinned-high {an offset above the range stops the run} -body {
     run_pair {@VOS_S@ 0.1 @VOS_P@ -0.023 @SWING@ 1 @SHARE@ 0.6}
-} -result {error {error: the search reached the end of the +/-80 mV range}}
+} -result {error {error: the search reached the end of the +/-64 mV range}}
 
 test pair-pinned-low {an offset below the range of the twin stops the run} -body {
     run_pair {@VOS_S@ 0.007 @VOS_P@ -0.1 @SWING@ 1 @SHARE@ 0.6}
-} -result {error {error: the search reached the end of the +/-80 mV range}}
+} -result {error {error: the search reached the end of the +/-64 mV range}}
 
 test pair-no-step {a line that the step does not reach stops the run} -body {
     run_pair $known {"xckb kb blb cparasitic" "xckb kb 0 cparasitic"}
@@ -92,7 +93,7 @@ test pair-no-step {a line that the step does not reach stops the run} -body {
 
 test pair-missing-output {an output that is not in the circuit stops the run} -body {
     run_pair [concat $known {"bso   so " "bso   so_other "}]
-} -result {error {error: 11 amplifier decisions below 0.8 VDD}}
+} -result {error {error: 8 amplifier decisions below 0.8 VDD}}
 
 test pair-missing-input {an amplifier input that cannot be read stops the share run} -body {
     run_pair [concat $known {"bsbl  sbl " "bsbl  sbl_other "}]
