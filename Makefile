@@ -95,7 +95,10 @@ bench/%.sp: scripts/bench_gen.tcl
 test:
 	tclsh tests/all.tcl
 
-read: all
+read: all layout
+	@echo "make read: rw (128 writes and reads of the whole macro on transistors, with the"
+	@echo "extracted slice) at corner $(CORNER)$(if $(TEMP), and $(TEMP) C); one ngspice run on one core,"
+	@echo "about 15 minutes at typ and up to 25 at the other corners. Output in build/read.$(CORNER).log."
 	signoff sim signoff/zapsen.toml rw --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
 	    | tee build/read.$(CORNER).log
 	@grep -E '(bits_correct|t_access_ns)' build/read.$(CORNER).log

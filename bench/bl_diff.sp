@@ -11,8 +11,11 @@
 * Gear keeps the PSP models clear of 'timestep too small' over the
 * mismatch samples. With the control's gates in, the operating point
 * failed in 1 or 2 of 64 samples at slow in scratch runs until every
-* node was given 1 Tohm to ground (1 pA at VDD).
-.options method=gear reltol=1e-4 rshunt=1e12
+* node was given 1 Tohm to ground (1 pA at VDD). noopiter skips the plain
+* Newton attempt, which failed in every run looked at and handed over to
+* gmin stepping: in a scratch run at sf it cut the iterations of both
+* analyses from 1083 to 880 and left dv_mv the same to 1 uV.
+.options method=gear reltol=1e-4 rshunt=1e12 noopiter
 
 * supply and stimulus
 * The source stands for the control's active, and the gates below are
@@ -100,15 +103,19 @@ xpre13 vdd vdd pre_n vdd precharge
 xpre14 vdd vdd pre_n vdd precharge
 xpre15 vdd vdd pre_n vdd precharge
 
-* wires as in the macro and sense_slice: 3 fF from the control plus
-* 1.5 fF in each of four slices on PRE_N and SAE_RD; 9 fF on RSEL_N for
-* 41.6 um across the slices and 20 um from the control at 0.15 fF/um;
-* 2 fF on each amplifier input
-xwire_pre   pre_n  0 cparasitic C=9f
-xwire_saerd sae_rd 0 cparasitic C=9f
-xwire_rsel  rsel_n 0 cparasitic C=9f
-xwire_sbl   sbl    0 cparasitic C=2f
-xwire_sblb  sblb   0 cparasitic C=2f
+* wires as in the macro: 3 fF from the control on PRE_N, SAE_RD and
+* RSEL_N, and inside each of the four slices the wire capacitance that
+* the extraction of the drawn slice gives (signoff extract of
+* signoff/sense_slice.toml, summed by scripts/net_caps.tcl): PRE_N 6.3 fF,
+* SAE 8.2 fF, RSEL_N0 4.3 fF, SBL 12.7 fF, SBLB 13.2 fF, BL0 2.1 fF and
+* BLB0 2.8 fF
+xwire_pre   pre_n  0 cparasitic C=28f
+xwire_saerd sae_rd 0 cparasitic C=36f
+xwire_rsel  rsel_n 0 cparasitic C=20f
+xwire_sbl   sbl    0 cparasitic C=12.7f
+xwire_sblb  sblb   0 cparasitic C=13.2f
+xwire_bl    bl     0 cparasitic C=2.1f
+xwire_blb   blb    0 cparasitic C=2.8f
 
 * rest of word line 5
 * Their bit-lines sit on VDD as if precharged, since only the word-line

@@ -105,7 +105,7 @@ echo "t_zero_ns = $&t_zero_ns"
 echo "loser_max = $&loser_max"
 echo "loser_one = $&loser_one"
 echo "loser_zero = $&loser_zero"
-rusage time
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 
 .end

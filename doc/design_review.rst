@@ -143,3 +143,131 @@ the runs named in the last column.
      - The cell check of ``rw``, ``walk`` and ``standby``, with tcltest cases on the sign of the
        lines that the generator writes, and stand-in runs of the ``rw`` deck in which one
        unaddressed cell is flipped each way at full level and counts one error.
+
+3. Cases of the first cut
+=========================
+
+The first cut was signed off in the CI run of 8424725 and read in a scratch copy of ``bl_diff``
+at typ with the read's nodes saved and plotted. The cases below were found there. Each fix is in
+the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The amplifiers fired late: SAE returned through the control's NAND2B and inverter, so at
+       typ SAE_RD crossed half VDD 0.19 ns after SAE, and the weakest of 64 cells at sf had 283 to
+       292 mV at firing, three times the row.
+     - serious
+     - The chain's last stage is gated by the registered read (RD) in a NAND beside the slices,
+       and its driver is SAE_RD; the control only reads SAE_RD back for ``done``. T_SE runs from
+       the replica word line to the tails' enable and is set by the first stage's bit-line load
+       (design notes, section 8.1).
+     - ``bl_diff`` at the five corners, 64 samples, which reads the differential at SAE_RD and
+       prints T_SE (``t_se_ps``).
+   * - V2
+     - The word line stayed on for about 0.4 ns after firing: BLB reached 0 V in ``bl_diff`` and
+       ``walk`` printed 0.85 V of bit-line swing at word line off.
+     - serious
+     - A kill gate (NAND of SAE and RD) beside the decoder drives WLON into every word-line
+       driver, whose NAND3 has a kill NMOS on top of its stack and a pull-up on WLON: two gates
+       from SAE to the word line (design notes, section 8.2).
+     - ``bl_diff`` prints the time from firing to the word line below a tenth of VDD
+       (``t_wl_off_ps``); ``walk`` prints ``bl_swing_mv``. The fault ``read_gate_phase`` puts RD
+       on the wrong cycle and is caught by ``function_typ``.
+   * - V3
+     - At firing the input pair drew its channel charge from the lines: SBL fell 0.33 V and the
+       differential kept about 0.4 of its value, and the offset sigma was 12.2 to 20.8 mV.
+     - serious
+     - The tail is split: a 0.3 um device on SAE starts the pair slowly while the line resupplies
+       its gates, and the 3.0 um tail follows through a delay pair. The pair and latch were
+       resized after a per-device sensitivity run (design notes, section 8.3).
+     - ``offset`` at the five corners, 40 samples, prints the share kept through firing
+       (``share``) beside each offset.
+   * - V4
+     - The stabilized-to-plain ratio compared two unpaired 40-sample sigmas, whose scatter (16%)
+       was larger than the effect sought.
+     - moderate
+     - ``scripts/offset.tcl`` runs one deck twice with one seed, with the stabilized and the plain
+       slice, so that every shared device draws the same mismatch; the plain twin keeps its
+       stabilizers with gates on VDD, and both are extracted from one drawing.
+     - ``tests/offset_run.test`` (pairs, order, errors); the stretch rows.
+   * - V5
+     - The equalizer fault cost margin only (walk still read 32 of 32), so no circuit fault was
+       caught.
+     - moderate
+     - ``equalizer_phase`` stays as a listed miss. ``read_gate_phase`` is a read-path slip that
+       ``function_typ`` catches; ``stabilizer_strap`` is caught by the slice's LVS.
+     - The faults of ``signoff/zapsen.toml`` and ``signoff/sense_slice.toml`` in CI.
+   * - V6
+     - The whole CI run took about 10,000 s of CPU, over what a 2-core machine gives in CI's 120
+       minutes once the slice and the model are added.
+     - serious
+     - The whole-macro decks start from a supply ramp with the cells held instead of a searched
+       operating point; the offset search takes eight steps and a 110 ps coupling run;
+       ``bl_diff`` skips the failing plain Newton attempt.
+     - ``.ci/run`` prints the CPU seconds of every run and their sum (``scripts/cpu_total.tcl``,
+       with ``tests/cpu_total.test``).
+
+4. Second review of the plan
+============================
+
+The plan "Zapsen: architecture and budgets" was revised for the read path, and its second review
+("Design review of the plan", findings R15 to R19) was worked through against the design as it
+now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The bench budgets summed over their own CPU cap, and five faults rerunning their rows
+       needed far more than the fault share; 2 cores give 14,400 s in 120 minutes.
+     - serious
+     - The cap is 12,000 s. Each fault is aimed at the cheapest row that catches it (all three
+       whole-macro faults at ``function_typ``, one ``walk`` run each); the whole-macro
+       operating point is gone (case V6).
+     - The sum of ``cpu_s`` that ``.ci/run`` prints, recorded in the README with its run.
+   * - R16
+     - A 1 um2 pair on a 21 fF line keeps at most 0.68 of the differential, so the kickback
+       bound alone turns 7 mV at the gates into 10.3 mV at the line.
+     - serious
+     - The line resupplies the gates before regeneration: the small first tail runs for about
+       100 ps before the main tail. In scratch runs of the extracted slice (4 samples a corner) the
+       differential kept through firing was 0.82 to 1.05 of the one before at fast and 1.09 to
+       1.41 at typ and slow, where the line goes on developing (design notes, section 8.3).
+     - ``offset`` (``share`` and the offset rows), ``bl_diff``.
+   * - R17
+     - The energy budget removed energy that the revision did not remove: word line, replica and
+       chain switch fully on every read.
+     - serious
+     - Those lines keep their measured values in the split of the design notes (section 8.6),
+       which splits the control by driver. The read still misses 1.5 pJ and stays pending.
+     - ``read_energy`` (``walk``), pending, with the split kept in the design notes.
+   * - R18
+     - The equalizer fault would not be caught, and a word line left on would cost energy that
+       ``read_energy`` need not catch.
+     - moderate
+     - ``equalizer_phase`` stays as a listed miss. The chain's first stage without its bit-line
+       load gave 143 mV at sf in a nominal scratch run against the 90 mV row, so it is not caught
+       there either; the planted read-path slips are ``kill_phase`` (the kill on RWL, a listed
+       miss, see the design notes, section 8.7) and ``read_gate_phase`` (caught).
+     - The faults in CI.
+   * - R19
+     - A twin without stabilizers loses about 3 fF on each sense node, which moves the ratio by
+       about 6% for a reason other than the stabilizers.
+     - moderate
+     - ``sense_amp_plain`` keeps MPS1 and MPS2 with their gates on VDD, and the slice's drawing
+       straps those gates in the plain twin only.
+     - The stretch rows; the slice's LVS of both twins.

@@ -57,19 +57,18 @@ xdout3 SO3 SOB3 Q3 VDD VSS dout_latch
 * Wire loads
 * ------------------------------------------------------------------
 
-* Slice controls run across all four slices (41.6 um) on Metal3 and
-* come 20 um from the control; 0.15 fF/um with neighbours gives 9 fF.
-* PRE_N and SAE_RD carry their crossing inside sense_slice (1.5 fF a
-* slice), so only the 20 um from the control is added here, 3 fF.
+* Slice controls come 20 um from the control on Metal3, 0.15 fF/um, 3 fF.
+* Their crossing of the four slices is in the extraction of the drawn
+* slice.
 xw_pre_n   PRE_N   VSS cparasitic C=3f
-xw_rsel_n0 RSEL_N0 VSS cparasitic C=9f
-xw_rsel_n1 RSEL_N1 VSS cparasitic C=9f
-xw_rsel_n2 RSEL_N2 VSS cparasitic C=9f
-xw_rsel_n3 RSEL_N3 VSS cparasitic C=9f
-xw_wsel0   WSEL0   VSS cparasitic C=9f
-xw_wsel1   WSEL1   VSS cparasitic C=9f
-xw_wsel2   WSEL2   VSS cparasitic C=9f
-xw_wsel3   WSEL3   VSS cparasitic C=9f
+xw_rsel_n0 RSEL_N0 VSS cparasitic C=3f
+xw_rsel_n1 RSEL_N1 VSS cparasitic C=3f
+xw_rsel_n2 RSEL_N2 VSS cparasitic C=3f
+xw_rsel_n3 RSEL_N3 VSS cparasitic C=3f
+xw_wsel0   WSEL0   VSS cparasitic C=3f
+xw_wsel1   WSEL1   VSS cparasitic C=3f
+xw_wsel2   WSEL2   VSS cparasitic C=3f
+xw_wsel3   WSEL3   VSS cparasitic C=3f
 xw_sae_rd  SAE_RD  VSS cparasitic C=3f
 
 * Row address from the control, about 15 um each at 0.15 fF/um. The
