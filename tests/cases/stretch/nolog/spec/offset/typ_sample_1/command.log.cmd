@@ -1,0 +1,1 @@
+cd . && tclsh scripts/offset.tcl
