@@ -350,3 +350,209 @@ which is the read cycle of the row, and the deck says what falls outside it.
 In the CI run of 8424725, the first with these changes, the slowest read at slow went from 2.22 to
 2.28 ns and the costliest read from 2.47 to 2.50 pJ, against the CI run of 0e77b8f, and the
 weakest ``bl_diff`` went from 298 mV (sf, sample 33) to 292 mV (sf, sample 25).
+
+8. Read path, second cut
+========================
+
+The read path was reworked after the first cut (commits 3bee671 to 5513cb8). Figures in this
+section come from scratch runs (``signoff sim`` with ``--out`` in a scratch folder) of the commit
+named, at the corner named, on the schematics unless the extracted slice is named. The CI figures
+are in the README.
+
+8.1 Firing from the chain
+-------------------------
+
+SAE returned through the control's NAND2B and inverter, so SAE_RD came 0.19 ns after SAE at typ
+and the weakest of 64 cells at sf had 283 to 292 mV at firing. The chain's last stage is now
+SAE_RD itself: SAE (the inverted first loaded stage) and the registered read RD meet in a NAND
+beside the slices, followed by the SAE_RD driver, 6.0/2.0 um. The control only reads SAE_RD
+back for ``done`` and for WLEN. T_SE runs from the replica word line to the tails' enable and is
+set by the first stage's load: six access drains and a capacitor that stands for the line's wire.
+
+With the slice's wire loads taken from its extraction (section 8.9), the line and SAE_RD carry
+more than the first estimates: SBL and SBLB 12.7 and 13.2 fF against 2 fF, SAE_RD 36 fF against
+9 fF, PRE_N 28 fF against 9 fF. ``bl_diff``, which builds its column from the leaves, now carries
+those figures as lumped loads. Its weakest of 8 samples at sf fell from 147.8 mV (estimates) to
+111.8 mV (extracted loads), both at 5513cb8's parent with the chain's capacitor at 4 fF. The
+capacitor was stepped on the weakest of 8 samples at sf: 4 fF gave 111.8 mV, 8 fF 120.0 mV and
+11 fF 125.9 mV. At 14 fF the weakest of 64 samples at sf was 121.4 mV (sample 36, values 121.4 to
+162.6 mV), with T_SE 284 to 304 ps, inside the 120 to 150 mV target.
+
+8.2 Word line ended at firing
+-----------------------------
+
+The word line stayed on about 0.4 ns after firing, so BLB reached 0 V in ``bl_diff`` and ``walk``
+printed 0.85 V of swing at word line off. ``wlkill`` (NAND of SAE and RD, PMOS 2.0, NMOS 6.0 um in
+series) drives WLON to all sixteen word-line drivers. In each driver's NAND3 a 2.6 um kill NMOS on
+WLON sits on top of the address stack and a 1.2 um PMOS on WLON pulls the driver's gate up, so the
+word line falls two gates after SAE, and the kill device keeps the stack's inner node off the
+driver's gate. The replica driver has the same devices, held on, so that its rise still matches.
+
+In ``bl_diff`` the word line falls below a tenth of VDD 161 ps after SAE_RD at typ and 207 ps at sf
+(nominal scratch runs of the reworked read path, before the extracted loads), and 180 to 202 ps
+after it at sf over 64 samples with the extracted loads (5513cb8's chain). At slow it took 251 ps
+(nominal, before the extracted loads), while the slice needs 0.84 ns to
+resolve 30 mV at slow, so the latch is not done when the line is cut. It does not need to be: a
+line cut off keeps its differential, and ``offset`` measures the amplifier on lines that float
+from the start. ``walk`` at typ with the extracted slice printed 328 mV of swing at word line off
+(d4b2387), inside the 0.5 to 0.7 V that the plan allows and well short of a full discharge.
+
+8.3 Kickback and offset
+-----------------------
+
+The plan gives two ways past the kickback bound: the line resupplying the gates before
+regeneration, or the pair's charge taken before the differential develops. The first was chosen
+because it keeps the CLSA and its stabilizers as they are and adds no standing current: the tail
+is split into a 0.3/0.13 um device on SAE, which starts the pair slowly while the line is still
+connected, and the 3.0/0.13 um main tail on ``sae_d``, one delay pair later. The delay pair's
+devices on the firing edges (MID1N, MID2P) are 0.4 um long, so the small tail runs alone for about
+100 ps at typ.
+
+Before resizing, a scratch run of the first-cut amplifier moved one device's threshold at a time
+and read the offset shift: the latch NMOS had a sensitivity of 1.89 against 1.33 for the input
+pair, so the latch carried the larger share. Estimates from threshold terms alone gave 15.8 mV at
+typ and 17.4 mV at fast. The attempts below were scratch runs of the offset deck on the schematic,
+stabilized and plain paired on one seed; the base was run on 20 seeds, and the sample count was
+not kept beside every later figure. Two steps between a2 and d1 (c1 and c2, the pair and latch
+grown in turn) led to d1, and their figures were not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Stabilized sigma
+   * - base
+     - first-cut amplifier, bench as in CI
+     - 15.1 mV at typ
+   * - a2
+     - split tail (0.3 um first tail, 3.0 um main tail)
+     - 12.5 mV at typ
+   * - d1
+     - and pair 6.0/0.4, latch NMOS 6.0/0.5, latch PMOS 2.0/0.2 um
+     - 7.0 mV at typ, 10.8 mV at fast
+   * - e2
+     - and latch PMOS 3.0/0.3 um, for the pull-up of the winning side
+     - figure not kept
+   * - e4
+     - and output inverters skewed low (0.4/1.0 um), minimum delay pair
+     - 11.07 mV at fast; share kept through firing 0.65 to 0.86 at fast
+   * - f1
+     - and the delay pair's firing-edge devices at 0.4 um length (kept)
+     - 8.68 mV at fast
+
+On 40 paired samples with f1 (schematic, 302f56e) the stabilized sigma was 6.39 mV at typ, 5.47
+at slow, 8.67 at fast, 5.50 at sf and 7.53 at fs, all under the 9.5 mV design target. The share
+kept through firing, which ``offset`` prints, was 0.84 to 1.05 at typ and 1.02 to 1.40 at slow,
+against about 0.4 in the first cut: the line now resupplies the gates, and at typ and slow goes
+on developing while the small tail runs. With the drawn slice's extraction, 4 samples a corner
+gave shares of 1.09 to 1.17 at typ, 1.30 to 1.41 at slow and 0.82 to 1.05 at fast (5513cb8's
+parent). The CI figures over 40 samples are in the README.
+
+8.4 Paired stretch comparison
+-----------------------------
+
+Two unpaired 40-sample sigmas scatter by about 16%, more than the effect that the stretch rows
+look for. ``scripts/offset.tcl`` now runs one deck twice with one seed: as committed, and with
+``sense_slice_plain`` on the slice instance. Both extracted slices list the same 64 devices in
+the same order (compared line by line on the two extractions), so every device draws the same
+mismatch in both runs, and the stabilizers, whose gates are on VDD in the twin, differ only in
+what they conduct. ``scripts/stretch_ratio.tcl`` gives the ratio of the two sigmas and its
+jackknife scatter over the pairs. In the scratch runs of the extracted slices the ratio was 1.001
+(4 samples at typ) and 1.032 with a scatter of 0.007 (8 samples, ss at 105 C). So the paired
+comparison resolves about 1%, and the stabilizers change the offset by under 3%: they carry
+leakage, not the offset.
+
+8.5 Resolution and the losing output
+------------------------------------
+
+The larger latch and the slow first tail cost resolution: 30 mV now resolves in 862 ps at slow,
+549 ps at typ and 463 ps at fast (schematic, f1), against 350, 177 and 122 ps for the first-cut
+amplifier, whose losing output rose to 1.04 V at fast before it fell. The output inverters are
+skewed low, so that the losing output stays below 0.19 V. The slice's own rows hold the drawn
+slice to 1.0 ns and its losing output below half VDD.
+
+8.6 Read energy
+---------------
+
+The costliest read of ``walk`` at typ took 3.10 pJ with the extracted slice (d4b2387), against
+2.50 pJ in the first cut (CI run of 8424725). A scratch copy of ``walk`` at typ, run with
+``--schematic`` so that the slices stay hierarchical, gave every instance that names VDD its own
+0 V source and integrated each over the read cycle (50 to 55 ns). The sources summed to the
+supply's 2.99 pJ. A driver's energy is its own and that of charging the nets it drives, so the
+split by driver is the split by switched net:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and largest drivers
+     - Energy (pJ)
+   * - control, of which: PRE_N driver (inv_8) 0.133, ``active`` flop 0.081, RWLEN driver 0.077,
+       WLEN gate 0.057, ``active`` driver 0.054, RSEL_N0 driver 0.051, RD driver 0.048, precharge
+       gate 0.047, seven address and write flops 0.037 to 0.045 each
+     - 1.08
+   * - four slices, of which: amplifiers 0.17 each (output precharge MPO1 0.145, which restores
+       O1, INT1, INT2 and the tail after the decision), precharge 0.018 to 0.023 a column
+     - 0.98
+   * - row decoder, of which: predecoders 0.138 and 0.132, word-line kill 0.130, the selected
+       word-line driver 0.065
+     - 0.47
+   * - chain 0.24, replica 0.16
+     - 0.40
+   * - output latches
+     - 0.07
+
+The bit-line swing fell from 854 to 328 mV and the precharge of the sixteen columns now takes
+0.29 pJ. The rest grew: the larger amplifier for the offset, the kill and RD nets, and the chain's
+heavier first stage. Control, decoder, replica and chain alone take 1.95 pJ, so no bit-line swing
+brings the read to 1.5 pJ without a new control and decoder; the flops and the nets that every
+read switches fully (PRE_N, RWLEN, WLEN, the word line and the replica) are the next causes. A
+shared footer for the kill was weighed and not built: the stack's inner nodes would then join the
+driver's gate when the footer opens, which slows the kill that section 8.2 needs. The row stays
+pending with its best figure.
+
+8.7 Planted faults of the read path
+-----------------------------------
+
+- ``read_gate_phase`` drives RD from a buffer of the registered write instead of its inverter. A
+  scratch run of the patched copy's ``walk`` at typ (d4b2387) read 0 of 32 bits, with 18 read
+  errors and 24 changes of Q outside reads, so ``function_typ`` catches it.
+- ``kill_phase`` feeds the word-line kill from RWL instead of SAE. The same scratch run read 32
+  of 32 bits with 229 mV of bit-line swing against 328 mV: the line is cut when the replica
+  rises, which still leaves enough differential without mismatch. It is not caught by
+  ``function_typ`` and stays on the pending list. ``bl_diff`` would see it, at about 3,800 s of
+  CPU a rerun.
+- The chain's first stage without its bit-line load gave 143 mV at sf against 159 mV (nominal
+  scratch runs before the extracted loads), above the 90 mV row, so it would not be caught and
+  was not planted.
+- ``stabilizer_strap`` (the right stabilizer's drain on INT1) is caught by the slice's LVS.
+
+8.8 CPU of the benches
+----------------------
+
+- The whole-macro decks no longer search an operating point (section 7.6): both supplies rise from
+  0 V in 1 ns, switches hold every cell and output-latch node at its start level until 1.5 ns,
+  RST_N stays low until 2 ns, and each deck checks before the first clock edge that the cells hold
+  the start pattern, Q is low, PRE_N is low and no word line rose. The shunts and noopiter are gone
+  from those decks.
+- ``offset`` searches eight steps over +/-64 mV (0.5 mV) instead of eleven over +/-80 mV, and
+  its coupling run lasts 110 ps instead of 3 ns; the share run lasts 2 ns. A trial with 2 ns
+  steps stopped 2 of 4 samples at slow with a decision short of 0.8 VDD, so the steps keep 3 ns.
+  A pair of runs at typ took 8.1 to 10.1 s (4 samples, extracted slices) against 11.9 to 15.2 s
+  with the longer search.
+- ``bl_diff`` skips the plain Newton attempt, which failed in every run looked at: a scratch run at
+  sf went from 1083 to 880 iterations with the same differential to 1 uV.
+- ``.ci/run`` prints the CPU seconds of every run and fault rerun and their sum
+  (``scripts/cpu_total.tcl``).
+
+8.9 Drawn slice
+---------------
+
+``layout/sense_slice.tcl`` draws both slices in Magic at the 2.6 um column pitch, 10.4 by 34.7 um
+(360.9 um2). ``signoff run signoff/sense_slice.toml`` passes DRC, LVS of both, extraction and its
+two rows. Its extraction gives, in fF of wire: SBL 12.7, SBLB 13.2, O1 4.8, O2 4.8, INT1 6.5,
+INT2 6.4, TAIL 4.4, SAE 8.2, PRE_N 6.3, RSEL_N0 4.3 (``scripts/net_caps.tcl``). Two faults of the
+drawing were found by the kit's deck and mended: the 0.4 um firing-edge devices of the delay pair
+first shared a poly column with 0.13 um ones and left a notch of 0.07 um between a pad and a
+gate end (Gat.b), now filled; and an earlier drawing left 0.215 um beside a wide Metal1 rail
+(0.22 um rule), which the project's own measurement found and the kit's deck does not check.

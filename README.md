@@ -8,15 +8,17 @@ Robust Sense-Amplifier Design for Yield Enhancement in Nano-scale SRAM" (Mukhopa
 Mahmoodi, Roy), Section 3.2. The stabilizer on the left has its gate on BL, its source on BLB and
 its drain on the drain of input device N1, and the right one is its mirror image.
 
-This is the first cut. Every block is a transistor schematic with estimated wire loads, and the
-control is synthesised from SystemVerilog to kit cells and simulated as transistors. Nothing is
-drawn yet.
+This is the second cut. The sense slice (precharge, 4:1 mux, amplifier and output inverters of
+one bit, and its plain twin) is drawn in Magic, and every whole-macro bench and the offset bench
+run its extraction. The other blocks are transistor schematics with estimated wire loads, and the
+control is synthesised from SystemVerilog to kit cells and simulated as transistors.
 
 ## 1. Block diagram
 
 The control registers the address, WE and CE on the rising clock edge and starts a self-timed
 cycle. A replica word line starts the sense-enable chain, so the chain's delay counts from the
-word line.
+word line. The chain's last stage, gated by the registered read (RD), fires the amplifiers
+(SAE_RD), and the kill gate beside the decoder ends the word line on the chain's SAE.
 
 ```
  CLK CE WE RST_N A[5:0] D[3:0]
@@ -26,7 +28,8 @@ word line.
  |                           |                  +-------------+            +--------+---------+
  |                           |  PRE_N, RSEL_N[3:0], WSEL[3:0], WDATA[3:0]           | BL/BLB x 16
  |                           |----------------------------------------------+       |
- |                           |<-- SAE, WDONE --+                            |       |
+ |                           |<- SAE_RD, WDONE +                            |       |
+ |                           |-- RD -----------+--> kill (SAE, RD) -> WLON   |       |
  +---------------------------+                 |                   +--------v-------v---------+
         | RWLEN                                |                   | 4 sense slices: precharge|
         +--> replica WL --> sae_chain ---------+-- SAE_RD -------->| 4:1 mux, CLSA with       |
@@ -102,19 +105,27 @@ One `rw` run at typ took 767 s of CPU in it, and the slowest, at slow, 1029 s.
 
 | Command | What it does |
 |---------|--------------|
-| `make read CORNER=typ` | builds the netlists and runs `rw` at one corner (also `CORNER=slow TEMP=-40`), printing bits and access time |
-| `make check` | builds everything from source, runs the tcltest suite and `signoff run` on each configuration in `signoff/`, and fails on SIGNOFF FAIL or ERROR |
+| `make read CORNER=typ` | builds the netlists and the slice and runs `rw` at one corner (also `CORNER=slow TEMP=-40`), printing bits and access time; it says first what it runs and about how long it takes |
+| `make layout` | draws the sense slice and its plain twin (`layout/sense_slice.tcl`) into `build/slice/` |
+| `make slice` | draws the slice, signs it off (`signoff/sense_slice.toml`) and writes its extraction to `build/extracted/` |
+| `make rules` | the project's own measurements of LU.b and of the space beside wide metal on both slices |
+| `make slice_png` | redraws `doc/sense_slice.png` (needs xvfb, xauth and netpbm) |
+| `make check` | builds everything from source, runs the rule measurements, the tcltest suite and `signoff run` on each configuration in `signoff/`, and fails on SIGNOFF FAIL or ERROR |
 | `make test` | the tcltest suite alone |
 
-`.ci/run` installs what the build uses, runs `make check` and prints the pending list.
+`.ci/run` installs what the build uses, runs `make check`, prints the CPU seconds of every run
+and their sum (`scripts/cpu_total.tcl`), and prints the pending list. The configurations in
+`signoff/outside/` add the corners of passives against transistors for the runs outside CI
+(design notes, section 9).
 
 ## 5. Tools
 
-The build needs the machine's ngspice, xschem, Yosys (with read_slang built in), OpenROAD,
-tclsh with tcltest, and the IHP SG13G2 PDK under `PDK_ROOT`. The sign-off command `signoff` runs
-every bench at its corners and judges each figure against the specification's limits in
-`signoff/zapsen.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. A run
-that ends in SIGNOFF OPEN has failures that all stand on the pending list.
+The build needs the machine's ngspice, xschem, Magic, Yosys (with read_slang built in), OpenROAD,
+tclsh with tcltest, and the IHP SG13G2 PDK under `PDK_ROOT`. The sign-off command `signoff` is a
+tool that the project needs: it runs every bench at its corners, judges each figure against the
+specification's limits in `signoff/zapsen.limits.toml`, and checks the drawn slice (DRC, LVS,
+extraction) with `signoff/sense_slice.toml`. Only a run whose last line reads SIGNOFF PASS is
+signed off. A run that ends in SIGNOFF OPEN has failures that all stand on the pending list.
 
 ## 6. Pending
 
@@ -139,10 +150,11 @@ The repository is laid out by view, and each block is one file in each view.
 | Folder | Contents |
 |--------|----------|
 | `xschem/` | leaf schematics and the project's xschemrc |
-| `netlist/` | hand-written SPICE of column, array, row decoder, sense slice and macro |
+| `netlist/` | hand-written SPICE of column, array, row decoder, sense slice and its plain twin, and macro |
+| `layout/` | `sense_slice.tcl`, the Magic drawing of both slices; `gds.tcl` and `region.tcl`, a GDS reader and region arithmetic; `rule_lub.tcl` and `rule_wide_space.tcl`, the rule measurements |
 | `rtl/` | `ctrl.sv`, the control |
-| `bench/` | ngspice decks; `rw`, `walk` and `standby` are generated by `scripts/bench_gen.tcl` |
-| `scripts/` | Tcl: bench generator, synthesis of the control and its conversion from CDL to SPICE, CPU time, results table |
-| `signoff/` | `zapsen.toml`, the copied limits, `pending` |
-| `tests/` | tcltest files, `ngspice_run.tcl` that runs their stand-in decks, and in `cases/` their inputs, among them stand-in circuits on which the measurements of `bl_diff` and `offset` (`bench_measure.test`) and those of the generated `rw`, `walk` and `standby` decks (`deck_measure.test`) are run |
-| `doc/` | design review table and design notes |
+| `bench/` | ngspice decks; `rw`, `walk` and `standby` are generated by `scripts/bench_gen.tcl`; `slice.sp` is the drawn slice's own bench |
+| `scripts/` | Tcl: bench generator, synthesis of the control and its conversion from CDL to SPICE, the paired offset runs, CPU time and its sum, extracted net capacitance, the stretch ratio, the results table, the slice's picture |
+| `signoff/` | `zapsen.toml`, `sense_slice.toml`, the copied limits, `pending`, and in `outside/` the configurations of the corners outside CI |
+| `tests/` | tcltest files, `ngspice_run.tcl` that runs their stand-in decks, `faults/` with the planted faults, and in `cases/` their inputs, among them stand-in circuits on which the measurements of `bl_diff`, `offset` and `slice` and those of the generated `rw`, `walk` and `standby` decks are run |
+| `doc/` | design review table, design notes and the picture of the drawn slice |
