@@ -556,3 +556,64 @@ drawing were found by the kit's deck and mended: the 0.4 um firing-edge devices 
 first shared a poly column with 0.13 um ones and left a notch of 0.07 um between a pad and a
 gate end (Gat.b), now filled; and an earlier drawing left 0.215 um beside a wide Metal1 rail
 (0.22 um rule), which the project's own measurement found and the kit's deck does not check.
+
+9. Corners outside CI
+=====================
+
+The shortest bench of each block was run once at each crossing of the specification's ranges, on
+a copy of commit a9d7b15 with the extracted slice, by ``signoff sim`` with ``--out`` in a scratch
+folder and one core a run. ``walk`` stands for the macro, ``standby`` for its leakage, ``bl_diff``
+(4 samples) for the column, decoder and chain, ``offset`` (8 paired samples) for the amplifier and
+``slice`` for the drawn slice alone. The vdd and temp crossings run on the locked corners with
+``--at``; the passives against the transistors run on the corners of
+``signoff/outside/crossings.toml`` and ``signoff/outside/slice_crossings.toml``. The commands were
+``signoff sim CONFIG BENCH --corner CORNER [--at ...] -j 1 [--samples N]``, with CONFIG
+``signoff/zapsen.toml`` (``signoff/outside/crossings.toml`` for ss_bcs and ff_wcs) and, for
+``slice``, ``signoff/sense_slice.toml`` (``signoff/outside/slice_crossings.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing (corner and override)
+     - ``walk``: bits, read time, energy, swing
+     - ``standby``
+     - ``bl_diff``, weakest of 4
+     - ``offset`` sigma of 8, stabilized / plain
+     - ``slice``: resolve, loser
+   * - ss, 1.08 V, 105 C (``slow --at temp=105``)
+     - 32 of 32, 2.74 to 2.89 ns, 2.38 pJ, 288 mV
+     - 0.105 uA
+     - 134.6 mV
+     - 6.91 / 6.70 mV
+     - 0.952 ns, 0.054 VDD
+   * - ff, 1.08 V, 105 C (``fast --at vdd=1.08``)
+     - 32 of 32, 1.72 to 1.81 ns, 2.66 pJ, 314 mV
+     - 3.11 uA
+     - 158.4 mV
+     - 7.13 / 7.13 mV
+     - 0.603 ns, 0.083 VDD
+   * - ss, 1.32 V, -40 C (``slow --at vdd=1.32``)
+     - 32 of 32, 1.57 to 1.65 ns, 3.74 pJ, 381 mV
+     - 0.028 uA
+     - 184.0 mV
+     - 5.72 / 5.55 mV
+     - 0.514 ns, 0.030 VDD
+   * - ss, bcs passives, 1.08 V, -40 C (``ss_bcs``)
+     - 32 of 32, 2.57 to 2.71 ns, 2.31 pJ, 298 mV
+     - 0.027 uA
+     - 138.0 mV
+     - 6.00 / 5.77 mV
+     - 0.843 ns, 0.010 VDD
+   * - ff, wcs passives, 1.32 V, 105 C (``ff_wcs``)
+     - 32 of 32, 1.26 to 1.32 ns, 4.19 pJ, 382 mV
+     - 3.69 uA
+     - 191.8 mV
+     - 7.57 / 7.47 mV
+     - 0.459 ns, 0.068 VDD
+
+Every block works at every crossing, and every row with a limit at typ or at all corners holds
+there except two that already miss in CI: the standby stretch limit (3 uA) at both ff crossings,
+and the read energy (1.5 pJ at typ, printed here at every crossing for reference). The slice's
+own 1.0 ns limit holds at ss and 105 C with 48 ps to spare, the least margin of the table. Both
+misses stand on the pending list. The crossings are the ``--at`` and corner runs named above, not
+rows of a configuration that CI runs.
