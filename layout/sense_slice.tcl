@@ -232,6 +232,35 @@ proc port_label {name layer x y} {
     label $name c $layer
 }
 
+# One column's pair of pass devices (write or read mux): both strips,
+# their shared gate bar at pad with its contact and select stub, and the
+# inner drains dropped to their tracks. Gates run from gate_from to pad.
+proc column_pass {kind cx bottom width gate_from pad y_mid left_nets right_nets \
+                  y_inner y_innerb y_select} {
+    global size bl_x blb_x pitch
+    set l $size(column_l)
+    set gate_left  [expr {$bl_x + 0.255}]
+    set gate_right [expr {$blb_x - 0.255}]
+    set middle     [expr {$pitch / 2.0}]
+    strip $kind [expr {$cx + $bl_x - 0.15}] $bottom $width $l $left_nets
+    strip $kind [expr {$cx + $blb_x - 0.66}] $bottom $width $l $right_nets
+    rect poly [expr {$cx + $gate_left - $l / 2.0}] [expr {$pad - 0.15}] \
+        [expr {$cx + $gate_right + $l / 2.0}] [expr {$pad + 0.15}]
+    gate_to [expr {$cx + $gate_left}] $l $gate_from $pad
+    gate_to [expr {$cx + $gate_right}] $l $gate_from $pad
+    poly_contact [expr {$cx + $middle}] $pad
+    via1 [expr {$cx + $middle}] $pad
+    stub [expr {$cx + $middle}] $pad $y_select
+    via2 [expr {$cx + $middle}] $y_select
+    foreach x [list $bl_x $blb_x [expr {$bl_x + 0.51}] [expr {$blb_x - 0.51}]] {
+        via1 [expr {$cx + $x}] $y_mid
+    }
+    stub [expr {$cx + $bl_x + 0.51}] $y_mid $y_inner
+    stub [expr {$cx + $blb_x - 0.51}] $y_mid $y_innerb
+    via2 [expr {$cx + $bl_x + 0.51}] $y_inner
+    via2 [expr {$cx + $blb_x - 0.51}] $y_innerb
+}
+
 # ------------------------------------------------------------------
 # Columns: write mux, precharge, equalizer, read mux
 # ------------------------------------------------------------------
@@ -264,26 +293,9 @@ proc draw_columns {} {
     set pad [expr {$bottom - $pad_offset}]
     for {set i 0} {$i < $columns} {incr i} {
         set cx [expr {$pitch * $i}]
-        strip n [expr {$cx + $bl_x - 0.15}] $bottom $size(write_w) $l {BL g WBL}
-        strip n [expr {$cx + $blb_x - 0.66}] $bottom $size(write_w) $l {WBLB g BLB}
-        rect poly [expr {$cx + $gate_left - $l / 2.0}] [expr {$pad - 0.15}] \
-            [expr {$cx + $gate_right + $l / 2.0}] [expr {$pad + 0.15}]
-        gate_to [expr {$cx + $gate_left}] $l $bottom $pad
-        gate_to [expr {$cx + $gate_right}] $l $bottom $pad
-        poly_contact [expr {$cx + $middle}] $pad
-        via1 [expr {$cx + $middle}] $pad
         set y_mid [expr {($top + $bottom) / 2.0}]
-        via1 [expr {$cx + $bl_x}] $y_mid
-        via1 [expr {$cx + $blb_x}] $y_mid
-        via1 [expr {$cx + $bl_x + 0.51}] $y_mid
-        via1 [expr {$cx + $blb_x - 0.51}] $y_mid
-        stub [expr {$cx + $bl_x + 0.51}] $y_mid $y_wbl
-        stub [expr {$cx + $blb_x - 0.51}] $y_mid $y_wblb
-        via2 [expr {$cx + $bl_x + 0.51}] $y_wbl
-        via2 [expr {$cx + $blb_x - 0.51}] $y_wblb
-        set y_select [expr {$pad - 0.62 - $track * $i}]
-        stub [expr {$cx + $middle}] $pad $y_select
-        via2 [expr {$cx + $middle}] $y_select
+        column_pass n $cx $bottom $size(write_w) $bottom $pad $y_mid {BL g WBL} {WBLB g BLB} \
+            $y_wbl $y_wblb [expr {$pad - 0.62 - $track * $i}]
     }
     for {set i 0} {$i < $columns} {incr i} {
         set y_select [expr {$pad - 0.62 - $track * $i}]
@@ -353,25 +365,8 @@ proc draw_columns {} {
     set y_sblb [expr {$y_sbl - $track}]
     for {set i 0} {$i < $columns} {incr i} {
         set cx [expr {$pitch * $i}]
-        strip p [expr {$cx + $bl_x - 0.15}] $bottom $size(read_w) $l {BL g SBL}
-        strip p [expr {$cx + $blb_x - 0.66}] $bottom $size(read_w) $l {SBLB g BLB}
-        rect poly [expr {$cx + $gate_left - $l / 2.0}] [expr {$pad - 0.15}] \
-            [expr {$cx + $gate_right + $l / 2.0}] [expr {$pad + 0.15}]
-        gate_to [expr {$cx + $gate_left}] $l $top $pad
-        gate_to [expr {$cx + $gate_right}] $l $top $pad
-        poly_contact [expr {$cx + $middle}] $pad
-        via1 [expr {$cx + $middle}] $pad
-        set y_select [expr {$y_first - $track * $i}]
-        stub [expr {$cx + $middle}] $pad $y_select
-        via2 [expr {$cx + $middle}] $y_select
-        via1 [expr {$cx + $bl_x}] $y_mid
-        via1 [expr {$cx + $blb_x}] $y_mid
-        via1 [expr {$cx + $bl_x + 0.51}] $y_mid
-        via1 [expr {$cx + $blb_x - 0.51}] $y_mid
-        stub [expr {$cx + $bl_x + 0.51}] $y_mid $y_sbl
-        stub [expr {$cx + $blb_x - 0.51}] $y_mid $y_sblb
-        via2 [expr {$cx + $bl_x + 0.51}] $y_sbl
-        via2 [expr {$cx + $blb_x - 0.51}] $y_sblb
+        column_pass p $cx $bottom $size(read_w) $top $pad $y_mid {BL g SBL} {SBLB g BLB} \
+            $y_sbl $y_sblb [expr {$y_first - $track * $i}]
     }
     for {set i 0} {$i < $columns} {incr i} {
         set y_select [expr {$y_first - $track * $i}]
