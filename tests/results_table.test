@@ -19,6 +19,13 @@ test source-marks {each figure is marked with its netlist} -body {
         [results::source "no value"]
 } -result {schematic extracted {not measured}}
 
+test source-slice {rows of benches with the drawn slice are marked so} -body {
+    list [results::source "met on the schematic" "Eight words at address 0"] \
+        [results::source "missed on the schematic" "Bit-line differential at sense enable"] \
+        [results::source "no value" "Sense offset sigma over 40 samples"] \
+        [results::source "met on the schematic (stretch)" "Offset sigma of the stabilized amplifier"]
+} -result {{extracted slice, schematic periphery} schematic {not measured} {extracted slice, schematic periphery}}
+
 test table-row {a row keeps its worst value and corner} -body {
     set block [results::table [results::parse $table] "run X"]
     lsearch -inline [split $block \n] "| offset_sigma *"
