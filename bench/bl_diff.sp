@@ -40,10 +40,8 @@ xpre_drv  pre_n  pre_on vdd 0 sg13g2_inv_8
 xrsel_gate rsel_nn active high vdd 0 sg13g2_nand2_1
 xrsel_drv  rsel_n  rsel_nn vdd 0 sg13g2_buf_4
 * RSEL_N0 also drives column 0's mux in the other three slices; their
-* lines sit at VDD as if precharged, so only the gates load it
-xmux_load1 vdd vdd vdd vdd vdd vdd rsel_n low vdd 0 colmux
-xmux_load2 vdd vdd vdd vdd vdd vdd rsel_n low vdd 0 colmux
-xmux_load3 vdd vdd vdd vdd vdd vdd rsel_n low vdd 0 colmux
+* lines sit at VDD as if precharged, so only the read PMOS gates load it
+xmux_load vdd rsel_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=6
 
 xbuf_wsel  wsel   low    vdd 0 sg13g2_buf_2
 xbuf_data  data   low    vdd 0 sg13g2_buf_1
@@ -86,22 +84,10 @@ xload_opre vdd sae_rd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=6
 * in each of three
 xload_ipre vdd pre_n  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=9
 
-* fifteen more precharge stages on PRE_N, their lines at VDD
-xpre1  vdd vdd pre_n vdd precharge
-xpre2  vdd vdd pre_n vdd precharge
-xpre3  vdd vdd pre_n vdd precharge
-xpre4  vdd vdd pre_n vdd precharge
-xpre5  vdd vdd pre_n vdd precharge
-xpre6  vdd vdd pre_n vdd precharge
-xpre7  vdd vdd pre_n vdd precharge
-xpre8  vdd vdd pre_n vdd precharge
-xpre9  vdd vdd pre_n vdd precharge
-xpre10 vdd vdd pre_n vdd precharge
-xpre11 vdd vdd pre_n vdd precharge
-xpre12 vdd vdd pre_n vdd precharge
-xpre13 vdd vdd pre_n vdd precharge
-xpre14 vdd vdd pre_n vdd precharge
-xpre15 vdd vdd pre_n vdd precharge
+* fifteen more precharge stages on PRE_N, their lines at VDD, as their
+* gates: two 1.0 um PMOS and the 0.5 um equalizer each
+xpre_load    vdd pre_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=30
+xpre_load_eq vdd pre_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=15
 
 * wires as in the macro: 3 fF from the control on PRE_N, SAE_RD and
 * RSEL_N, and inside each of the four slices the wire capacitance that
@@ -117,24 +103,13 @@ xwire_sblb  sblb   0 cparasitic C=13.2f
 xwire_bl    bl     0 cparasitic C=2.1f
 xwire_blb   blb    0 cparasitic C=2.8f
 
-* rest of word line 5
-* Their bit-lines sit on VDD as if precharged, since only the word-line
-* load matters here.
-xrowcell1   vdd vdd wl5 vdd 0 bitcell
-xrowcell2   vdd vdd wl5 vdd 0 bitcell
-xrowcell3   vdd vdd wl5 vdd 0 bitcell
-xrowcell4   vdd vdd wl5 vdd 0 bitcell
-xrowcell5   vdd vdd wl5 vdd 0 bitcell
-xrowcell6   vdd vdd wl5 vdd 0 bitcell
-xrowcell7   vdd vdd wl5 vdd 0 bitcell
-xrowcell8   vdd vdd wl5 vdd 0 bitcell
-xrowcell9   vdd vdd wl5 vdd 0 bitcell
-xrowcell10  vdd vdd wl5 vdd 0 bitcell
-xrowcell11  vdd vdd wl5 vdd 0 bitcell
-xrowcell12  vdd vdd wl5 vdd 0 bitcell
-xrowcell13  vdd vdd wl5 vdd 0 bitcell
-xrowcell14  vdd vdd wl5 vdd 0 bitcell
-xrowcell15  vdd vdd wl5 vdd 0 bitcell
+* rest of word line 5: the access devices of fifteen cells, whose lines
+* sit at VDD as if precharged. On the side that holds 0 the access device
+* reads into the cell's pull-down; on the side that holds 1 it sits
+* between two nodes at VDD.
+xrow_read vdd  wl5 rowq 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=15
+xrow_pull rowq vdd 0    0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
+xrow_held vdd  wl5 vdd  0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=15
 
 * replica and sense timing
 xreplica rwlen rwl vdd 0 wl_replica
@@ -172,18 +147,9 @@ xwire_rd    rd     0 cparasitic C=5f
 .ic v(xcol.xcell14.q)={(1-stored)*vdd}  v(xcol.xcell14.qb)={stored*vdd}
 .ic v(xcol.xcell15.q)={(1-stored)*vdd}  v(xcol.xcell15.qb)={stored*vdd}
 
-* checkerboard on the rest of the word line
-.ic v(xrowcell1.q)=0         v(xrowcell1.qb)={vdd}    v(xrowcell2.q)={vdd}     v(xrowcell2.qb)=0
-.ic v(xrowcell3.q)=0         v(xrowcell3.qb)={vdd}    v(xrowcell4.q)={vdd}     v(xrowcell4.qb)=0
-.ic v(xrowcell5.q)=0         v(xrowcell5.qb)={vdd}    v(xrowcell6.q)={vdd}     v(xrowcell6.qb)=0
-.ic v(xrowcell7.q)=0         v(xrowcell7.qb)={vdd}    v(xrowcell8.q)={vdd}     v(xrowcell8.qb)=0
-.ic v(xrowcell9.q)=0         v(xrowcell9.qb)={vdd}    v(xrowcell10.q)={vdd}    v(xrowcell10.qb)=0
-.ic v(xrowcell11.q)=0        v(xrowcell11.qb)={vdd}   v(xrowcell12.q)={vdd}    v(xrowcell12.qb)=0
-.ic v(xrowcell13.q)=0        v(xrowcell13.qb)={vdd}   v(xrowcell14.q)={vdd}    v(xrowcell14.qb)=0
-.ic v(xrowcell15.q)=0        v(xrowcell15.qb)={vdd}
-
-* SAE_RD crossed half VDD at 1.22 ns at the latest, of all corners and
-* samples, in the CI run of 0e77b8f
+* SAE_RD crossed half VDD at 1.23 ns and the word line fell below a
+* tenth of VDD at 1.47 ns at the latest, of all corners and samples, in
+* the CI run of 59df934
 .tran 10p 2n 0 50p
 
 .control

@@ -39,6 +39,14 @@ xslice bl blb vdd vdd vdd vdd vdd vdd wbl wblb vdd 0 vdd vdd vdd 0 0 0 0 sae so 
 xwd 0 wbl wblb vdd 0 wdriver
 xlat so sob q vdd 0 dout_latch
 
+* Output separation, for the breakpoint that ends each transient once
+* the amplifier has decided
+bapart apart 0 v = abs(v(so) - v(sob))
+* 1 Tohm on each output, so that an output missing from the slice reads
+* 0 V as undecided rather than leaving a floating node to the probe
+rso_probe  so  0 1e12
+rsob_probe sob 0 1e12
+
 * ------------------------------------------------------------------
 * Initial state
 * ------------------------------------------------------------------
@@ -94,7 +102,16 @@ if (ratio lt 0.01) or (ratio gt 1)
   quit 1
 end
 set ratio = "$&ratio"
+let stop_level = 0.85*v(vdd)[0]
+set stop_level = "$&stop_level"
 destroy all
+
+* Each transient stops when the outputs are 0.85 VDD apart. Near the
+* offset both outputs can rise together before the latch parts them, so
+* the breakpoint is on their difference, not on either output. A scratch
+* sample at typ gave the same offset to 1 uV, with 65 to 86 time points a
+* step instead of 172.
+stop when v(apart) > $stop_level
 
 set low = -0.064
 set high = 0.064

@@ -376,7 +376,13 @@ those figures as lumped loads. Its weakest of 8 samples at sf fell from 147.8 mV
 111.8 mV (extracted loads), both at 5513cb8's parent with the chain's capacitor at 4 fF. The
 capacitor was stepped on the weakest of 8 samples at sf: 4 fF gave 111.8 mV, 8 fF 120.0 mV and
 11 fF 125.9 mV. At 14 fF the weakest of 64 samples at sf was 121.4 mV (sample 36, values 121.4 to
-162.6 mV), with T_SE 284 to 304 ps, inside the 120 to 150 mV target.
+162.6 mV, mean 140.5 and sigma 8.8 mV), with T_SE 284 to 304 ps, in the CI run of 59df934 (weakest
+at any corner 119.4 mV, slow sample 36). The bench's fifteen extra precharge stages, mux loads and
+row cells were then merged into equivalent gate loads (section 8.8), which changes the order of
+the devices and so the draw of every sample: the weakest at sf became 108.8 mV (sample 52, mean
+138.2, sigma 10.5 mV). The weakest of 64 lies about 2.4 sigma below the mean, so the chain was
+sized for the mean instead of one draw: at 22 fF the weakest at sf was 123.0 mV (sample 52, values
+123.0 to 177.6 mV) with T_SE 313 to 334 ps (scratch runs of the merged bench, 64 samples).
 
 8.2 Word line ended at firing
 -----------------------------
@@ -526,6 +532,11 @@ pending with its best figure.
   scratch runs before the extracted loads), above the 90 mV row, so it would not be caught and
   was not planted.
 - ``stabilizer_strap`` (the right stabilizer's drain on INT1) is caught by the slice's LVS.
+- ``equalizer_phase`` moves the input equalizer's gate to SAE in the amplifier's schematic. Since
+  the macro runs the drawn slice, the patched schematic no longer matches the drawing, so the
+  macro's copy of the fault stops at the extraction (the patch also had to be made again, since
+  the old one no longer applied to the redrawn schematic, which failed it in the CI run of
+  59df934). The same patch is a second fault of the slice's configuration, where LVS catches it.
 
 8.8 CPU of the benches
 ----------------------
@@ -541,7 +552,17 @@ pending with its best figure.
   A pair of runs at typ took 8.1 to 10.1 s (4 samples, extracted slices) against 11.9 to 15.2 s
   with the longer search.
 - ``bl_diff`` skips the plain Newton attempt, which failed in every run looked at: a scratch run at
-  sf went from 1083 to 880 iterations with the same differential to 1 uV.
+  sf went from 1083 to 880 iterations with the same differential to 1 uV. The fifteen extra
+  precharge stages on PRE_N, the three mux loads on RSEL_N0 and the fifteen other cells of the
+  word line are now gate loads of kit devices with ``m`` (606 devices down to 476). Run side by
+  side on 8 samples at sf, a run took 7.7 to 12.2 s against 9.9 to 16.9 s.
+- Each ``offset`` transient now stops at a breakpoint once the outputs are 0.85 VDD apart. It is
+  set on their difference, since near the offset both outputs rise together before the latch parts
+  them: a breakpoint on either output alone stopped 5 of 8 steps undecided in a scratch sample.
+  The same sample gave the same offset to 1 uV with 65 to 86 time points a step instead of 172.
+- In the CI run of 59df934 the whole run took 12,036 s of CPU, over the 12,000 s cap: ``rw``
+  5,320 s, ``bl_diff`` 3,603 s, ``offset`` 2,142 s, ``walk`` 337 s, ``standby`` 25 s and the faults
+  608 s. The two changes above were made after it.
 - ``.ci/run`` prints the CPU seconds of every run and fault rerun and their sum
   (``scripts/cpu_total.tcl``).
 

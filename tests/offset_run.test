@@ -91,9 +91,11 @@ test pair-no-step {a line that the step does not reach stops the run} -body {
     run_pair $known {"xckb kb blb cparasitic" "xckb kb 0 cparasitic"}
 } -result {error {error: coupling ratio outside 0.01 to 1}}
 
+# With SO gone the output reads 0 V through its 1 Tohm, so only the steps
+# that SOB wins are decided
 test pair-missing-output {an output that is not in the circuit stops the run} -body {
     run_pair [concat $known {"bso   so " "bso   so_other "}]
-} -result {error {error: 8 amplifier decisions below 0.8 VDD}}
+} -result {error {error: 7 amplifier decisions below 0.8 VDD}}
 
 test pair-missing-input {an amplifier input that cannot be read stops the share run} -body {
     run_pair [concat $known {"bsbl  sbl " "bsbl  sbl_other "}]

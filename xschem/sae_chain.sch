@@ -11,7 +11,7 @@ T {In the loaded stages the falling edge is
 an NMOS discharging access junctions and
 wire, so it follows the cell current.
 First stage 1.2/1.1 into 6 drains,
-14 fF and the SAE and WDONE gates sets
+22 fF and the SAE and WDONE gates sets
 T_SE for 120-150 mV at sf with the
 extracted slice's wire loads.
 PMOS 1.2 resets the chain in time} 80 -760 0 0 0.2 0.2 {}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 120 -210 0 1 {name=l9 lab=c1}
 C {lab_pin.sym} 80 -180 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 120 -150 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 120 -180 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 -180 0 0 {name=CW1 model=cparasitic C=14f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 240 -180 0 0 {name=CW1 model=cparasitic C=22f spiceprefix=X}
 C {lab_pin.sym} 240 -210 0 1 {name=l13 lab=c1}
 C {lab_pin.sym} 240 -150 0 1 {name=l14 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MP2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
