@@ -202,8 +202,11 @@ the design as it now stands.
      - The equalizer fault cost margin only (walk still read 32 of 32), so no circuit fault was
        caught.
      - moderate
-     - ``equalizer_phase`` stays as a listed miss. ``read_gate_phase`` is a read-path slip that
-       ``function_typ`` catches; ``stabilizer_strap`` is caught by the slice's LVS.
+     - ``equalizer_phase`` stays in the macro's configuration as a listed miss (the macro runs
+       the drawn slice's extraction, which the patch of the schematic does not change); a second
+       entry of the same patch in the slice's configuration is caught by LVS.
+       ``read_gate_phase`` is a read-path slip that ``function_typ`` catches;
+       ``stabilizer_strap`` is caught by the slice's LVS.
      - The faults of ``signoff/zapsen.toml`` and ``signoff/sense_slice.toml`` in CI.
    * - V6
      - The whole CI run took about 10,000 s of CPU, over what a 2-core machine gives in CI's 120

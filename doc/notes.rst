@@ -145,6 +145,32 @@ The 15 um of WLEN and of RWLEN were counted both inside ``rowdec`` and ``wl_repl
 the 9 fF at the top. The top level now adds only what the levels below leave out: nothing on WLEN
 and RWLEN, and 3 fF for the 20 um from the control on PRE_N and SAE_RD.
 
+3.10 Write cycle at slow, second time
+------------------------------------
+
+The CI run of 84cb9b4 read 116 of 128 bits in ``rw`` at slow: one word read wrong in each half of
+the checkerboard, and the four cells of row 8 held the old data at the end. A scratch copy of
+that run's deck to 215 ns, with the control's and the chain's nodes written out and plotted,
+showed that the writes of row 10 (edge at 60 ns) and row 8 (edge at 210 ns) never started:
+``active`` did not rise. In a write cycle that started on time (edge at 45 ns) the clock took
+0.35 ns to ``active``, ``active`` 0.98 ns to the replica word line, the chain 0.98 ns to WDONE,
+WDONE 0.59 ns to clear ``active``, the fall of ``active`` 1.12 ns to the fall of the replica line,
+and that fall 0.45 ns to WDONE's fall, which released the clear 4.47 ns after the edge. Where the
+release came close to an edge, the flop's next rise came late (0.60 ns instead of 0.35 ns at 205
+ns), which moved that cycle's release later again; at 205 ns WDONE fell 4.75 ns after the edge
+and the clear was still on at the next. The chain's first-stage capacitor had been raised from 14 to 22 fF
+in 84cb9b4 for the weakest differential (section 8.1), and the reset recharges that node through
+a 1.2 um PMOS before WDONE can fall; the CI run of 59df934 (14 fF) had read 128 of 128 at slow.
+The loop had no margin either way. The clear of ``active`` now ends when
+``active_delayed`` has fallen instead of when WDONE or SAE_RD falls (``rtl/ctrl.sv``), which takes
+the replica line's slow fall out of the loop. In a scratch copy of ``rw`` at slow with the new
+control (to 215 ns, nodes written out), the clock took 0.30 ns to ``active`` in every cycle, the
+clear ended 3.13 ns after the edge in writes and 2.60 ns in reads, and WDONE fell 4.51 ns after
+the edge, 1.28 ns before the next cycle's ``active_delayed`` rose, so it cannot clear that cycle.
+Scratch runs of the whole benches (``signoff sim`` with ``--out``) then gave 128 of 128 bits in
+``rw`` at slow (2.795 ns) and at fast (1.317 ns), 32 of 32 in ``walk`` at typ (3.19 pJ, 391 mV of
+swing) and 3.650 uA in ``standby`` at fast.
+
 4. Sense offset
 ===============
 
@@ -532,11 +558,12 @@ pending with its best figure.
   scratch runs before the extracted loads), above the 90 mV row, so it would not be caught and
   was not planted.
 - ``stabilizer_strap`` (the right stabilizer's drain on INT1) is caught by the slice's LVS.
-- ``equalizer_phase`` moves the input equalizer's gate to SAE in the amplifier's schematic. Since
-  the macro runs the drawn slice, the patched schematic no longer matches the drawing, so the
-  macro's copy of the fault stops at the extraction (the patch also had to be made again, since
-  the old one no longer applied to the redrawn schematic, which failed it in the CI run of
-  59df934). The same patch is a second fault of the slice's configuration, where LVS catches it.
+- ``equalizer_phase`` moves the input equalizer's gate to SAE in the amplifier's schematic. The
+  macro runs the extraction of the drawn slice, which the patch does not change, so in the CI run
+  of 84cb9b4 the patched copy's ``walk`` read 32 of 32 and the fault was not caught there. (The
+  patch had to be made again, since the old one no longer applied to the redrawn schematic, which
+  failed it in the CI run of 59df934.) The same patch is a second fault of the slice's
+  configuration, where LVS catches it; the macro's entry stays on the pending list.
 
 8.8 CPU of the benches
 ----------------------
@@ -577,6 +604,17 @@ drawing were found by the kit's deck and mended: the 0.4 um firing-edge devices 
 first shared a poly column with 0.13 um ones and left a notch of 0.07 um between a pad and a
 gate end (Gat.b), now filled; and an earlier drawing left 0.215 um beside a wide Metal1 rail
 (0.22 um rule), which the project's own measurement found and the kit's deck does not check.
+
+8.10 Supply ramp stopped at fast
+--------------------------------
+
+In the CI run of 84cb9b4, ``standby`` at fast stopped at 0.43 ns with "timestep too small" on an
+inverter of the control while the supply rose, so the leakage row had no value. The same deck,
+with the chain's capacitor at 14 fF, had run in the CI run of 59df934. The supply now rises in four straight pieces instead of one (``scripts/bench_gen.tcl``),
+and each corner is a breakpoint where ngspice restarts with a short step. In scratch copies of
+that deck, the four-piece ramp ran in 15.7 s and gave 3.693 uA, and a 100 ps step limit over the
+whole run gave 3.693 uA in 73.8 s; the ramp was kept. The rows measure from 100 ns (``standby``)
+or after the first edges (``rw``, ``walk``), long after the ramp.
 
 9. Corners outside CI
 =====================

@@ -65,8 +65,14 @@ module ctrl (
             write   <= WE;
         end
 
-    // access flag, cleared by the end of the sense or write pulse
-    assign done    = write ? WDONE : SAE_RD;
+    // access flag, cleared by the end of the sense or write pulse. The clear
+    // ends as soon as active_delayed has fallen, instead of when the pulse
+    // itself ends: the pulse ends only after the replica word line and the
+    // chain have reset, 1.6 ns later at slow, which put the release of the
+    // clear within 0.25 ns of the next edge and lost writes (design notes,
+    // section 3.10). The pulses are low again long before the next cycle's
+    // active_delayed rises.
+    assign done    = (write ? WDONE : SAE_RD) & active_delayed;
     assign clear_n = RST_N & ~done;
 
     always_ff @(posedge CLK or negedge clear_n)

@@ -354,9 +354,19 @@ proc bench::cell_saves {} {
 # Decks
 # ------------------------------------------------------------------
 
+# The supply rises in four equal steps of slope. Each corner of the PWL is
+# a breakpoint, where ngspice restarts with a short step; with one straight
+# ramp, standby at fast stopped at 0.43 ns with "timestep too small" in the
+# control while its nodes came up (design notes, section 8.10).
 proc bench::supply_ramp {} {
     variable ramp_end
-    return "pwl(0 0 [format_time $ramp_end] {vdd})"
+    set points [list 0 0]
+    foreach quarter {1 2 3} {
+        lappend points [format_time [expr {$ramp_end * $quarter / 4.0}]] \
+            "{[expr {$quarter / 4.0}]*vdd}"
+    }
+    lappend points [format_time $ramp_end] {{vdd}}
+    return "pwl([join $points])"
 }
 
 proc bench::header {title} {

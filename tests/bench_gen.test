@@ -188,6 +188,14 @@ test start-order {the supply is up before the switches open, and both before res
         [expr {$reset < [bench::edge_time 0]}] [format %.2e $ramp] [format %.2e $open]
 } -result {1 1 1 1 1.00e-09 1.50e-09}
 
+test start-ramp-steps {the supply ramp has a corner at each quarter, rising to vdd} -body {
+    set line [deck_line [bench::standby_deck] "vdd vdd 0 *"]
+    regexp {pwl\(([^)]*)\)} $line -> points
+    set values {}
+    foreach {time value} $points { lappend values $value }
+    list [pwl_times $line] $values
+} -result {{0.0 2.5e-10 5e-10 7.5e-10 1e-9} {0 0.25*vdd 0.5*vdd 0.75*vdd vdd}}
+
 test start-no-search {no deck sets an initial condition, and every supply starts at 0 V} -body {
     set found {}
     foreach maker {rw_deck walk_deck standby_deck} {

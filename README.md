@@ -137,13 +137,12 @@ with the figures of the CI run named in section 3.
 
 | Item | State |
 |------|-------|
-| read_energy | missed, 2.50 pJ at typ against 1.5 pJ; the control and decoder take over their budgets |
-| offset_sigma | missed on the schematic at 20.8 mV (40 samples, fast) against 12 mV; four attempts are recorded in the design notes, section 4 |
-| sense slice layout | not drawn; the rows named on the extracted slice run on its schematic |
+| read_energy | missed, about 3.1 pJ at typ against 1.5 pJ; control, decoder, replica and chain alone take 1.95 pJ (design notes, section 8.6) |
 | model, failure budget | not built, so model_agreement and access_failure are open |
 | logic bench, reset test, flow | not built, so the logic and flow rows are open |
-| planted faults | the equalizer fault is not caught by function_typ; three more faults come with their parts |
-| stretch rows | standby leakage at 3.63 uA against 3 uA, and the offset ratio (0.88 to 1.10 against 0.7), are not met |
+| planted faults | `kill_phase` and the macro's copy of `equalizer_phase` are not caught by function_typ (the macro runs the drawn slice's extraction, which the equalizer patch of the schematic does not change); the slice's LVS catches the equalizer slip, and `read_gate_phase` and `stabilizer_strap` are caught; two more faults come with their parts |
+| stretch rows | standby leakage over 3 uA at fast, and the paired offset ratio near 1.0 against 0.7 (table below) |
+| commands | `make patterns`, `make offset` and the datasheet are not built yet |
 
 ## 7. Files
 
