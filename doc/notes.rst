@@ -552,8 +552,9 @@ pending with its best figure.
 - ``kill_phase`` feeds the word-line kill from RWL instead of SAE. The same scratch run read 32
   of 32 bits with 229 mV of bit-line swing against 328 mV: the line is cut when the replica
   rises, which still leaves enough differential without mismatch. It is not caught by
-  ``function_typ`` and stays on the pending list. ``bl_diff`` would see it, at about 3,800 s of
-  CPU a rerun.
+  ``function_typ`` and stays on the pending list. ``bl_diff``, which would see the smaller
+  differential, wires its own decoder from the leaves, so the patch of the macro's netlist does
+  not reach it.
 - The chain's first stage without its bit-line load gave 143 mV at sf against 159 mV (nominal
   scratch runs before the extracted loads), above the 90 mV row, so it would not be caught and
   was not planted.
