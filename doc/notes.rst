@@ -409,6 +409,10 @@ the devices and so the draw of every sample: the weakest at sf became 108.8 mV (
 138.2, sigma 10.5 mV). The weakest of 64 lies about 2.4 sigma below the mean, so the chain was
 sized for the mean instead of one draw: at 22 fF the weakest at sf was 123.0 mV (sample 52, values
 123.0 to 177.6 mV) with T_SE 313 to 334 ps (scratch runs of the merged bench, 64 samples).
+In the CI run of 4ce185e the weakest of 64 was 123.0 mV at sf and 123.9 mV at slow, 152.2 mV at
+fs, 163.1 mV at typ and 195.8 mV at fast, sample 52 at every corner (mean 154.7 mV and sigma
+11.3 mV at sf); T_SE was 313 to 334 ps at sf and 408 to 435 ps at slow. The raised capacitor also
+lengthened the write cycle at slow, which lost writes in the CI run of 84cb9b4 (section 3.10).
 
 8.2 Word line ended at firing
 -----------------------------
@@ -427,7 +431,10 @@ after it at sf over 64 samples with the extracted loads (5513cb8's chain). At sl
 resolve 30 mV at slow, so the latch is not done when the line is cut. It does not need to be: a
 line cut off keeps its differential, and ``offset`` measures the amplifier on lines that float
 from the start. ``walk`` at typ with the extracted slice printed 328 mV of swing at word line off
-(d4b2387), inside the 0.5 to 0.7 V that the plan allows and well short of a full discharge.
+(d4b2387), and 391 mV in the CI run of 4ce185e, with the chain's capacitor at 22 fF: short of the
+0.5 to 0.7 V that the plan allows and well short of a full discharge. In that CI run the word line
+fell below a tenth of VDD 138 to 157 ps after firing at typ, 178 to 205 ps at sf and 212 to 243
+ps at slow, over the 64 samples of ``bl_diff``.
 
 8.3 Kickback and offset
 -----------------------
@@ -479,7 +486,9 @@ kept through firing, which ``offset`` prints, was 0.84 to 1.05 at typ and 1.02 t
 against about 0.4 in the first cut: the line now resupplies the gates, and at typ and slow goes
 on developing while the small tail runs. With the drawn slice's extraction, 4 samples a corner
 gave shares of 1.09 to 1.17 at typ, 1.30 to 1.41 at slow and 0.82 to 1.05 at fast (5513cb8's
-parent). The CI figures over 40 samples are in the README.
+parent). In the CI run of 4ce185e, over 40 samples a corner, the share was 0.92 to 1.17 at typ,
+1.14 to 1.44 at slow, 0.78 to 1.05 at fast, 0.95 to 1.16 at sf and 1.01 to 1.34 at fs, and the
+stabilized sigma was 5.45 (sf) to 7.26 mV (fs); the sigmas are in the README.
 
 8.4 Paired stretch comparison
 -----------------------------
@@ -593,6 +602,12 @@ pending with its best figure.
   608 s. The two changes above were made after it.
 - ``.ci/run`` prints the CPU seconds of every run and fault rerun and their sum
   (``scripts/cpu_total.tcl``).
+- In the CI run of 4ce185e the whole run took 8,134 s of CPU: ``rw`` 4,080 s, ``bl_diff``
+  1,665 s, ``offset`` 1,463 s, ``walk`` 230 s, ``standby`` 17 s, the three fault reruns 678 s and
+  the slice's bench 2 s. ``rw`` took 5,320 s in the CI run of 59df934, 4,663 s in that of 84cb9b4
+  and 4,080 s here, with small changes to the circuit between them (the chain's capacitor, the
+  control's clear, the ramp); the runs were not compared step by step, so that spread is not
+  explained.
 
 8.9 Drawn slice
 ---------------
@@ -616,6 +631,47 @@ and each corner is a breakpoint where ngspice restarts with a short step. In scr
 that deck, the four-piece ramp ran in 15.7 s and gave 3.693 uA, and a 100 ps step limit over the
 whole run gave 3.693 uA in 73.8 s; the ramp was kept. The rows measure from 100 ns (``standby``)
 or after the first edges (``rw``, ``walk``), long after the ramp.
+
+8.11 Second seed
+----------------
+
+``rw``, ``walk``, ``bl_diff`` and ``offset`` were run once more at their corners with another set
+of sample seeds, on a copy of 4ce185e: ``signoff sim signoff/zapsen.toml rw walk bl_diff offset
+--seed 7 -j 8 --out`` a scratch folder (7,095 s of CPU). ``rw`` and ``walk`` draw no mismatch and
+gave the CI run's figures again (128 of 128 at every corner, slowest read 2.795 ns at slow, 32 of
+32 and 3.19 pJ at typ). The rows with samples held for this draw too:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``bl_diff`` weakest of 64 (mV)
+     - offset sigma of 40, stabilized / plain (mV)
+     - paired ratio and scatter
+   * - typ
+     - 172.7
+     - 6.20 / 6.08
+     - 1.020, 0.008
+   * - slow
+     - 130.4
+     - 5.94 / 5.80
+     - 1.026, 0.006
+   * - fast
+     - 207.8
+     - 7.30 / 7.22
+     - 1.010, 0.005
+   * - sf
+     - 130.4
+     - 5.37 / 5.32
+     - 1.009, 0.007
+   * - fs
+     - 160.4
+     - 7.51 / 7.27
+     - 1.033, 0.004
+
+Against the CI run's seeds (weakest 123.0 mV at sf, sigma 5.45 to 7.26 mV, ratio 1.013 to
+1.026), the weakest differential is 7 mV higher and the sigmas move by up to 0.25 mV, within the
+scatter of 40 samples; the shares kept through firing were 0.81 to 1.45 over the corners.
 
 9. Corners outside CI
 =====================
