@@ -46,6 +46,23 @@ bench the amplifier inputs fall from 1.2 V to about 0.58 V and the differential 
 from 15 mV to about 6 mV before the latch regenerates. A compensating NMOS on SAE made the offset
 worse (20 mV) and was removed. The offset sigma stays above its target (section 4).
 
+1.6 Outputs not restored between reads at ss and 105 C
+-----------------------------------------------------
+
+Run again at the crossing of ss, 1.08 V and 105 C after the control's clear was changed (section
+3.10), ``walk`` read 20 of 32 bits, with reads up to 3.48 ns. A scratch copy of that deck, with
+slice 2's amplifier nodes written out, showed a wrong decision against 220 mV at the line: after
+the read before, SAE_RD fell 4.4 ns after its edge, and the 0.5 um output precharge then took
+until the next firing to pull the losing output O2 from 0 V back to 0.99 V, since it also charges
+INT2 and the tail through the latch and input devices. At firing O2 stood 0.11 V below O1, and the
+amplifier repeated the last decision. The same deck with the control of 84cb9b4, whose clear
+released SAE_RD 0.1 ns sooner, read 32 of 32, but at 67.5 ns its O2 also fell first and then
+recovered, and its slowest read took 2.97 ns: the restore had no margin in either. The output
+precharge devices are now 1.0/0.13 um in both amplifiers and both drawn slices. In scratch copies
+of the failing deck with the extracted devices widened, 1.0 um read 32 of 32 at 2.75 to 2.88 ns
+and 1.5 um at 2.76 to 2.89 ns; 1.0 um was kept. The crossing is now a row of the project's own
+configuration (``function_slow_hot``, one ``walk`` run at ss and 105 C).
+
 2. Control
 ==========
 
@@ -676,16 +693,24 @@ scatter of 40 samples; the shares kept through firing were 0.81 to 1.45 over the
 9. Corners outside CI
 =====================
 
-The shortest bench of each block was run once at each crossing of the specification's ranges, on
-a copy of commit a9d7b15 with the extracted slice, by ``signoff sim`` with ``--out`` in a scratch
-folder and one core a run. ``walk`` stands for the macro, ``standby`` for its leakage, ``bl_diff``
-(4 samples) for the column, decoder and chain, ``offset`` (8 paired samples) for the amplifier and
-``slice`` for the drawn slice alone. The vdd and temp crossings run on the locked corners with
-``--at``; the passives against the transistors run on the corners of
-``signoff/outside/crossings.toml`` and ``signoff/outside/slice_crossings.toml``. The commands were
-``signoff sim CONFIG BENCH --corner CORNER [--at ...] -j 1 [--samples N]``, with CONFIG
-``signoff/zapsen.toml`` (``signoff/outside/crossings.toml`` for ss_bcs and ff_wcs) and, for
+The shortest bench of each block was run at each crossing of the specification's ranges by
+``signoff sim`` with ``--out`` in a scratch folder and one core a run: ``walk`` stands for the
+macro, ``standby`` for its leakage, ``bl_diff`` (4 samples) for the column, decoder and chain,
+``offset`` (8 paired samples) for the amplifier and ``slice`` for the drawn slice alone. The vdd
+and temp crossings run on the locked corners with ``--at``; the passives against the transistors
+run on the corners of ``signoff/outside/crossings.toml`` and ``signoff/outside/slice_crossings.toml``.
+The commands were ``signoff sim CONFIG BENCH --corner CORNER [--at ...] -j 1 [--samples N]``, with
+CONFIG ``signoff/zapsen.toml`` (``signoff/outside/crossings.toml`` for ss_bcs and ff_wcs) and, for
 ``slice``, ``signoff/sense_slice.toml`` (``signoff/outside/slice_crossings.toml``).
+
+A first set on a copy of a9d7b15 passed everywhere. After the control's clear (section 3.10) and
+the chain's capacitor (section 8.1) changed, a second set on 4ce185e read 20 of 32 bits in
+``walk`` at ss, 1.08 V and 105 C (section 1.6); its other ``walk``, ``standby`` and ``bl_diff``
+runs passed. The table holds the third set, run on the working tree of the commit that widened
+the output precharge, except ``bl_diff``, which is from the second set (the amplifier is only a
+load on its lines). Since ``walk`` now has a row at slow and 105 C, its vdd and passive crossings
+also ran at 105 C: ss at 1.32 V and 105 C read 32 of 32 at 1.81 to 1.90 ns, and ss with bcs
+passives at 105 C read 32 of 32 at 2.71 to 2.84 ns.
 
 .. list-table::
    :header-rows: 1
@@ -697,39 +722,39 @@ folder and one core a run. ``walk`` stands for the macro, ``standby`` for its le
      - ``offset`` sigma of 8, stabilized / plain
      - ``slice``: resolve, loser
    * - ss, 1.08 V, 105 C (``slow --at temp=105``)
-     - 32 of 32, 2.74 to 2.89 ns, 2.38 pJ, 288 mV
+     - 32 of 32, 2.75 to 2.88 ns, 2.49 pJ, 315 mV
      - 0.105 uA
-     - 134.6 mV
-     - 6.91 / 6.70 mV
-     - 0.952 ns, 0.054 VDD
+     - 146.5 mV
+     - 5.96 / 5.72 mV
+     - 0.950 ns, 0.049 VDD
    * - ff, 1.08 V, 105 C (``fast --at vdd=1.08``)
-     - 32 of 32, 1.72 to 1.81 ns, 2.66 pJ, 314 mV
-     - 3.11 uA
-     - 158.4 mV
-     - 7.13 / 7.13 mV
-     - 0.603 ns, 0.083 VDD
+     - 32 of 32, 1.75 to 1.83 ns, 2.73 pJ, 338 mV
+     - 3.07 uA
+     - 167.1 mV
+     - 6.31 / 6.14 mV
+     - 0.603 ns, 0.078 VDD
    * - ss, 1.32 V, -40 C (``slow --at vdd=1.32``)
-     - 32 of 32, 1.57 to 1.65 ns, 3.74 pJ, 381 mV
+     - 32 of 32, 1.59 to 1.68 ns, 3.84 pJ, 415 mV
      - 0.028 uA
-     - 184.0 mV
-     - 5.72 / 5.55 mV
-     - 0.514 ns, 0.030 VDD
+     - 200.7 mV
+     - 5.03 / 4.93 mV
+     - 0.512 ns, 0.027 VDD
    * - ss, bcs passives, 1.08 V, -40 C (``ss_bcs``)
-     - 32 of 32, 2.57 to 2.71 ns, 2.31 pJ, 298 mV
+     - 32 of 32, 2.61 to 2.77 ns, 2.41 pJ, 328 mV
      - 0.027 uA
-     - 138.0 mV
-     - 6.00 / 5.77 mV
-     - 0.843 ns, 0.010 VDD
+     - 149.8 mV
+     - 5.12 / 5.05 mV
+     - 0.839 ns, 0.009 VDD
    * - ff, wcs passives, 1.32 V, 105 C (``ff_wcs``)
-     - 32 of 32, 1.26 to 1.32 ns, 4.19 pJ, 382 mV
-     - 3.69 uA
-     - 191.8 mV
-     - 7.57 / 7.47 mV
-     - 0.459 ns, 0.068 VDD
+     - 32 of 32, 1.28 to 1.34 ns, 4.28 pJ, 413 mV
+     - 3.65 uA
+     - 206.3 mV
+     - 7.12 / 7.03 mV
+     - 0.458 ns, 0.065 VDD
 
 Every block works at every crossing, and every row with a limit at typ or at all corners holds
 there except two that already miss in CI: the standby stretch limit (3 uA) at both ff crossings,
 and the read energy (1.5 pJ at typ, printed here at every crossing for reference). The slice's
-own 1.0 ns limit holds at ss and 105 C with 48 ps to spare, the least margin of the table. Both
-misses stand on the pending list. The crossings are the ``--at`` and corner runs named above, not
-rows of a configuration that CI runs.
+own 1.0 ns limit holds at ss and 105 C with 50 ps to spare, the least margin of the table. Both
+misses stand on the pending list. Of the crossings only ss at 1.08 V and 105 C is a row that CI
+runs (``function_slow_hot``); the others are the runs named above.

@@ -20,7 +20,7 @@ set size(latch_p_w)          3.0
 set size(latch_p_l)          0.3
 set size(latch_n_w)          6.0
 set size(latch_n_l)          0.5
-set size(output_precharge_w) 0.5
+set size(output_precharge_w) 1.0  ;# also recharges INT and the tail; 0.5 was too slow at ss 105 C
 set size(output_precharge_l) 0.13
 set size(inverter_p_w)       0.4
 set size(inverter_n_w)       1.0

@@ -15,15 +15,16 @@ C {opin.sym} 40 -360 0 0 {name=p5 lab=SO}
 C {opin.sym} 40 -330 0 0 {name=p6 lab=SOB}
 C {iopin.sym} 40 -300 0 0 {name=p7 lab=VDD}
 C {iopin.sym} 40 -270 0 0 {name=p8 lab=VSS}
-T {O1/O2 precharge 0.5/0.13
-restores the outputs well
-inside the precharge phase} 160 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MPO1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {O1/O2 precharge 1.0/0.13: it also
+recharges INT and the tail through the
+latch, and 0.5 left the losing output
+0.11 V low at the next firing at ss 105 C} 160 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MPO1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l900 lab=VDD}
 C {lab_pin.sym} 280 -200 0 0 {name=l901 lab=SAE}
 C {lab_pin.sym} 320 -170 0 1 {name=l902 lab=O1}
 C {lab_pin.sym} 320 -200 0 1 {name=l903 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPO2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPO2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=l904 lab=VDD}
 C {lab_pin.sym} 880 -200 0 0 {name=l905 lab=SAE}
 C {lab_pin.sym} 920 -170 0 1 {name=l906 lab=O2}
