@@ -426,9 +426,9 @@ the devices and so the draw of every sample: the weakest at sf became 108.8 mV (
 138.2, sigma 10.5 mV). The weakest of 64 lies about 2.4 sigma below the mean, so the chain was
 sized for the mean instead of one draw: at 22 fF the weakest at sf was 123.0 mV (sample 52, values
 123.0 to 177.6 mV) with T_SE 313 to 334 ps (scratch runs of the merged bench, 64 samples).
-In the CI run of 4ce185e the weakest of 64 was 123.0 mV at sf and 123.9 mV at slow, 152.2 mV at
-fs, 163.1 mV at typ and 195.8 mV at fast, sample 52 at every corner (mean 154.7 mV and sigma
-11.3 mV at sf); T_SE was 313 to 334 ps at sf and 408 to 435 ps at slow. The raised capacitor also
+In the CI run of 7e766ad the weakest of 64 was 123.5 mV at sf and 124.4 mV at slow, 153.0 mV at
+fs, 163.8 mV at typ and 196.7 mV at fast, sample 52 at every corner (mean 155.2 mV and sigma
+11.3 mV at sf); T_SE was 314 to 335 ps at sf and 410 to 437 ps at slow. The raised capacitor also
 lengthened the write cycle at slow, which lost writes in the CI run of 84cb9b4 (section 3.10).
 
 8.2 Word line ended at firing
@@ -448,9 +448,9 @@ after it at sf over 64 samples with the extracted loads (5513cb8's chain). At sl
 resolve 30 mV at slow, so the latch is not done when the line is cut. It does not need to be: a
 line cut off keeps its differential, and ``offset`` measures the amplifier on lines that float
 from the start. ``walk`` at typ with the extracted slice printed 328 mV of swing at word line off
-(d4b2387), and 391 mV in the CI run of 4ce185e, with the chain's capacitor at 22 fF: short of the
+(d4b2387), and 390 mV in the CI run of 7e766ad, with the chain's capacitor at 22 fF: short of the
 0.5 to 0.7 V that the plan allows and well short of a full discharge. In that CI run the word line
-fell below a tenth of VDD 138 to 157 ps after firing at typ, 178 to 205 ps at sf and 212 to 243
+fell below a tenth of VDD 137 to 156 ps after firing at typ, 177 to 205 ps at sf and 210 to 242
 ps at slow, over the 64 samples of ``bl_diff``.
 
 8.3 Kickback and offset
@@ -503,9 +503,11 @@ kept through firing, which ``offset`` prints, was 0.84 to 1.05 at typ and 1.02 t
 against about 0.4 in the first cut: the line now resupplies the gates, and at typ and slow goes
 on developing while the small tail runs. With the drawn slice's extraction, 4 samples a corner
 gave shares of 1.09 to 1.17 at typ, 1.30 to 1.41 at slow and 0.82 to 1.05 at fast (5513cb8's
-parent). In the CI run of 4ce185e, over 40 samples a corner, the share was 0.92 to 1.17 at typ,
-1.14 to 1.44 at slow, 0.78 to 1.05 at fast, 0.95 to 1.16 at sf and 1.01 to 1.34 at fs, and the
-stabilized sigma was 5.45 (sf) to 7.26 mV (fs); the sigmas are in the README.
+parent). In the CI run of 7e766ad, with the output precharge at 1.0 um (section 1.6), over 40
+samples a corner, the share was 0.97 to 1.21 at typ, 1.20 to 1.44 at slow, 0.74 to 1.01 at fast,
+0.99 to 1.20 at sf and 0.99 to 1.29 at fs, and the stabilized sigma was 5.58 (sf) to 7.37 mV
+(fast); the sigmas are in the README. In the CI run of 4ce185e, before that change, it was 5.45
+to 7.26 mV.
 
 8.4 Paired stretch comparison
 -----------------------------
@@ -567,7 +569,9 @@ brings the read to 1.5 pJ without a new control and decoder; the flops and the n
 read switches fully (PRE_N, RWLEN, WLEN, the word line and the replica) are the next causes. A
 shared footer for the kill was weighed and not built: the stack's inner nodes would then join the
 driver's gate when the footer opens, which slows the kill that section 8.2 needs. The row stays
-pending with its best figure.
+pending with its best figure. The CI runs since gave 3.16 pJ (84cb9b4, chain capacitor at 22 fF),
+3.19 pJ (4ce185e, the control's new clear, section 3.10) and 3.22 pJ (7e766ad, the wider output
+precharge, section 1.6); the split was not run again.
 
 8.7 Planted faults of the read path
 -----------------------------------
@@ -624,7 +628,9 @@ pending with its best figure.
   the slice's bench 2 s. ``rw`` took 5,320 s in the CI run of 59df934, 4,663 s in that of 84cb9b4
   and 4,080 s here, with small changes to the circuit between them (the chain's capacitor, the
   control's clear, the ramp); the runs were not compared step by step, so that spread is not
-  explained.
+  explained. In the CI run of 7e766ad, with the row at ss and 105 C added (one more ``walk`` run),
+  the whole run took 7,924 s: ``rw`` 3,958 s, ``bl_diff`` 1,626 s, ``offset`` 1,274 s, ``walk``
+  426 s, ``standby`` 18 s, the faults 620 s and the slice's bench 2 s.
 
 8.9 Drawn slice
 ---------------
@@ -653,10 +659,12 @@ or after the first edges (``rw``, ``walk``), long after the ramp.
 ----------------
 
 ``rw``, ``walk``, ``bl_diff`` and ``offset`` were run once more at their corners with another set
-of sample seeds, on a copy of 4ce185e: ``signoff sim signoff/zapsen.toml rw walk bl_diff offset
+of sample seeds on a copy of 4ce185e: ``signoff sim signoff/zapsen.toml rw walk bl_diff offset
 --seed 7 -j 8 --out`` a scratch folder (7,095 s of CPU). ``rw`` and ``walk`` draw no mismatch and
-gave the CI run's figures again (128 of 128 at every corner, slowest read 2.795 ns at slow, 32 of
-32 and 3.19 pJ at typ). The rows with samples held for this draw too:
+gave that CI run's figures again. After the output precharge was widened (section 1.6),
+``bl_diff`` and ``offset`` were run again with ``--seed 7`` on a copy of 7e766ad (2,872 s of CPU);
+``rw`` and ``walk`` were not run again with that seed, since they draw no mismatch and CI ran them.
+The rows with samples held for this draw too. Figures on 7e766ad:
 
 .. list-table::
    :header-rows: 1
@@ -666,29 +674,29 @@ gave the CI run's figures again (128 of 128 at every corner, slowest read 2.795 
      - offset sigma of 40, stabilized / plain (mV)
      - paired ratio and scatter
    * - typ
-     - 172.7
-     - 6.20 / 6.08
-     - 1.020, 0.008
+     - 173.5
+     - 6.10 / 5.98
+     - 1.019, 0.006
    * - slow
-     - 130.4
-     - 5.94 / 5.80
-     - 1.026, 0.006
+     - 130.9
+     - 5.92 / 5.77
+     - 1.026, 0.003
    * - fast
-     - 207.8
-     - 7.30 / 7.22
-     - 1.010, 0.005
+     - 208.8
+     - 7.08 / 7.01
+     - 1.011, 0.004
    * - sf
-     - 130.4
-     - 5.37 / 5.32
-     - 1.009, 0.007
+     - 130.9
+     - 5.34 / 5.26
+     - 1.016, 0.007
    * - fs
-     - 160.4
-     - 7.51 / 7.27
-     - 1.033, 0.004
+     - 161.2
+     - 7.14 / 6.96
+     - 1.026, 0.005
 
-Against the CI run's seeds (weakest 123.0 mV at sf, sigma 5.45 to 7.26 mV, ratio 1.013 to
-1.026), the weakest differential is 7 mV higher and the sigmas move by up to 0.25 mV, within the
-scatter of 40 samples; the shares kept through firing were 0.81 to 1.45 over the corners.
+Against the CI run of 7e766ad (weakest 123.5 mV at sf, sigma 5.58 to 7.37 mV, ratio 1.009 to
+1.027), the weakest differential is 7 mV higher and the sigmas move by up to 0.29 mV, within the
+scatter of 40 samples; the shares kept through firing were 0.77 to 1.52 over the corners.
 
 9. Corners outside CI
 =====================
