@@ -47,7 +47,7 @@ from 15 mV to about 6 mV before the latch regenerates. A compensating NMOS on SA
 worse (20 mV) and was removed. The offset sigma stays above its target (section 4).
 
 1.6 Outputs not restored between reads at ss and 105 C
------------------------------------------------------
+------------------------------------------------------
 
 Run again at the crossing of ss, 1.08 V and 105 C after the control's clear was changed (section
 3.10), ``walk`` read 20 of 32 bits, with reads up to 3.48 ns. A scratch copy of that deck, with
@@ -163,30 +163,30 @@ the 9 fF at the top. The top level now adds only what the levels below leave out
 and RWLEN, and 3 fF for the 20 um from the control on PRE_N and SAE_RD.
 
 3.10 Write cycle at slow, second time
-------------------------------------
+-------------------------------------
 
 The CI run of 84cb9b4 read 116 of 128 bits in ``rw`` at slow: one word read wrong in each half of
-the checkerboard, and the four cells of row 8 held the old data at the end. A scratch copy of
-that run's deck to 215 ns, with the control's and the chain's nodes written out and plotted,
-showed that the writes of row 10 (edge at 60 ns) and row 8 (edge at 210 ns) never started:
-``active`` did not rise. In a write cycle that started on time (edge at 45 ns) the clock took
-0.35 ns to ``active``, ``active`` 0.98 ns to the replica word line, the chain 0.98 ns to WDONE,
-WDONE 0.59 ns to clear ``active``, the fall of ``active`` 1.12 ns to the fall of the replica line,
-and that fall 0.45 ns to WDONE's fall, which released the clear 4.47 ns after the edge. Where the
-release came close to an edge, the flop's next rise came late (0.60 ns instead of 0.35 ns at 205
-ns), which moved that cycle's release later again; at 205 ns WDONE fell 4.75 ns after the edge
-and the clear was still on at the next. The chain's first-stage capacitor had been raised from 14 to 22 fF
-in 84cb9b4 for the weakest differential (section 8.1), and the reset recharges that node through
-a 1.2 um PMOS before WDONE can fall; the CI run of 59df934 (14 fF) had read 128 of 128 at slow.
-The loop had no margin either way. The clear of ``active`` now ends when
-``active_delayed`` has fallen instead of when WDONE or SAE_RD falls (``rtl/ctrl.sv``), which takes
-the replica line's slow fall out of the loop. In a scratch copy of ``rw`` at slow with the new
-control (to 215 ns, nodes written out), the clock took 0.30 ns to ``active`` in every cycle, the
-clear ended 3.13 ns after the edge in writes and 2.60 ns in reads, and WDONE fell 4.51 ns after
-the edge, 1.28 ns before the next cycle's ``active_delayed`` rose, so it cannot clear that cycle.
-Scratch runs of the whole benches (``signoff sim`` with ``--out``) then gave 128 of 128 bits in
-``rw`` at slow (2.795 ns) and at fast (1.317 ns), 32 of 32 in ``walk`` at typ (3.19 pJ, 391 mV of
-swing) and 3.650 uA in ``standby`` at fast.
+the checkerboard, and the four cells of row 8 held the old data at the end. A scratch copy of that
+run's deck to 215 ns, with the control's and the chain's nodes written out and plotted, showed that
+the writes of row 10 (edge at 60 ns) and row 8 (edge at 210 ns) never started: ``active`` did not
+rise. In a write cycle that started on time (edge at 45 ns) the clock took 0.35 ns to ``active``,
+``active`` 0.98 ns to the replica word line, the chain 0.98 ns to WDONE, WDONE 0.59 ns to clear
+``active``, the fall of ``active`` 1.12 ns to the fall of the replica line, and that fall 0.45 ns
+to WDONE's fall, which released the clear 4.47 ns after the edge. Where the release came close to
+an edge, the flop's next rise came late (0.60 ns instead of 0.35 ns at 205 ns), which moved that
+cycle's release later again; at 205 ns WDONE fell 4.75 ns after the edge and the clear was still on
+at the next. The chain's first-stage capacitor had been raised from 14 to 22 fF in 84cb9b4 for the
+weakest differential (section 8.1), and the reset recharges that node through a 1.2 um PMOS before
+WDONE can fall; the CI run of 59df934 (14 fF) had read 128 of 128 at slow, but the margin of the
+loop had not been measured. The clear of ``active`` now ends when ``active_delayed`` has fallen
+instead of when WDONE or SAE_RD falls (``rtl/ctrl.sv``), which takes the replica line's slow fall
+out of the loop. In a scratch copy of ``rw`` at slow with the new control (to 215 ns, nodes written
+out), the clock took 0.30 ns to ``active`` in every cycle, the clear ended 3.13 ns after the edge
+in writes and 2.60 ns in reads, and WDONE fell 4.51 ns after the edge, 1.28 ns before the next
+cycle's ``active_delayed`` rose, so it cannot clear that cycle. Scratch runs of the whole benches
+(``signoff sim`` with ``--out``) then gave 128 of 128 bits in ``rw`` at slow (2.795 ns) and at fast
+(1.317 ns), 32 of 32 in ``walk`` at typ (3.19 pJ, 391 mV of swing) and 3.650 uA in ``standby`` at
+fast.
 
 4. Sense offset
 ===============
@@ -648,12 +648,13 @@ gate end (Gat.b), now filled; and an earlier drawing left 0.215 um beside a wide
 --------------------------------
 
 In the CI run of 84cb9b4, ``standby`` at fast stopped at 0.43 ns with "timestep too small" on an
-inverter of the control while the supply rose, so the leakage row had no value. The same deck,
-with the chain's capacitor at 14 fF, had run in the CI run of 59df934. The supply now rises in four straight pieces instead of one (``scripts/bench_gen.tcl``),
-and each corner is a breakpoint where ngspice restarts with a short step. In scratch copies of
-that deck, the four-piece ramp ran in 15.7 s and gave 3.693 uA, and a 100 ps step limit over the
-whole run gave 3.693 uA in 73.8 s; the ramp was kept. The rows measure from 100 ns (``standby``)
-or after the first edges (``rw``, ``walk``), long after the ramp.
+inverter of the control while the supply rose, so the leakage row had no value. The same deck, with
+the chain's capacitor at 14 fF, had run in the CI run of 59df934. The supply now rises in four
+straight pieces instead of one (``scripts/bench_gen.tcl``), and each corner is a breakpoint where
+ngspice restarts with a short step. In scratch copies of that deck, the four-piece ramp ran in 15.7
+s and gave 3.693 uA, and a 100 ps step limit over the whole run gave 3.693 uA in 73.8 s; the ramp
+was kept. The rows measure from 100 ns (``standby``) or after the first edges (``rw``, ``walk``),
+long after the ramp.
 
 8.11 Second seed
 ----------------
@@ -706,10 +707,11 @@ The shortest bench of each block was run at each crossing of the specification's
 macro, ``standby`` for its leakage, ``bl_diff`` (4 samples) for the column, decoder and chain,
 ``offset`` (8 paired samples) for the amplifier and ``slice`` for the drawn slice alone. The vdd
 and temp crossings run on the locked corners with ``--at``; the passives against the transistors
-run on the corners of ``signoff/outside/crossings.toml`` and ``signoff/outside/slice_crossings.toml``.
-The commands were ``signoff sim CONFIG BENCH --corner CORNER [--at ...] -j 1 [--samples N]``, with
-CONFIG ``signoff/zapsen.toml`` (``signoff/outside/crossings.toml`` for ss_bcs and ff_wcs) and, for
-``slice``, ``signoff/sense_slice.toml`` (``signoff/outside/slice_crossings.toml``).
+run on the corners of ``signoff/outside/crossings.toml`` and
+``signoff/outside/slice_crossings.toml``. The commands were ``signoff sim CONFIG BENCH --corner
+CORNER [--at ...] -j 1 [--samples N]``, with CONFIG ``signoff/zapsen.toml``
+(``signoff/outside/crossings.toml`` for ss_bcs and ff_wcs) and, for ``slice``,
+``signoff/sense_slice.toml`` (``signoff/outside/slice_crossings.toml``).
 
 A first set on a copy of a9d7b15 passed everywhere. After the control's clear (section 3.10) and
 the chain's capacitor (section 8.1) changed, a second set on 4ce185e read 20 of 32 bits in
