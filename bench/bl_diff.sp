@@ -78,8 +78,8 @@ xamp sbl sblb sae_rd pre_n so sob vdd 0 sense_amp
 * scratch run. Sizes are those of sense_amp.
 * tail MNT, 3.0/0.13, one in each of three amplifiers
 xload_tail 0   sae_rd 0   0   sg13_lv_nmos w=3.0u l=0.13u ng=1 m=3
-* output precharge MPO1 and MPO2, 0.5/0.13, two in each of three
-xload_opre vdd sae_rd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=6
+* output precharge MPO1 and MPO2, 1.0/0.13, two in each of three
+xload_opre vdd sae_rd vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=6
 * input precharge and equalizer MPI1, MPI2 and MPIE, 0.5/0.13, three
 * in each of three
 xload_ipre vdd pre_n  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=9
@@ -147,9 +147,9 @@ xwire_rd    rd     0 cparasitic C=5f
 .ic v(xcol.xcell14.q)={(1-stored)*vdd}  v(xcol.xcell14.qb)={stored*vdd}
 .ic v(xcol.xcell15.q)={(1-stored)*vdd}  v(xcol.xcell15.qb)={stored*vdd}
 
-* SAE_RD crossed half VDD at 1.23 ns and the word line fell below a
-* tenth of VDD at 1.47 ns at the latest, of all corners and samples, in
-* the CI run of 59df934
+* SAE_RD crossed half VDD at 1.28 ns and the word line fell below a
+* tenth of VDD at 1.51 ns at the latest, of all corners and samples, in
+* the CI run of d9a13cc
 .tran 10p 2n 0 50p
 
 .control

@@ -50,18 +50,18 @@ worse (20 mV) and was removed. The offset sigma stays above its target (section 
 ------------------------------------------------------
 
 Run again at the crossing of ss, 1.08 V and 105 C after the control's clear was changed (section
-3.10), ``walk`` read 20 of 32 bits, with reads up to 3.48 ns. A scratch copy of that deck, with
-slice 2's amplifier nodes written out, showed a wrong decision against 220 mV at the line: after
-the read before, SAE_RD fell 4.4 ns after its edge, and the 0.5 um output precharge then took
-until the next firing to pull the losing output O2 from 0 V back to 0.99 V, since it also charges
-INT2 and the tail through the latch and input devices. At firing O2 stood 0.11 V below O1, and the
-amplifier repeated the last decision. The same deck with the control of 84cb9b4, whose clear
-released SAE_RD 0.1 ns sooner, read 32 of 32, but at 67.5 ns its O2 also fell first and then
-recovered, and its slowest read took 2.97 ns: the restore had no margin in either. The output
-precharge devices are now 1.0/0.13 um in both amplifiers and both drawn slices. In scratch copies
-of the failing deck with the extracted devices widened, 1.0 um read 32 of 32 at 2.75 to 2.88 ns
-and 1.5 um at 2.76 to 2.89 ns; 1.0 um was kept. The crossing is now a row of the project's own
-configuration (``function_slow_hot``, one ``walk`` run at ss and 105 C).
+3.10), ``walk`` read 20 of 32 bits on the sources of 4ce185e, with reads up to 3.48 ns. A scratch
+copy of that deck, with slice 2's amplifier nodes written out, showed a wrong decision against 220
+mV at the line: after the read before, SAE_RD fell 4.4 ns after its edge, and the 0.5 um output
+precharge then took until the next firing to pull the losing output O2 from 0 V back to 0.99 V,
+since it also charges INT2 and the tail through the latch and input devices. At firing O2 stood
+0.11 V below O1, and the amplifier repeated the last decision. The same deck with the control of
+84cb9b4, whose clear released SAE_RD 0.1 ns sooner, read 32 of 32, but at 67.5 ns its O2 also fell
+first and then recovered, and its slowest read took 2.97 ns: the restore had no margin in either.
+The output precharge devices are now 1.0/0.13 um in both amplifiers and both drawn slices. In
+scratch copies of the failing deck with the extracted devices widened, 1.0 um read 32 of 32 at 2.75
+to 2.88 ns and 1.5 um at 2.76 to 2.89 ns; 1.0 um was kept. The crossing is now a row of the
+project's own configuration (``function_slow_hot``, one ``walk`` run at ss and 105 C).
 
 2. Control
 ==========
@@ -581,7 +581,8 @@ precharge, section 1.6); the split was not run again.
   errors and 24 changes of Q outside reads, so ``function_typ`` catches it.
 - ``kill_phase`` feeds the word-line kill from RWL instead of SAE. The same scratch run read 32
   of 32 bits with 229 mV of bit-line swing against 328 mV: the line is cut when the replica
-  rises, which still leaves enough differential without mismatch. It is not caught by
+  rises, which still leaves enough differential without mismatch. In the CI run of d9a13cc the
+  patched copy read 32 of 32 with 233.6 mV against 389.8 mV. It is not caught by
   ``function_typ`` and stays on the pending list. ``bl_diff``, which would see the smaller
   differential, wires its own decoder from the leaves, so the patch of the macro's netlist does
   not reach it.
@@ -714,13 +715,13 @@ CORNER [--at ...] -j 1 [--samples N]``, with CONFIG ``signoff/zapsen.toml``
 ``signoff/sense_slice.toml`` (``signoff/outside/slice_crossings.toml``).
 
 A first set on a copy of a9d7b15 passed everywhere. After the control's clear (section 3.10) and
-the chain's capacitor (section 8.1) changed, a second set on 4ce185e read 20 of 32 bits in
-``walk`` at ss, 1.08 V and 105 C (section 1.6); its other ``walk``, ``standby`` and ``bl_diff``
-runs passed. The table holds the third set, run on the working tree of the commit that widened
-the output precharge, except ``bl_diff``, which is from the second set (the amplifier is only a
-load on its lines). Since ``walk`` now has a row at slow and 105 C, its vdd and passive crossings
-also ran at 105 C: ss at 1.32 V and 105 C read 32 of 32 at 1.81 to 1.90 ns, and ss with bcs
-passives at 105 C read 32 of 32 at 2.71 to 2.84 ns.
+the chain's capacitor (section 8.1) changed, a second set on 4ce185e read 20 of 32 bits in ``walk``
+at ss, 1.08 V and 105 C (section 1.6); its other ``walk``, ``standby`` and ``bl_diff`` runs passed.
+The table holds the third set, run on the sources of 7e766ad (from the working tree, before the
+commit), except ``bl_diff``, which is from the second set (the amplifier is only a load on its
+lines). Since ``walk`` now has a row at slow and 105 C, its vdd and passive crossings also ran at
+105 C: ss at 1.32 V and 105 C read 32 of 32 at 1.81 to 1.90 ns, and ss with bcs passives at 105 C
+read 32 of 32 at 2.71 to 2.84 ns.
 
 .. list-table::
    :header-rows: 1
