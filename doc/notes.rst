@@ -426,9 +426,11 @@ the devices and so the draw of every sample: the weakest at sf became 108.8 mV (
 138.2, sigma 10.5 mV). The weakest of 64 lies about 2.4 sigma below the mean, so the chain was
 sized for the mean instead of one draw: at 22 fF the weakest at sf was 123.0 mV (sample 52, values
 123.0 to 177.6 mV) with T_SE 313 to 334 ps (scratch runs of the merged bench, 64 samples).
-In the CI run of 7e766ad the weakest of 64 was 123.5 mV at sf and 124.4 mV at slow, 153.0 mV at
-fs, 163.8 mV at typ and 196.7 mV at fast, sample 52 at every corner (mean 155.2 mV and sigma
-11.3 mV at sf); T_SE was 314 to 335 ps at sf and 410 to 437 ps at slow. The raised capacitor also
+In the CI run of cb71325, whose ``bl_diff`` loads SAE_RD with the other amplifiers' output
+precharge at 1.0 um (section 1.6), the weakest of 64 was 125.0 mV at sf and 126.1 mV at slow,
+155.4 mV at fs, 166.2 mV at typ and 199.5 mV at fast, sample 52 at every corner (mean 157.0 mV
+and sigma 11.4 mV at sf); T_SE was 316 to 338 ps at sf and 413 to 441 ps at slow. With that load
+still at 0.5 um (CI run of 7e766ad) the weakest was 123.5 mV at sf. The raised capacitor also
 lengthened the write cycle at slow, which lost writes in the CI run of 84cb9b4 (section 3.10).
 
 8.2 Word line ended at firing
@@ -449,9 +451,9 @@ resolve 30 mV at slow, so the latch is not done when the line is cut. It does no
 line cut off keeps its differential, and ``offset`` measures the amplifier on lines that float
 from the start. ``walk`` at typ with the extracted slice printed 328 mV of swing at word line off
 (d4b2387), and 390 mV in the CI run of 7e766ad, with the chain's capacitor at 22 fF: short of the
-0.5 to 0.7 V that the plan allows and well short of a full discharge. In that CI run the word line
-fell below a tenth of VDD 137 to 156 ps after firing at typ, 177 to 205 ps at sf and 210 to 242
-ps at slow, over the 64 samples of ``bl_diff``.
+0.5 to 0.7 V that the plan allows and well short of a full discharge. In the CI run of cb71325
+the word line fell below a tenth of VDD 135 to 154 ps after firing at typ, 175 to 201 ps at sf and
+207 to 240 ps at slow, over the 64 samples of ``bl_diff``.
 
 8.3 Kickback and offset
 -----------------------
@@ -631,7 +633,9 @@ precharge, section 1.6); the split was not run again.
   control's clear, the ramp); the runs were not compared step by step, so that spread is not
   explained. In the CI run of 7e766ad, with the row at ss and 105 C added (one more ``walk`` run),
   the whole run took 7,924 s: ``rw`` 3,958 s, ``bl_diff`` 1,626 s, ``offset`` 1,274 s, ``walk``
-  426 s, ``standby`` 18 s, the faults 620 s and the slice's bench 2 s.
+  426 s, ``standby`` 18 s, the faults 620 s and the slice's bench 2 s. In that of cb71325, with
+  the same benches, it took 8,641 s (``rw`` 4,316 s), which gives the spread from run to run.
+  The sum stays under the cap of 12,000 s by about 3,400 s.
 
 8.9 Drawn slice
 ---------------
