@@ -8,6 +8,7 @@ export PDK := ihp-sg13g2
 
 CORNER ?= typ
 TEMP   ?=
+JOBS   ?= 2
 
 LEAVES := bitcell predec wldrv wlkill wl_replica sae_chain precharge colmux wdriver \
           sense_amp sense_amp_plain dout_latch
@@ -20,7 +21,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 SLICES := sense_slice sense_slice_plain
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists ctrl layout slice rules slice_png decks test read check clean
+.PHONY: all netlists ctrl layout slice rules slice_png decks test read model offset check clean
 
 all: netlists ctrl
 
@@ -60,11 +61,19 @@ layout: $(SLICES:%=build/slice/%.gds)
 build/slice/sense_slice.gds build/slice/sense_slice_plain.gds &: layout/sense_slice.tcl
 	$(MAGIC) layout/sense_slice.tcl
 
-# Draw, check and extract the slice: the extracted netlists go to
-# build/extracted
+# Draw, check and extract the slice, and print its checks and the wiring
+# capacitance of its sensing nets from build/extracted
+SLICE_NETS := BL0 BLB0 sbl sblb SAE PRE_N RSEL_N0 xamp_int1 xamp_int2 xamp_o1 xamp_o2
+
 slice: layout netlists
-	signoff run signoff/sense_slice.toml
+	@mkdir -p build
+	signoff run signoff/sense_slice.toml -v | tee build/slice.log
 	signoff extract signoff/sense_slice.toml $(SLICES)
+	@grep -E '^(PASS|FAIL|OPEN|N/A) +(drc|lvs)|^ +(pass|fail) sense_slice|^SIGNOFF' build/slice.log
+	@for slice in $(SLICES); do \
+	    echo "$$slice wiring capacitance:"; \
+	    tclsh scripts/net_caps.tcl build/extracted/$$slice.spice $(SLICE_NETS) || exit 1; \
+	done
 
 # LU.b and the space beside wide metal, on both slices
 rules: layout
@@ -102,6 +111,20 @@ read: all layout
 	signoff sim signoff/zapsen.toml rw --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
 	    | tee build/read.$(CORNER).log
 	@grep -E '(bits_correct|t_access_ns)' build/read.$(CORNER).log
+
+# The model's block runs, the model in Icarus and a short read of the
+# macro at one corner; each parameter is printed beside its source
+model: all layout
+	signoff sim signoff/zapsen.toml model --corner $(CORNER) --out build/model.$(CORNER) \
+	    | tee build/model.$(CORNER).log
+	@grep '^parameter' build/model.$(CORNER)/spec/model/$(CORNER)/command.log
+
+# 40 seeded samples of the stabilized slice and its plain twin at one
+# corner, with their table, sigmas and paired ratio
+offset: all layout
+	signoff sim signoff/zapsen.toml offset --corner $(CORNER) --samples 40 -j $(JOBS) \
+	    --out build/offset.$(CORNER) | tee build/offset.$(CORNER).log
+	tclsh scripts/stretch_ratio.tcl -table build/offset.$(CORNER)
 
 check: all layout rules test
 	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }

@@ -4,28 +4,30 @@
 
 `timescale 1ns / 1ps
 
+// The defaults are the model bench's figures at typ (scripts/model.tcl);
+// the bench sets every parameter from its own block runs at each corner.
 module zapsen_model #(
     parameter real VDD_V          = 1.2,
 
     // control, clock pin to its outputs at half supply
-    parameter real T_CLK_WLEN     = 0.55,
-    parameter real T_CLK_RWLEN    = 0.60,
+    parameter real T_CLK_WLEN     = 0.567,
+    parameter real T_CLK_RWLEN    = 0.597,
 
     // decoder, replica word line and chain
-    parameter real T_DECODE       = 0.25,  // WLEN to word line
-    parameter real T_REPLICA      = 0.30,  // RWLEN to RWL
-    parameter real T_SE           = 0.30,  // RWL to SAE_RD
-    parameter real T_WRITE_TAP    = 0.90,  // RWL to WDONE
+    parameter real T_DECODE       = 0.208, // WLEN to word line
+    parameter real T_REPLICA      = 0.186, // RWLEN to RWL
+    parameter real T_SE           = 0.260, // RWL to SAE_RD
+    parameter real T_WRITE_TAP    = 0.571, // RWL to WDONE
 
     // bit-line
-    parameter real I_CELL0_UA     = 40.0,  // cell holding 0, reads on BL
-    parameter real I_CELL1_UA     = 40.0,  // cell holding 1, reads on BLB
-    parameter real C_BL_FF        = 30.0,
+    parameter real I_CELL0_UA     = 53.7,  // cell holding 0, reads on BL
+    parameter real I_CELL1_UA     = 53.7,  // cell holding 1, reads on BLB
+    parameter real C_BL_FF        = 35.1,
 
     // amplifier, latch and output
-    parameter real T_RESOLVE_1V   = 0.05,  // resolution at 1 V of input
-    parameter real TAU            = 0.03,  // regeneration time constant
-    parameter real T_OUTPUT       = 0.15,  // decision to Q
+    parameter real T_RESOLVE_1V   = 0.451, // resolution at 1 V of input
+    parameter real TAU            = 0.054, // regeneration time constant
+    parameter real T_OUTPUT       = 0.142, // decision to Q
     parameter real VOS_MEAN_MV    = 0.0,
     parameter real VOS_SIGMA_MV   = 0.0,
     parameter int  SEED           = 1

@@ -33,47 +33,14 @@ proc offset_deck {template header netlist root twin} {
     return "[string range $text 0 $first][join $includes \n]\n[string range $text $first+1 end]"
 }
 
-# Figures printed as "name = number"; an error line or a missing figure
-# fails
+source [file join [file dirname [info script]] spice_run.tcl]
+
 proc offset_figures {output names} {
-    set figures [dict create]
-    foreach line [split $output "\n"] {
-        if {[string match "error:*" $line]} {
-            error $line
-        }
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                error "unreadable figure: $line"
-            }
-            dict set figures $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "no $name in the run"
-        }
-    }
-    return $figures
+    return [spice_figures $output $names]
 }
 
 proc offset_run {folder name text} {
-    set deck [file join $folder $name.sp]
-    set channel [open $deck w]
-    puts $channel $text
-    close $channel
-    set failed [catch {exec ngspice -b $deck 2>@1} output]
-    set channel [open [file join $folder $name.log] w]
-    puts $channel $output
-    close $channel
-    if {$failed} {
-        # the deck's own error line says most
-        set said [lsearch -inline [split $output \n] "error:*"]
-        if {$said ne ""} {
-            error $said
-        }
-        error "ngspice failed on $name.sp: [lrange [split $output \n] end-4 end]"
-    }
-    return [offset_figures $output {vos_mv share cpu_s}]
+    return [spice_run $folder $name $text {vos_mv share cpu_s}]
 }
 
 proc offset_pair {template header netlist root folder} {

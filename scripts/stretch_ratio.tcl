@@ -108,12 +108,42 @@ proc stretch::report {folder} {
     return $lines
 }
 
+proc stretch::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Every pair of a corner, then mean, sigma, ratio and scatter
+proc stretch::table {folder} {
+    set lines {}
+    dict for {corner values} [pairs $folder] {
+        lassign $values stabilized plain
+        lassign [jackknife $stabilized $plain] ratio scatter n
+        lappend lines "Corner $corner, offset at the bit-line (mV)" ""
+        lappend lines [format "%-8s %12s %12s" Sample Stabilized Plain]
+        set index 0
+        foreach one $stabilized other $plain {
+            lappend lines [format "%-8d %12.2f %12.2f" $index $one $other]
+            incr index
+        }
+        lappend lines [format "%-8s %12.2f %12.2f" Mean [mean $stabilized] [mean $plain]]
+        lappend lines [format "%-8s %12.2f %12.2f" Sigma [sigma $stabilized] [sigma $plain]]
+        lappend lines "" [format "Paired ratio %.3f, jackknife scatter %.3f over %d pairs" \
+            $ratio $scatter $n] ""
+    }
+    return $lines
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set command report
+    if {[lindex $::argv 0] eq "-table"} {
+        set command table
+        set ::argv [lrange $::argv 1 end]
+    }
     if {[llength $::argv] != 1} {
-        puts stderr "usage: tclsh stretch_ratio.tcl SIGNOFF_FOLDER"
+        puts stderr "usage: tclsh stretch_ratio.tcl ?-table? SIGNOFF_FOLDER"
         exit 2
     }
-    if {[catch {stretch::report [lindex $::argv 0]} lines]} {
+    if {[catch {stretch::$command [lindex $::argv 0]} lines]} {
         puts stderr "error: $lines"
         exit 1
     }

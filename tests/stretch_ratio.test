@@ -37,6 +37,15 @@ test ratio-swapped {the plain twin's sigma is the denominator} -body {
     format %.3f $ratio
 } -result 0.500
 
+# Pairs 1, -2, 3, -4 against twice those: sigma sqrt(29/3) = 3.11 and 6.22
+test table-double {the table lists each pair and both sigmas} -body {
+    set lines [stretch::table [file join $cases double]]
+    list [lindex $lines 0] [lsearch -inline -glob $lines Sigma*] \
+        [lsearch -inline -glob $lines "Paired*"] [llength [lsearch -all -glob $lines {[0-9]*}]]
+} -result [list {Corner slow, offset at the bit-line (mV)} \
+    {Sigma            3.11         6.22} \
+    {Paired ratio 0.500, jackknife scatter 0.000 over 4 pairs} 8]
+
 # ------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------
