@@ -21,7 +21,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 SLICES := sense_slice sense_slice_plain
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists ctrl layout slice rules slice_png decks test read model offset check clean
+.PHONY: all netlists ctrl layout slice rules slice_png decks test read model offset datasheet check clean
 
 all: netlists ctrl
 
@@ -125,6 +125,16 @@ offset: all layout
 	signoff sim signoff/zapsen.toml offset --corner $(CORNER) --samples 40 -j $(JOBS) \
 	    --out build/offset.$(CORNER) | tee build/offset.$(CORNER).log
 	tclsh scripts/stretch_ratio.tcl -table build/offset.$(CORNER)
+
+# Plots of the datasheet from a sign-off folder, by default that of the
+# last make check, with gnuplot from Debian's gnuplot-nox
+SIGNOFF_DIR ?= build/signoff/zapsen
+
+datasheet:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; }
+	tclsh scripts/datasheet_plots.tcl $(SIGNOFF_DIR) doc
+	@echo "plots in doc/ from $(SIGNOFF_DIR); the datasheet is doc/datasheet.rst"
 
 check: all layout rules test
 	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }
