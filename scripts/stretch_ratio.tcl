@@ -120,7 +120,8 @@ proc stretch::table {folder} {
         lassign [jackknife $stabilized $plain] ratio scatter n
         lappend lines "Corner $corner, offset at the bit-line (mV)" ""
         lappend lines [format "%-8s %12s %12s" Sample Stabilized Plain]
-        set index 0
+        # pairs come in the order of the sample numbers, from 1
+        set index 1
         foreach one $stabilized other $plain {
             lappend lines [format "%-8d %12.2f %12.2f" $index $one $other]
             incr index
