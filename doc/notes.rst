@@ -773,3 +773,62 @@ and the read energy (1.5 pJ at typ, printed here at every crossing for reference
 own 1.0 ns limit holds at ss and 105 C with 50 ps to spare, the least margin of the table. Both
 misses stand on the pending list. Of the crossings only ss at 1.08 V and 105 C is a row that CI
 runs (``function_slow_hot``); the others are the runs named above.
+
+The model bench (``model``, section 10) was run at the same crossings on the sources of ed25fe5
+(``signoff sim CONFIG model --corner CORNER [--at ...] -j 1``). Its figure is the difference in
+read access time between the model and the whole macro's two reads, against 10%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Model (ns)
+     - Transistors (ns)
+     - Difference
+   * - ss, 1.08 V, 105 C
+     - 2.756
+     - 2.879
+     - 4.3%
+   * - ff, 1.08 V, 105 C
+     - 1.718
+     - 1.833
+     - 6.2%
+   * - ss, 1.32 V, -40 C
+     - 1.586
+     - 1.674
+     - 5.3%
+   * - ss, bcs passives
+     - 2.618
+     - 2.748
+     - 4.7%
+   * - ff, wcs passives
+     - 1.254
+     - 1.336
+     - 6.1%
+
+10. Model and failure budget
+============================
+
+10.1 Reset missed at time zero in the model
+-------------------------------------------
+
+The first Icarus run of the model's two reads at typ gave 2.38 ns against 1.78 ns on the
+transistors, and Q went unknown after the first read. The bench started RST_N at 0 by its
+declaration, which makes no event, so the control's asynchronous reset never acted, its access
+flag and enables stayed unknown until the first edge, and the first read found no row. The bench
+now raises RST_N at time zero, drops it at 0.5 ns and releases it at 2 ns, and the model gives
+1.684 ns.
+
+10.2 Model against the transistors
+----------------------------------
+
+The model sums the stages that ``bench/model_path.sp`` measures on the control's netlist, the
+decoder, the replica, the chain and the drawn slice, and takes the amplifier's resolution from a
+fit of three inputs (30, 100 and 300 mV) in ``bench/model_sense.sp``. At typ it gives 1.684 ns
+against 1.778 ns for the slowest of eight Q edges of the whole macro (scratch run of eb92c41).
+The path deck's own read, one bit, took 1.711 ns. The model is 4.5 to 6.7% fast at every
+corner, because the macro's figure is the slowest of four bits and both edges while the stages are
+measured on one bit's rising read. The model's differential at firing, I_cell x t / C_BL from
+the word line at half supply, is 410 mV at typ against 319 mV on the path deck's lines, since the
+cell current ramps with the word line and falls with the line voltage. The difference moves the
+resolution time by 15 ps, because resolution follows the logarithm of the input.
