@@ -38,6 +38,22 @@ proc cpu_seconds {root pid ticks} {
     error "no ngspice process among the ancestors"
 }
 
+# CPU time of a process and of every child that it has waited for, such as
+# the tools that a runner starts with exec
+proc process_cpu_seconds {root pid ticks} {
+    lassign [proc_stat $root $pid] name fields
+    set total 0
+    # utime, stime, cutime and cstime are fields 14 to 17
+    foreach index {11 12 13 14} {
+        set value [lindex $fields $index]
+        if {![string is integer -strict $value]} {
+            error "unreadable CPU times of $pid"
+        }
+        incr total $value
+    }
+    return [expr {$total / double($ticks)}]
+}
+
 if {[info script] eq $::argv0} {
     set ticks [exec getconf CLK_TCK]
     puts [format "cpu_s = %.2f" [cpu_seconds /proc [pid] $ticks]]

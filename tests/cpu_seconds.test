@@ -34,4 +34,13 @@ test cpu-missing {a missing process fails} -body {
     cpu_seconds $root 999 100
 } -returnCodes error -match glob -result "*no such file*"
 
+# Process 600 used 40 + 10 ticks itself and its children 300 + 50
+test cpu-children {own and waited-for children's ticks} -body {
+    process_cpu_seconds $root 600 100
+} -result 4.0
+
+test cpu-children-garbled {an unreadable child time fails} -body {
+    process_cpu_seconds $root 700 100
+} -returnCodes error -match glob -result "unreadable CPU times*"
+
 cleanupTests
