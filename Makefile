@@ -21,7 +21,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 SLICES := sense_slice sense_slice_plain
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists ctrl layout slice rules slice_png decks test read model offset check clean
+.PHONY: all netlists ctrl layout slice rules slice_png decks test read model offset flow check clean
 
 all: netlists ctrl
 
@@ -125,6 +125,11 @@ offset: all layout
 	signoff sim signoff/zapsen.toml offset --corner $(CORNER) --samples 40 -j $(JOBS) \
 	    --out build/offset.$(CORNER) | tee build/offset.$(CORNER).log
 	tclsh scripts/stretch_ratio.tcl -table build/offset.$(CORNER)
+
+# The control through the stock OpenROAD flow (ORFS) at the kit's slow and
+# fast Liberty corners; its stages, reports and log go to build/flow
+flow:
+	tclsh flow/run.tcl
 
 check: all layout rules test
 	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }

@@ -1,0 +1,2 @@
+%:
+	@echo "stand-in flow that writes no report"
