@@ -18,15 +18,22 @@ export CTRL_SDC = $(FLOW_DIR)/constraint.sdc
 # Same front end as the benches' netlist (scripts/synth_ctrl.tcl)
 export SYNTH_HDL_FRONTEND = slang
 
-# The ports meet the decoder, precharge and mux over short wires, not pads
-export DONT_BUFFER_PORTS = 1
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.60
+export NUM_CORES        = 1
+
+# ------------------------------------------------------------------
+# Hand-placed cells
+# ------------------------------------------------------------------
 
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep.tcl
 
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.60
+# Timing-driven placement starts by removing every buffer, which would take
+# out RWLEN's driver, one of the kept cells left free
 export GPL_TIMING_DRIVEN = 0
-export NUM_CORES        = 1
+
+# The ports meet the decoder, precharge and mux over short wires, not pads
+export DONT_BUFFER_PORTS = 1
 
 # ------------------------------------------------------------------
 # Corners
