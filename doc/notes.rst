@@ -85,6 +85,32 @@ energy only in idle cycles. It was removed. The data registers keep their clock 
 OpenROAD escapes the names of generate-block instances (``drivers\[0\].ra_driver``). The netlist
 converter strips the escapes and brackets and turns dots into underscores.
 
+2.4 Hand-placed cells in the OpenROAD flow
+------------------------------------------
+
+The first scratch runs of the stock flow on ``ctrl.sv`` (``make flow``) routed without violation,
+but the routed netlist had lost the delay cell ``active_delay``, the four ``rsel_n_driver``
+buffers and the ``ra``, ``wdata`` and ``rwlen`` drivers. Timing-driven global placement starts
+with a removal of every buffer, and the delay cell has a buffer's function. With every kept cell
+set dont-touch before floorplanning, the resizer stopped on ``active_delayed`` (RSZ-3006): its 11
+loads exceed the Liberty fanout limit of 8, and the resizer could not move a dont-touch load
+behind a new buffer. A dont-touch net stopped the floorplan's own repair instead (ODB-0373), and
+a dont-touch clock gate stopped the tree builder (ODB-0370). ``flow/keep.tcl`` now sets
+dont-touch on the kept cells except the clock gate and the ten gates on ``active_delayed``,
+placement runs without timing, so that no buffer is removed, and ``flow/run.tcl`` fails unless
+all 33 kept cells are in the routed netlist with their own cells. The flow then split
+``active_delayed`` with one buffer and kept every cell.
+
+2.5 PRE_N late behind the port buffers
+--------------------------------------
+
+In the same runs the flow had put a buffer behind every input port, and the resizer a 16x buffer
+between the PRE_N driver and its port. RWL, which may fall as late as 4.5 ns after the edge, then
+reached PRE_N 5.02 ns after the edge at the slow Liberty corner with the derate, 0.02 ns after
+the next edge. The ports meet the decoder, precharge and mux over short wires, so the flow now
+leaves them unbuffered (``DONT_BUFFER_PORTS``). The worst setup slack at slow is now 0.123 ns,
+on the same path.
+
 3. Array, decoder and timing
 ============================
 
@@ -273,6 +299,13 @@ equalizer leaves most of the differential, so the fault costs margin and not fun
 not caught by ``function_typ``. In the CI run of 8424725 the patched copy again read 32 of 32, and
 the read bit-line swing at word line off fell from 854 to 757 mV. The fault stays in the configuration and on the pending list.
 
+The write-select fault decodes the write column from the address with A[0] and A[1] swapped. A
+scratch run of ``logic_bench`` on a patched copy of e7012e9 counted 440 failed checks of 1631,
+against none unpatched. Every failed read was of a word whose A[1:0] is 01 or 10, and the other
+failures were write and idle cycles that held the wrong Q of such a read. The same bench run on
+a copy with the read-gate fault (RD of the wrong phase) counted 1018, since Q then moves in
+writes.
+
 7. Verification
 ===============
 
@@ -393,6 +426,17 @@ which is the read cycle of the row, and the deck says what falls outside it.
 In the CI run of 8424725, the first with these changes, the slowest read at slow went from 2.22 to
 2.28 ns and the costliest read from 2.47 to 2.50 pJ, against the CI run of 0e77b8f, and the
 weakest ``bl_diff`` went from 298 mV (sf, sample 33) to 292 mV (sf, sample 25).
+
+7.9 Reset missed from time zero in Icarus
+-----------------------------------------
+
+The first reset test drove RST_N low from time zero. In Icarus the kit's flop models never saw
+that level, and 86 of the 520 output checks were unknown: every output before the first clock
+edge, and to the end the four WDATA outputs of the control whose WE stays low, since its data
+registers are never clocked. RST_N now starts unknown and falls at 0.5 ns, as in the model's own
+bench. The test then found no unknown output. With the reset of the data registers taken out of
+a scratch copy of ``ctrl.sv``, it counted 56 unknown checks, the four WDATA outputs of the
+control whose WE stays low.
 
 8. Read path, second cut
 ========================
