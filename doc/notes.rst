@@ -300,7 +300,7 @@ not caught by ``function_typ``. In the CI run of 8424725 the patched copy again 
 the read bit-line swing at word line off fell from 854 to 757 mV. The fault stays in the configuration and on the pending list.
 
 The write-select fault decodes the write column from the address with A[0] and A[1] swapped. A
-scratch run of ``logic_bench`` on a patched copy of e7012e9 counted 440 failed checks of 1631,
+scratch run of ``logic_bench`` on a patched copy of 82abb20 counted 440 failed checks of 1631,
 against none unpatched. Every failed read was of a word whose A[1:0] is 01 or 10, and the other
 failures were write and idle cycles that held the wrong Q of such a read. The same bench run on
 a copy with the read-gate fault (RD of the wrong phase) counted 1018, since Q then moves in
