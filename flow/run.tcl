@@ -79,6 +79,16 @@ proc flow_route_violations {log report} {
     return [expr {$drc + $antenna}]
 }
 
+# The constraints that the final report reads must still hold the derate
+proc flow_derate {sdc} {
+    foreach {edge factor} {early 0.95 late 1.05} {
+        if {![regexp -line "^set_timing_derate -$edge (\\S+)\\s*\$" $sdc -> value]
+                || abs($value - $factor) > 1e-6} {
+            error "the final constraints have no $edge derate of $factor"
+        }
+    }
+}
+
 # Instances of a netlist written by the flow, as {name cell} pairs
 proc flow_instances {text} {
     set instances {}
@@ -138,6 +148,7 @@ proc flow_run {root} {
 
     set reports [file join $work reports ihp-sg13g2 ctrl base]
     set results [file join $work results ihp-sg13g2 ctrl base]
+    flow_derate [read_text [file join $results 6_1_fill.sdc]]
     set slacks [flow_slacks [read_text [file join $reports ctrl_timing.rpt]]]
     set violations [flow_route_violations [read_text [file join $stage 5_2_route.log]] \
                         [read_text [file join $reports 5_route_drc.rpt]]]

@@ -74,6 +74,18 @@ test route-uncounted {a log without a violation count fails} -body {
     flow_route_violations [case route_uncounted.log] [case drc_two.rpt]
 } -returnCodes error -result {no violation count in the detailed routing log}
 
+test derate-known {both derates in the final constraints} -body {
+    flow_derate [case derated.sdc]
+} -result {}
+
+test derate-missing {constraints without the late derate fail} -body {
+    flow_derate [case early_only.sdc]
+} -returnCodes error -result {the final constraints have no late derate of 1.05}
+
+test derate-wrong {a late derate of 10% fails} -body {
+    flow_derate [case wrong_late.sdc]
+} -returnCodes error -result {the final constraints have no late derate of 1.05}
+
 # ------------------------------------------------------------------
 # Kept cells
 # ------------------------------------------------------------------
@@ -124,6 +136,6 @@ test run-no-report {a flow that writes no report fails} -setup {
     unset ::env(FLOW_HOME)
     array set ::env $saved
     removeDirectory flow_root
-} -returnCodes error -result {missing ctrl_timing.rpt}
+} -returnCodes error -result {missing 6_1_fill.sdc}
 
 cleanupTests
