@@ -21,7 +21,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 SLICES := sense_slice sense_slice_plain
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists ctrl layout slice rules slice_png decks test read model offset datasheet check clean
+.PHONY: all netlists ctrl layout slice rules slice_png decks test read model offset flow datasheet \
+        check clean
 
 all: netlists ctrl
 
@@ -135,6 +136,11 @@ datasheet:
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; }
 	tclsh scripts/datasheet_plots.tcl $(SIGNOFF_DIR) doc
 	@echo "plots in doc/ from $(SIGNOFF_DIR); the datasheet is doc/datasheet.rst"
+
+# The control through the stock OpenROAD flow (ORFS) at the kit's slow and
+# fast Liberty corners; its stages, reports and log go to build/flow
+flow:
+	tclsh flow/run.tcl
 
 check: all layout rules test
 	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }
