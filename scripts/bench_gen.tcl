@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# bench_gen.tcl  whole-macro bench decks from a cycle list
+# bench_gen.tcl  stimulus and expected values of the macro benches
 # ------------------------------------------------------------------
 
 namespace eval bench {
@@ -12,6 +12,7 @@ namespace eval bench {
     variable ramp_end   1e-9
     variable hold_end   1.5e-9
     variable reset_end  2e-9
+    variable patterns   {checkerboard inverse address}
 }
 
 # ------------------------------------------------------------------
@@ -218,207 +219,11 @@ proc bench::start_state {} {
 }
 
 # ------------------------------------------------------------------
-# Checks in the control block
+# Expected values
 # ------------------------------------------------------------------
 
-# A measure that fails leaves its vector as it was, so each one starts
-# from a value that no measure returns, and a failure is counted. The
-# decks stop on any failed measure before they print their figures.
-proc bench::measure {name line} {
-    return [list \
-        "let $name = -99" \
-        $line \
-        "let missing = missing + ($name eq -99)"]
-}
-
-proc bench::missing_lines {} {
-    return [list \
-        "if missing gt 0" \
-        "echo \"error: \$&missing measurements failed\"" \
-        "quit 1" \
-        "end"]
-}
-
-# Reads count a bit right when Q, late in the cycle, is on the expected
-# side of half supply. A write or idle cycle in which Q moves by more than
-# half supply counts one error per bit. The access time is taken only on
-# reads whose Q differs at the clock edge and late in the cycle, so that
-# its crossing exists and the measure cannot fail.
-proc bench::checks {expected} {
-    variable period
-    set lines {}
-    set index 0
-    foreach cycle $expected {
-        lassign $cycle kind word data q
-        set edge [edge_time $index]
-        set late [format_time [expr {$edge + 0.9 * $period}]]
-        set start [format_time $edge]
-        set stop [format_time [expr {$edge + $period}]]
-        if {$kind eq "read"} {
-            lappend lines "* cycle $index read word $word, Q $q"
-        } elseif {$kind eq "write"} {
-            lappend lines "* cycle $index write word $word, D $data"
-        } else {
-            lappend lines "* cycle $index idle"
-        }
-        for {set bit 0} {$bit < 4} {incr bit} {
-            if {$kind eq "read"} {
-                set want [data_bit $q $bit]
-                lappend lines {*}[measure q_late "meas tran q_late find v(Q$bit) at=$late"]
-                lappend lines "let read_errors = read_errors + [expr {$want ? "(q_late lt half)" : "(q_late gt half)"}]"
-                lappend lines {*}[measure q_edge "meas tran q_edge find v(Q$bit) at=$start"]
-                lappend lines "if (q_edge gt half) ne (q_late gt half)"
-                lappend lines {*}[measure t_read "meas tran t_read trig v(CLK) val=\$&half rise=1 td=[format_time [expr {$edge - 0.2e-9}]] targ v(Q$bit) val=\$&half cross=1 td=$start"]
-                lappend lines "let access_count = access_count + 1"
-                lappend lines "if t_read gt t_access"
-                lappend lines "let t_access = t_read"
-                lappend lines "end"
-                lappend lines "end"
-            } else {
-                lappend lines {*}[measure q_high "meas tran q_high max v(Q$bit) from=$start to=$stop"]
-                lappend lines {*}[measure q_low "meas tran q_low min v(Q$bit) from=$start to=$stop"]
-                lappend lines "let q_changes = q_changes + ((q_high - q_low) gt half)"
-            }
-        }
-        incr index
-    }
-    return $lines
-}
-
-# Every cell is compared, with its sign, against the contents that the
-# cycle list leaves, and must hold more than 0.8 VDD across its nodes
-proc bench::cell_checks {memory time {counter cell_errors}} {
-    variable rows
-    variable columns
-    set lines {}
-    set at [format_time $time]
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            set node [cell_node $row $column]
-            lappend lines {*}[measure cell_q "meas tran cell_q find v($node.q) at=$at"]
-            lappend lines {*}[measure cell_qb "meas tran cell_qb find v($node.qb) at=$at"]
-            set sign [expr {[dict get $memory $row,$column] ? "" : "-"}]
-            lappend lines "let $counter = $counter + (${sign}(cell_q - cell_qb) lt 1.6 * half)"
-        }
-    }
-    return $lines
-}
-
-# Just before the first clock edge every cell must still hold the start
-# pattern, Q must be low and precharge on, and no word line may have risen
-# since the switches opened. Word lines float up during the ramp itself,
-# while the cells are held.
-proc bench::start_checks {} {
-    variable rows
-    variable first_edge
-    variable hold_end
-    set time [expr {$first_edge - 0.1e-9}]
-    set at [format_time $time]
-    set lines [cell_checks [start_memory] $time start_errors]
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend lines {*}[measure word_line "meas tran word_line max v(xdut.WL$row) from=[format_time $hold_end] to=$at"]
-        lappend lines "let start_errors = start_errors + (word_line gt half)"
-    }
-    lappend lines {*}[measure precharge_n "meas tran precharge_n find v(xdut.PRE_N) at=$at"]
-    lappend lines "let start_errors = start_errors + (precharge_n gt half)"
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines {*}[measure q_start "meas tran q_start find v(Q$bit) at=$at"]
-        lappend lines "let start_errors = start_errors + (q_start gt half)"
-    }
-    return $lines
-}
-
-proc bench::start_saves {} {
-    variable rows
-    set nodes [list v(Q0) v(Q1) v(Q2) v(Q3) v(xdut.PRE_N)]
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend nodes v(xdut.WL$row)
-    }
-    return $nodes
-}
-
-proc bench::cell_saves {} {
-    variable rows
-    variable columns
-    set nodes {}
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            set node [cell_node $row $column]
-            lappend nodes v($node.q) v($node.qb)
-        }
-    }
-    return $nodes
-}
-
-# ------------------------------------------------------------------
-# Decks
-# ------------------------------------------------------------------
-
-# The supply rises in four equal steps of slope. Each corner of the PWL is
-# a breakpoint, where ngspice restarts with a short step; with one straight
-# ramp, standby at fast stopped at 0.43 ns with "timestep too small" in the
-# control while its nodes came up (design notes, section 8.10).
-proc bench::supply_ramp {} {
-    variable ramp_end
-    set points [list 0 0]
-    foreach quarter {1 2 3} {
-        lappend points [format_time [expr {$ramp_end * $quarter / 4.0}]] \
-            "{[expr {$quarter / 4.0}]*vdd}"
-    }
-    lappend points [format_time $ramp_end] {{vdd}}
-    return "pwl([join $points])"
-}
-
-proc bench::header {title} {
-    return [list \
-        "* $title" \
-        "* Generated by scripts/bench_gen.tcl; edit the generator, not this deck." \
-        "" \
-        ".include \$ROOT/netlist/column.spice" \
-        ".include \$ROOT/netlist/array.spice" \
-        ".include \$ROOT/netlist/rowdec.spice" \
-        "* sense_slice is a cell of the configuration: signoff gives the" \
-        "* extraction of its drawn layout in the cells file." \
-        ".include \$ROOT/build/ctrl/ctrl.spice" \
-        ".include \$ROOT/netlist/zapsen.spice" \
-        "" \
-        "* macro supply, kept apart from the bench buffers. Both rise from 0 V," \
-        "* so the operating point is all zeros and needs no search." \
-        "vdd vdd 0 [supply_ramp]" \
-        "vbench vddb 0 [supply_ramp]" \
-        "" \
-        "xdut CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 vdd 0 zapsen" \
-        "" \
-        "* each Q drives a kit buffer and 10 fF of wire; the wire is on Q," \
-        "* where the access time is read and whose charge the macro supplies" \
-        "xload0 q_out0 Q0 vddb 0 sg13g2_buf_1" \
-        "xload1 q_out1 Q1 vddb 0 sg13g2_buf_1" \
-        "xload2 q_out2 Q2 vddb 0 sg13g2_buf_1" \
-        "xload3 q_out3 Q3 vddb 0 sg13g2_buf_1" \
-        "cwire0 Q0 0 10f" \
-        "cwire1 Q1 0 10f" \
-        "cwire2 Q2 0 10f" \
-        "cwire3 Q3 0 10f" \
-        "" \
-        ".options method=gear"]
-}
-
-proc bench::counters {} {
-    return [list \
-        "let half = v(vdd)\[length(v(vdd)) - 1\] / 2" \
-        "let read_errors = 0" \
-        "let q_changes = 0" \
-        "let cell_errors = 0" \
-        "let start_errors = 0" \
-        "let access_count = 0" \
-        "let t_access = 0" \
-        "let missing = 0"]
-}
-
-proc bench::access_lines {expected} {
-    # Reads that must move Q; one whose Q never moves has no access time
-    # within the cycle and is given the full period
-    variable period
+# Reads in which a bit of Q must move; each needs an access time
+proc bench::moving_reads {expected} {
     set count 0
     set q 0000
     foreach cycle $expected {
@@ -430,27 +235,78 @@ proc bench::access_lines {expected} {
             set q $next
         }
     }
-    return [list \
-        "if access_count lt $count" \
-        "let t_access = $period" \
-        "end" \
-        "let t_access_ns = t_access * 1e9"]
+    return $count
 }
 
-# Every error counts against the bits that the bench declares
-proc bench::bits_lines {total} {
-    return [list \
-        "let bits_correct = $total - read_errors - q_changes - cell_errors - start_errors" \
-        "if bits_correct lt 0" \
-        "let bits_correct = 0" \
-        "end"]
+proc bench::kind_code {kind} {
+    return [dict get {idle 0 write 1 read 2} $kind]
 }
 
-proc bench::tran_lines {cycles} {
+# A compose line, wrapped with continuation lines of $width values
+proc bench::compose {name values {width 16}} {
+    set lines {}
+    for {set index 0} {$index < [llength $values]} {incr index $width} {
+        set chunk [join [lrange $values $index [expr {$index + $width - 1}]]]
+        lappend lines [expr {$index == 0 ? "compose $name values $chunk" : "+ $chunk"}]
+    }
+    return $lines
+}
+
+# Cell levels, 16 a row, column 0 first
+proc bench::memory_values {memory} {
+    variable rows
+    variable columns
+    set values {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend values [dict get $memory $row,$column]
+        }
+    }
+    return $values
+}
+
+proc bench::cycle_vectors {cycles bits} {
     variable period
-    set stop [edge_time [llength $cycles]]
-    return [list ".tran 10p [format_time $stop] 0 50p"]
+    lassign [expect $cycles] expected memory
+    set kinds {}
+    set q_values {}
+    foreach cycle $expected {
+        lassign $cycle kind word data q
+        lappend kinds [kind_code $kind]
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend q_values [data_bit $q $bit]
+        }
+    }
+    set lines [list \
+        "let period       = $period" \
+        "let cycles       = [llength $cycles]" \
+        "let bits_total   = $bits" \
+        "let moving_reads = [moving_reads $expected]" \
+        "" \
+        "* cycle kinds: 0 idle, 1 write, 2 read"]
+    lappend lines {*}[compose cycle_kind $kinds 20]
+    lappend lines "" "* Q after each cycle, bit 0 first"
+    lappend lines {*}[compose q_expected $q_values 20]
+    lappend lines "" "* cells after the last cycle, 16 a row, from row 0"
+    lappend lines {*}[compose memory_end [memory_values $memory]]
+    return $lines
 }
+
+proc bench::start_vectors {} {
+    variable first_edge
+    variable hold_end
+    set lines [list \
+        "let first_edge = $first_edge" \
+        "let hold_end   = $hold_end" \
+        "" \
+        "* cells as held until hold_end, 16 a row, from row 0"]
+    lappend lines {*}[compose memory_start [memory_values [start_memory]]]
+    return $lines
+}
+
+# ------------------------------------------------------------------
+# Cycle lists
+# ------------------------------------------------------------------
 
 proc bench::rw_cycles {} {
     set cycles {idle}
@@ -508,120 +364,87 @@ proc bench::costliest_read {cycles} {
     error "no read in which all six address bits and WE change"
 }
 
-proc bench::unique {items} {
-    set result {}
-    foreach item $items {
-        if {$item ni $result} { lappend result $item }
+# Data of word $word in a test pattern. The checkerboard alternates by
+# row and by column, so a word is 0000 or 1111. Address-as-data takes
+# A[3:0] and folds A5 and A4 onto D1 and D0, so that two words that
+# differ in any one address bit hold different data.
+proc bench::pattern_data {pattern word} {
+    set row [expr {$word >> 2}]
+    switch -- $pattern {
+        checkerboard { set value [expr {($row + $word) % 2 ? 15 : 0}] }
+        inverse      { set value [expr {($row + $word) % 2 ? 0 : 15}] }
+        address      { set value [expr {($word & 15) ^ ($word >> 4)}] }
+        default      { error "unknown pattern: $pattern" }
     }
-    return $result
+    return [format %04b $value]
 }
 
-proc bench::deck {name title cycles total extra_saves extra_checks figures} {
-    lassign [expect $cycles] expected memory
-    set end [edge_time [llength $cycles]]
-    set lines [header $title]
-    lappend lines ""
+# All 64 words written in address order, then read in the same order
+proc bench::pattern_cycles {pattern} {
+    set cycles {idle}
+    for {set word 0} {$word < 64} {incr word} {
+        lappend cycles [list write $word [pattern_data $pattern $word]]
+    }
+    for {set word 0} {$word < 64} {incr word} {
+        lappend cycles [list read $word]
+    }
+    lappend cycles idle
+    return $cycles
+}
+
+# ------------------------------------------------------------------
+# Include files
+# ------------------------------------------------------------------
+
+proc bench::banner {name text} {
+    set rule "* [string repeat - 66]"
+    return [list \
+        "* Generated by scripts/bench_gen.tcl; edit the generator, not this file." \
+        $rule "* $name  $text" $rule ""]
+}
+
+proc bench::stim_file {name cycles} {
+    set lines [banner $name.stim "clock, reset and inputs, [llength $cycles] cycles"]
     lappend lines {*}[stimulus $cycles]
-    lappend lines ""
-    lappend lines {*}[start_state]
-    lappend lines ""
-    lappend lines {*}[tran_lines $cycles]
-    lappend lines ""
-    lappend lines ".control"
-    lappend lines "set num_threads=1"
-    lappend lines "save [join [unique [list v(vdd) i(vdd) v(CLK) {*}[start_saves] {*}$extra_saves]]]"
-    foreach node [cell_saves] { lappend lines "save $node" }
-    lappend lines "run"
-    lappend lines {*}[counters]
-    lappend lines {*}[start_checks]
-    lappend lines {*}[checks $expected]
-    lappend lines {*}[cell_checks $memory [expr {$end - 0.1e-9}]]
-    lappend lines {*}$extra_checks
-    lappend lines {*}[missing_lines]
-    lappend lines {*}[access_lines $expected]
-    lappend lines {*}[bits_lines $total]
-    foreach figure $figures {
-        lappend lines "echo \"$figure = \$&$figure\""
+    return $lines
+}
+
+proc bench::vec_file {name cycles bits} {
+    set lines [banner $name.vec "expected cycle by cycle"]
+    lappend lines {*}[cycle_vectors $cycles $bits]
+    return $lines
+}
+
+proc bench::reads {cycles} {
+    set count 0
+    foreach cycle $cycles {
+        if {[lindex $cycle 0] eq "read"} { incr count }
     }
-    lappend lines "shell tclsh \$ROOT/scripts/cpu_seconds.tcl"
-    lappend lines ".endc"
-    lappend lines ".end"
-    return [join $lines \n]\n
+    return [expr {4 * $count}]
 }
 
-proc bench::rw_deck {} {
-    return [deck rw "Zapsen rw: checkerboard and inverse over 16 rows, mux writes" \
-        [rw_cycles] 128 "" {} \
-        {bits_correct t_access_ns read_errors q_changes cell_errors start_errors}]
-}
+# File name and text of every generated include
+proc bench::includes {} {
+    set files [dict create]
+    dict set files start.hold [concat [banner start.hold "cells and output latches held at start"] [start_state]]
+    dict set files start.vec [concat [banner start.vec "start pattern of the cells"] [start_vectors]]
 
-proc bench::walk_deck {} {
-    variable period
-    set cycles [walk_cycles]
-    set index [costliest_read $cycles]
-    set start [edge_time $index]
-    set from [format_time $start]
-    set to [format_time [expr {$start + $period}]]
+    set walk [walk_cycles]
+    set walk_vectors [vec_file walk $walk 32]
+    lappend walk_vectors "" "* the read after the write of the complement address" \
+        "let costliest_cycle = [costliest_read $walk]"
+    dict set files rw.stim [stim_file rw [rw_cycles]]
+    dict set files rw.vec [vec_file rw [rw_cycles] [reads [rw_cycles]]]
+    dict set files walk.stim [stim_file walk $walk]
+    dict set files walk.vec $walk_vectors
 
-    # Word 0 sits in row 0 at mux position 0: bit 0 is column 0
-    set extra [list \
-        "* The read's energy is taken over its cycle, from its clock edge to" \
-        "* the next. Its own address and WE changes, half a period earlier," \
-        "* fall in the write cycle before (seven falling D pins, about 0.06 pJ" \
-        "* by the typ Liberty), and the next read's change of A0 falls inside." \
-        {*}[measure supply_charge "meas tran supply_charge integ i(vdd) from=$from to=$to"] \
-        "let e_read_pj = -supply_charge * 2 * half * 1e12" \
-        "let bl_split = v(xdut.BL0) - v(xdut.BLB0)" \
-        {*}[measure bl_swing "meas tran bl_swing find bl_split when v(xdut.WL0)=\$&half fall=1 td=$from"] \
-        "let bl_swing_mv = abs(bl_swing) * 1e3"]
-    return [deck walk "Zapsen walk: eight words, costliest read, Q hold" \
-        $cycles 32 "v(xdut.BL0) v(xdut.BLB0) v(xdut.WL0)" $extra \
-        {bits_correct e_read_pj bl_swing_mv read_errors q_changes cell_errors start_errors}]
-}
-
-# ------------------------------------------------------------------
-# Standby deck
-# ------------------------------------------------------------------
-
-proc bench::standby_deck {} {
-    set lines [header "Zapsen standby: clock stopped, CE low"]
-    lappend lines ""
-    lappend lines "* inputs held low through kit buffers, reset released at 2 ns"
-    lappend lines "vrst rst_source 0 pwl(0 0 2n 0 2.05n {vdd})"
-    lappend lines "xbuf_rst RST_N rst_source vddb 0 sg13g2_buf_1"
-    foreach pin {CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3} {
-        lappend lines "xbuf_[string tolower $pin] $pin 0 vddb 0 sg13g2_buf_1"
+    variable patterns
+    foreach pattern $patterns {
+        set cycles [pattern_cycles $pattern]
+        dict set files patterns_$pattern.stim [stim_file patterns_$pattern $cycles]
+        dict set files patterns_$pattern.vec [vec_file patterns_$pattern $cycles [reads $cycles]]
     }
-    lappend lines ""
-    lappend lines {*}[start_state]
-    lappend lines ""
-    lappend lines "* mean current over the last 100 ns, after 100 ns to settle"
-    lappend lines ".tran 100p 200n 0 1n"
-    lappend lines ""
-    lappend lines ".control"
-    lappend lines "set num_threads=1"
-    lappend lines "save [join [list v(vdd) i(vdd) {*}[start_saves]]]"
-    foreach node [cell_saves] { lappend lines "save $node" }
-    lappend lines "run"
-    lappend lines "let half = v(vdd)\[length(v(vdd)) - 1\] / 2"
-    lappend lines "let cell_errors = 0"
-    lappend lines "let start_errors = 0"
-    lappend lines "let missing = 0"
-    lappend lines {*}[start_checks]
-    lappend lines {*}[cell_checks [start_memory] 199.9e-9]
-    lappend lines {*}[measure i_mean "meas tran i_mean avg i(vdd) from=100n to=200n"]
-    lappend lines {*}[missing_lines]
-    lappend lines "let i_leak_ua = -i_mean * 1e6"
-    lappend lines "echo \"cell_errors = \$&cell_errors\""
-    lappend lines "echo \"start_errors = \$&start_errors\""
-    lappend lines "* a cell that lost its level, or a wrong start, voids the run"
-    lappend lines "if cell_errors + start_errors eq 0"
-    lappend lines "echo \"i_leak_ua = \$&i_leak_ua\""
-    lappend lines "end"
-    lappend lines "shell tclsh \$ROOT/scripts/cpu_seconds.tcl"
-    lappend lines ".endc"
-    lappend lines ".end"
-    return [join $lines \n]\n
+    return $files
 }
 
 # ------------------------------------------------------------------
@@ -635,15 +458,13 @@ proc bench::write_file {path text} {
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh bench_gen.tcl rw|walk|standby OUTPUT"
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh bench_gen.tcl FOLDER"
         exit 2
     }
-    lassign $argv which output
-    switch -- $which {
-        rw      { bench::write_file $output [bench::rw_deck] }
-        walk    { bench::write_file $output [bench::walk_deck] }
-        standby { bench::write_file $output [bench::standby_deck] }
-        default { puts stderr "unknown deck: $which"; exit 2 }
+    set folder [lindex $argv 0]
+    file mkdir $folder
+    dict for {name lines} [bench::includes] {
+        bench::write_file [file join $folder $name] [join $lines \n]\n
     }
 }

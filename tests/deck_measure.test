@@ -18,22 +18,28 @@ source [file join $root scripts bench_gen.tcl]
 set ::env(ROOT) $root
 source [file join $here ngspice_run.tcl]
 
-proc deck_text {name} {
-    global root
-    set channel [open [file join $root bench $name.sp]]
+proc read_text {path} {
+    set channel [open $path]
     set text [read $channel]
     close $channel
     return $text
 }
 
-# The .tran line, the clock source and the .control block of a deck
+# The .tran line and the .control block of a deck, and the clock source
+# of its stimulus include, if it has one
 proc deck_parts {name} {
-    set text [deck_text $name]
+    global root
+    set text [read_text [file join $root bench $name.sp]]
     if {![regexp -line {^\.tran .*$} $text tran]} {
         error "$name.sp has no .tran line"
     }
     set clock ""
-    regexp -line {^vclk clk_source 0 (.*)$} $text -> clock
+    set stimulus [file join $root bench include $name.stim]
+    if {[file exists $stimulus]} {
+        if {![regexp -line {^vclk clk_source 0 (.*)$} [read_text $stimulus] -> clock]} {
+            error "$name.stim has no clock source"
+        }
+    }
     set first [string first "\n.control\n" $text]
     set last  [string first "\n.endc\n" $text]
     if {$first < 0 || $last < $first} {
@@ -182,6 +188,10 @@ proc run_deck {name options} {
     switch -- $name {
         rw      { lassign [bench::expect [bench::rw_cycles]] expected memory }
         walk    { lassign [bench::expect [bench::walk_cycles]] expected memory }
+        patterns_checkerboard - patterns_inverse - patterns_address {
+            set pattern [string range $name 9 end]
+            lassign [bench::expect [bench::pattern_cycles $pattern]] expected memory
+        }
         standby { set expected {}; set memory [bench::start_memory] }
     }
     set circuit [standin $memory $expected $clock $options]
