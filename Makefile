@@ -12,7 +12,8 @@ TEMP   ?=
 LEAVES := bitcell predec wldrv wlkill wl_replica sae_chain precharge colmux wdriver \
           sense_amp sense_amp_plain dout_latch
 
-DECKS   := rw walk standby
+PATTERNS := checkerboard inverse address
+PATTERN_JOBS ?= 3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
@@ -20,7 +21,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 SLICES := sense_slice sense_slice_plain
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists ctrl layout slice rules slice_png decks test read check clean
+.PHONY: all netlists ctrl layout slice rules slice_png decks test read patterns check clean
 
 all: netlists ctrl
 
@@ -80,13 +81,12 @@ slice_png: layout
 	cp build/slice/sense_slice.png doc/sense_slice.png
 
 # ------------------------------------------------------------------
-# Generated bench decks (committed)
+# Generated bench includes (committed)
 # ------------------------------------------------------------------
 
-decks: $(DECKS:%=bench/%.sp)
-
-bench/%.sp: scripts/bench_gen.tcl
-	tclsh scripts/bench_gen.tcl $* $@
+# Stimulus, start hold and expected values of the whole-macro decks
+decks:
+	tclsh scripts/bench_gen.tcl bench/include
 
 # ------------------------------------------------------------------
 # Tests and runs
@@ -102,6 +102,16 @@ read: all layout
 	signoff sim signoff/zapsen.toml rw --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
 	    | tee build/read.$(CORNER).log
 	@grep -E '(bits_correct|t_access_ns)' build/read.$(CORNER).log
+
+patterns: all layout
+	@echo "make patterns: checkerboard, inverse and address as data, each written to and read from"
+	@echo "all 64 words at typ, one deck a pattern run side by side on $(PATTERN_JOBS) cores, about"
+	@echo "30 minutes. Runs in build/patterns, output in build/patterns.log."
+	@mkdir -p build
+	signoff sim signoff/outside/patterns.toml $(PATTERNS:%=patterns_%) --corner typ \
+	    -j $(PATTERN_JOBS) --out build/patterns > build/patterns.log 2>&1 \
+	    || { tail -20 build/patterns.log; exit 1; }
+	tclsh scripts/pattern_results.tcl build/patterns
 
 check: all layout rules test
 	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# bench_gen.test  address map, stimulus and checks of the decks
+# bench_gen.test  address map, stimulus and expected values
 # ------------------------------------------------------------------
 
 package require tcltest
@@ -93,34 +93,73 @@ test costliest-missing {a list without such a read fails} -body {
 } -returnCodes error -match glob -result "no read*"
 
 # ------------------------------------------------------------------
-# Checks
+# Expected values
 # ------------------------------------------------------------------
 
-test check-read-sign {an expected 1 counts an error when Q is low} -body {
-    lassign [bench::expect {{write 0 0001} {read 0}}] expected
-    set lines [bench::checks $expected]
-    list [lsearch -inline $lines "*read_errors*(q_late lt half)*"] \
-         [llength [lsearch -all $lines "*read_errors*(q_late gt half)*"]]
-} -result {{let read_errors = read_errors + (q_late lt half)} 3}
+# The value list of a compose line and its continuation lines
+proc composed {lines name} {
+    set values {}
+    set inside 0
+    foreach line $lines {
+        if {[regexp "^compose $name values (.*)\$" $line -> rest]} {
+            set inside 1
+            lappend values {*}$rest
+        } elseif {$inside && [regexp {^\+ (.*)$} $line -> rest]} {
+            lappend values {*}$rest
+        } else {
+            set inside 0
+        }
+    }
+    return $values
+}
 
-test check-write-holds {write cycles look for a change of Q} -body {
-    lassign [bench::expect {{write 0 0001}}] expected
-    llength [lsearch -all [bench::checks $expected] "*q_changes*"]
-} -result 4
+proc let_value {lines name} {
+    foreach line $lines {
+        if {[regexp "^let $name += (\\S+)\$" $line -> value]} { return $value }
+    }
+    error "no let of $name"
+}
 
-test check-cell-sign {a stored 0 is compared with the opposite sign} -body {
-    set memory [bench::start_memory]
-    set lines [bench::cell_checks $memory 1e-9]
-    set zero [lsearch -inline $lines "*-(cell_q - cell_qb)*"]
-    set one [lsearch -inline $lines "*+ ((cell_q - cell_qb)*"]
-    list [bench::start_bit 0 0] [bench::start_bit 0 2] [expr {$zero ne ""}] [expr {$one ne ""}] \
-        [llength [lsearch -all $lines "*cell_errors*"]]
-} -result {0 1 1 1 256}
+test vectors-kinds {idle, write and read are 0, 1 and 2, one a cycle} -body {
+    composed [bench::cycle_vectors {idle {write 0 0001} {read 0}} 4] cycle_kind
+} -result {0 1 2}
+
+test vectors-q-order {Q is listed bit 0 first, four values a cycle} -body {
+    set lines [bench::cycle_vectors {{write 0 0001} {read 0} {write 1 0110} {read 1}} 8]
+    composed $lines q_expected
+} -result {0 0 0 0 1 0 0 0 1 0 0 0 0 1 1 0}
+
+test vectors-wrap {a long list is wrapped on continuation lines and read back whole} -body {
+    set values {}
+    for {set index 0} {$index < 40} {incr index} { lappend values $index }
+    set lines [bench::compose numbers $values 16]
+    list [llength $lines] [string range [lindex $lines 1] 0 4] [expr {[composed $lines numbers] eq $values}]
+} -result {3 {+ 16 } 1}
+
+# Row 0: columns 0 and 4 hold the written 1 and 0 of word 0's bits 0 and 1
+test vectors-memory-order {cells are listed 16 a row, column 0 first} -body {
+    set lines [bench::cycle_vectors {{write 0 0001} {write 4 1000}} 4]
+    set memory [composed $lines memory_end]
+    list [llength $memory] [lindex $memory 0] [lindex $memory 4] [lindex $memory 16] \
+        [lindex $memory 28] [bench::start_bit 0 4]
+} -result {256 1 0 0 1 0}
+
+test vectors-start {the start pattern and times as the generator holds them} -body {
+    set lines [bench::start_vectors]
+    set memory [composed $lines memory_start]
+    list [let_value $lines first_edge] [let_value $lines hold_end] [llength $memory] \
+        [lindex $memory [expr {16 * 3 + 7}]] [bench::start_bit 3 7]
+} -result {5e-9 1.5e-9 256 0 0}
 
 test access-count {only reads that move Q need an access time} -body {
     lassign [bench::expect {{write 0 1111} {write 4 1111} {read 0} {read 4}}] expected
-    lindex [bench::access_lines $expected] 0
-} -result {if access_count lt 4}
+    bench::moving_reads $expected
+} -result 4
+
+test access-count-down {a bit that falls needs one too} -body {
+    lassign [bench::expect {{write 0 1111} {write 4 0011} {read 0} {read 4}}] expected
+    bench::moving_reads $expected
+} -result 6
 
 test rw-bits {the rw list reads 128 bits at mux position 0} -body {
     set reads 0
@@ -131,13 +170,76 @@ test rw-bits {the rw list reads 128 bits at mux position 0} -body {
             if {$word & 3} { error "read off mux position 0" }
         }
     }
-    expr {$reads * 4}
-} -result 128
+    list [expr {$reads * 4}] [bench::reads [bench::rw_cycles]]
+} -result {128 128}
 
+# ------------------------------------------------------------------
+# Test patterns
+# ------------------------------------------------------------------
+
+test pattern-checkerboard {neighbours differ along a row and down a column} -body {
+    lassign [bench::expect [bench::pattern_cycles checkerboard]] expected memory
+    list [dict get $memory 0,0] [dict get $memory 0,1] [dict get $memory 1,0] \
+        [dict get $memory 1,1] [dict get $memory 15,15] [dict get $memory 7,12]
+} -result {0 1 1 0 0 1}
+
+test pattern-inverse {the inverse is the complement in every cell} -body {
+    lassign [bench::expect [bench::pattern_cycles checkerboard]] expected plain
+    lassign [bench::expect [bench::pattern_cycles inverse]] expected inverse
+    set same 0
+    dict for {cell level} $plain {
+        if {[dict get $inverse $cell] == $level} { incr same }
+    }
+    set same
+} -result 0
+
+test pattern-address {address as data: A[3:0] with A5 and A4 folded onto D1 and D0} -body {
+    lmap word {0 5 15 16 32 63} { bench::pattern_data address $word }
+} -result {0000 0101 1111 0001 0010 1100}
+
+test pattern-address-alias {words one address bit apart hold different data} -body {
+    set same {}
+    for {set word 0} {$word < 64} {incr word} {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            set other [expr {$word ^ (1 << $bit)}]
+            if {[bench::pattern_data address $word] eq [bench::pattern_data address $other]} {
+                lappend same $word $other
+            }
+        }
+    }
+    set same
+} -result {}
+
+test pattern-every-bit {each pattern writes and reads all 64 words, every mux position} -body {
+    set found {}
+    foreach pattern {checkerboard inverse address} {
+        set written {}
+        set read {}
+        foreach cycle [bench::pattern_cycles $pattern] {
+            lassign $cycle kind word
+            if {$kind eq "write"} { lappend written $word }
+            if {$kind eq "read"} { lappend read $word }
+        }
+        lappend found [llength [lsort -unique $written]] [llength [lsort -unique $read]] \
+            [bench::reads [bench::pattern_cycles $pattern]]
+    }
+    set found
+} -result {64 64 256 64 64 256 64 64 256}
+
+test pattern-unknown {an unknown pattern fails} -body {
+    bench::pattern_data march 3
+} -returnCodes error -match glob -result "unknown pattern*"
 
 # ------------------------------------------------------------------
 # Start state
 # ------------------------------------------------------------------
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
 
 # The pwl times of a source line, in seconds
 proc pwl_times {line} {
@@ -149,12 +251,16 @@ proc pwl_times {line} {
     return $times
 }
 
+# The first line of $text that matches $pattern, with its spaces closed up
 proc deck_line {text pattern} {
     foreach line [split $text \n] {
+        set line [regsub -all {\s+} $line " "]
         if {[string match $pattern $line]} { return $line }
     }
     error "no line matches $pattern"
 }
+
+set bench_folder [file join $here .. bench]
 
 test start-hold-one {a cell that starts at 1 is held with q at VDD and qb at ground} -body {
     set lines [bench::start_state]
@@ -179,50 +285,54 @@ test start-hold-every-node {both nodes of all 256 cells and four latches, once e
 
 # Supply up, then switches open, then reset released, then the first edge
 test start-order {the supply is up before the switches open, and both before reset ends} -body {
-    set text [bench::rw_deck]
-    set ramp [lindex [pwl_times [deck_line $text "vdd vdd 0 *"]] end]
-    set bench_ramp [lindex [pwl_times [deck_line $text "vbench vddb 0 *"]] end]
-    lassign [pwl_times [deck_line $text "vhold hold 0 *"]] -> opening open
-    lassign [pwl_times [deck_line $text "vrst rst_source 0 *"]] -> reset
+    set deck [read_text [file join $bench_folder rw.sp]]
+    set stimulus [join [bench::stimulus [bench::rw_cycles]] \n]
+    set hold [join [bench::start_state] \n]
+    set ramp [lindex [pwl_times [deck_line $deck "vdd vdd 0 *"]] end]
+    set bench_ramp [lindex [pwl_times [deck_line $deck "vbench vddb 0 *"]] end]
+    lassign [pwl_times [deck_line $hold "vhold hold 0 *"]] -> opening open
+    lassign [pwl_times [deck_line $stimulus "vrst rst_source 0 *"]] -> reset
     list [expr {$ramp == $bench_ramp}] [expr {$ramp < $opening}] [expr {$open < $reset}] \
         [expr {$reset < [bench::edge_time 0]}] [format %.2e $ramp] [format %.2e $open]
 } -result {1 1 1 1 1.00e-09 1.50e-09}
 
 test start-ramp-steps {the supply ramp has a corner at each quarter, rising to vdd} -body {
-    set line [deck_line [bench::standby_deck] "vdd vdd 0 *"]
+    set line [deck_line [read_text [file join $bench_folder standby.sp]] "vdd vdd 0 *"]
     regexp {pwl\(([^)]*)\)} $line -> points
     set values {}
     foreach {time value} $points { lappend values $value }
     list [pwl_times $line] $values
 } -result {{0.0 2.5e-10 5e-10 7.5e-10 1e-9} {0 0.25*vdd 0.5*vdd 0.75*vdd vdd}}
 
-test start-no-search {no deck sets an initial condition, and every supply starts at 0 V} -body {
+test start-no-search {no deck or include sets an initial condition, and every supply starts at 0 V} -body {
     set found {}
-    foreach maker {rw_deck walk_deck standby_deck} {
-        set text [bench::$maker]
+    foreach deck {rw walk standby patterns_checkerboard patterns_inverse patterns_address} {
+        set text [read_text [file join $bench_folder $deck.sp]]
+        foreach include [regexp -all -inline -line {^\.include \$ROOT/bench/(\S+)$} $text] {
+            if {[string match .include* $include]} continue
+            append text \n [read_text [file join $bench_folder $include]]
+        }
         lappend found [regexp -line -nocase {^\.ic|\muic\M} $text] \
-            [llength [regexp -all -line -inline {^v\S+ vddb? 0 pwl\(0 0 } $text]]
+            [llength [regexp -all -line -inline {^v\S+ +vddb? +0 pwl\(0 0 } $text]]
     }
     set found
-} -result {0 2 0 2 0 2}
-
-test start-checks {word lines are watched from the switches opening to the first edge} -body {
-    set lines [bench::start_checks]
-    list [lsearch -inline $lines "meas tran word_line max v(xdut.WL15) *"] \
-        [llength [lsearch -all $lines "let start_errors = *"]]
-} -result {{meas tran word_line max v(xdut.WL15) from=1.500n to=4.900n} 277}
+} -result {0 2 0 2 0 2 0 2 0 2 0 2}
 
 # ------------------------------------------------------------------
-# Committed decks
+# Committed includes
 # ------------------------------------------------------------------
 
-foreach {name maker} {rw rw_deck walk walk_deck standby standby_deck} {
-    test deck-$name-current "bench/$name.sp is what the generator writes" -body {
-        set channel [open [file join $here .. bench $name.sp] r]
-        set committed [read $channel]
-        close $channel
-        expr {$committed eq [bench::$maker]}
-    } -result 1
+dict for {name lines} [bench::includes] {
+    test include-$name-current "bench/include/$name is what the generator writes" -body {
+        set committed [read_text [file join $bench_folder include $name]]
+        list [expr {$committed eq "[join $lines \n]\n"}] \
+            [string match "* Generated by scripts/bench_gen.tcl*" [lindex $lines 0]]
+    } -result {1 1}
 }
+
+test include-every-file {the include folder holds only generated files} -body {
+    set names [lsort [lmap path [glob -directory [file join $bench_folder include] *] {file tail $path}]]
+    expr {$names eq [lsort [dict keys [bench::includes]]]}
+} -result 1
 
 cleanupTests

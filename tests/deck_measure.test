@@ -2,8 +2,9 @@
 # deck_measure.test  measurements inside the rw, walk and standby decks
 # ------------------------------------------------------------------
 
-# Each test runs the .tran line and the .control block of a generated
-# deck, as committed, on a stand-in circuit of sources. The stand-in gives
+# Each test runs the .tran line and the .control block of a deck, as
+# committed with its includes, on a stand-in circuit of sources. The clock
+# is taken from the deck's stimulus include. The stand-in gives
 # the nets that the deck reads (CLK, Q0 to Q3, the 256 cells, the word
 # lines, PRE_N, the supply and, for walk, BL0 and BLB0) known levels and
 # edges, with one thing changed per test, and the test reads the figures
@@ -428,6 +429,44 @@ test walk-missing-wl {a word line that is not in the circuit stops the run} -bod
     lassign [run_deck walk [list load $::walk_load extra $lines]] code figures errors
     list $code [dict exists $figures e_read_pj] $errors
 } -result {1 0 {{error: 1 measurements failed}}}
+
+# ------------------------------------------------------------------
+# patterns
+# ------------------------------------------------------------------
+
+# The pattern decks share the checks of rw; these cases hold their lists
+# and the reads at mux positions other than 0
+test patterns-known-answer {every pattern reads 256 bits right} -body {
+    set found {}
+    foreach pattern {checkerboard inverse address} {
+        lassign [run_deck patterns_$pattern {}] code figures errors
+        lappend found $code [rounded $figures {bits_correct t_access_ns cell_errors}] $errors
+    }
+    set found
+} -result {0 {256.00 1.00 0.00} {} 0 {256.00 1.00 0.00} {} 0 {256.00 1.00 0.00} {}}
+
+# The last read is of word 63, at mux position 3
+test patterns-wrong-bit {a wrong bit in the last read is one error} -body {
+    lassign [read_cycles [bench::pattern_cycles address]] first last
+    lassign [run_deck patterns_address [list wrong [list $last 1]]] code figures
+    list $code [lindex [bench::pattern_cycles address] $last] \
+        [rounded $figures {bits_correct read_errors}]
+} -result {0 {read 63} {255.00 1.00}}
+
+test patterns-slowest-last {the slowest read is found when it comes last} -body {
+    set cycle [moving_read [bench::pattern_cycles inverse] 0 last]
+    lassign [run_deck patterns_inverse [list delay 1.2e-9 slow [list $cycle 0 1.9e-9]]] code figures
+    list $code [rounded $figures {bits_correct t_access_ns}]
+} -result {0 {256.00 1.90}}
+
+# Row 5, column 14 is bit 3 of word 22, which address as data writes 0
+test patterns-flipped-cell {a cell that holds the other value at the end is one error} -body {
+    lassign [bench::expect [bench::pattern_cycles address]] expected memory
+    set level [dict get $memory 5,14]
+    set q [expr {$level ? 0 : 1.2}]
+    lassign [run_deck patterns_address [list cells [list 5 14 $q [expr {1.2 - $q}]]]] code figures
+    list $level $code [rounded $figures {bits_correct cell_errors}]
+} -result {0 0 {255.00 1.00}}
 
 # ------------------------------------------------------------------
 # standby
