@@ -9,7 +9,6 @@ namespace eval bench {
     variable period     5e-9
     variable edge       50e-12
     variable first_edge 5e-9
-    variable ramp_end   1e-9
     variable hold_end   1.5e-9
     variable reset_end  2e-9
     variable patterns   {checkerboard inverse address}

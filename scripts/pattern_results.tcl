@@ -51,7 +51,7 @@ proc pattern_report {folder} {
     set slowest_pattern ""
     set seconds 0
     foreach {pattern right access cpu} [pattern_results $folder] {
-        lappend lines [format "%-13s %3d of %d bits, slowest read %.3f ns, %.0f s" \
+        lappend lines [format "%-13s %3d of %d bits, slowest read %s ns, %.0f s" \
             $pattern $right $bits_per_pattern $access $cpu]
         set bits [expr {$bits + $right}]
         set seconds [expr {$seconds + $cpu}]
@@ -62,7 +62,7 @@ proc pattern_report {folder} {
     }
     set total [expr {[llength $patterns] * $bits_per_pattern}]
     lappend lines [format "bits_correct = %d of %d" $bits $total]
-    lappend lines [format "t_access_ns = %.3f (%s)" $slowest $slowest_pattern]
+    lappend lines [format "t_access_ns = %s (%s)" $slowest $slowest_pattern]
     lappend lines [format "cpu_s = %.0f" $seconds]
     return [list $lines [expr {$bits == $total}]]
 }

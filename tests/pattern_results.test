@@ -24,15 +24,15 @@ proc run_summary {name} {
 test summary-known-answer {bits summed over the patterns, the slowest read of the three} -body {
     lassign [pattern_report [file join $cases good]] lines all_right
     list $all_right [lrange $lines end-2 end]
-} -result {1 {{bits_correct = 768 of 768} {t_access_ns = 1.720 (inverse)} {cpu_s = 4491}}}
+} -result {1 {{bits_correct = 768 of 768} {t_access_ns = 1.72031 (inverse)} {cpu_s = 4491}}}
 
 test summary-per-pattern {one line per pattern, in order} -body {
     lindex [lindex [pattern_report [file join $cases good]] 0] 0
-} -result {checkerboard  256 of 256 bits, slowest read 1.645 ns, 1500 s}
+} -result {checkerboard  256 of 256 bits, slowest read 1.64512 ns, 1500 s}
 
 test summary-slowest-first {the slowest read is found in the first pattern too} -body {
     lindex [lindex [pattern_report [file join $cases slow_first]] 0] end-1
-} -result {t_access_ns = 1.820 (checkerboard)}
+} -result {t_access_ns = 1.82000 (checkerboard)}
 
 test summary-wrong-bit {a wrong bit is counted, and the command exits 1} -body {
     lassign [run_summary wrong_bit] failed output

@@ -127,12 +127,15 @@ notes, section 8.11).
 The stretch limit asks for a ratio of 0.7 or less. The stabilizers change the offset by about 2%,
 so that row stays pending.
 
+`make patterns`, outside CI, read 768 of 768 bits at typ (checkerboard, its inverse and address
+as data over all 64 words), with the slowest read at 1.779 ns (design notes, section 7.10).
+
 ## 4. Commands
 
 | Command | What it does |
 |---------|--------------|
 | `make read CORNER=typ` | builds the netlists and the slice and runs `rw` at one corner (also `CORNER=slow TEMP=-40`), printing bits and access time; it says first what it runs and about how long it takes |
-| `make patterns` | runs checkerboard, its inverse and address as data over all 64 words at typ, one deck a pattern on three cores (about 30 minutes, outside CI, `signoff/outside/patterns.toml`), and prints the bits right of 768 and the slowest read |
+| `make patterns` | runs checkerboard, its inverse and address as data over all 64 words at typ, one deck a pattern on three cores (about 25 minutes, outside CI, `signoff/outside/patterns.toml`), and prints the bits right of 768 and the slowest read |
 | `make decks` | writes the generated includes of the whole-macro decks into `bench/include/` |
 | `make layout` | draws the sense slice and its plain twin (`layout/sense_slice.tcl`) into `build/slice/` |
 | `make slice` | draws the slice, signs it off (`signoff/sense_slice.toml`) and writes its extraction to `build/extracted/` |
@@ -168,7 +171,7 @@ with the figures of the CI run named in section 3.
 | logic bench, reset test, flow | not built, so the logic and flow rows are open |
 | planted faults | `kill_phase` and the macro's copy of `equalizer_phase` are not caught by function_typ (the macro runs the drawn slice's extraction, which the equalizer patch of the schematic does not change); the slice's LVS catches the equalizer slip, and `read_gate_phase` and `stabilizer_strap` are caught; two more faults come with their parts |
 | stretch rows | standby leakage 3.65 uA at fast against 3 uA, and the paired offset ratio 1.01 to 1.03 against 0.7 (section 3) |
-| commands | `make patterns`, `make offset` and the datasheet are not built yet |
+| commands | `make offset` and the datasheet are not built yet |
 
 ## 7. Files
 
