@@ -394,6 +394,98 @@ In the CI run of 8424725, the first with these changes, the slowest read at slow
 2.28 ns and the costliest read from 2.47 to 2.50 pJ, against the CI run of 0e77b8f, and the
 weakest ``bl_diff`` went from 298 mV (sf, sample 33) to 292 mV (sf, sample 25).
 
+7.9 Whole-macro decks in short form
+-----------------------------------
+
+The generator wrote ``rw``, ``walk`` and ``standby`` out whole, 218 to 337 KB each of PWL points,
+hold switches and one ``meas`` line per check. Each deck is now 2 to 3 KB. The stimulus of each
+cycle list (``NAME.stim``), the start hold that every whole-macro deck shares (``start.hold``) and
+the expected values as ``compose`` vectors (``start.vec``, ``NAME.vec``) are generated into
+``bench/include/`` by ``make decks``. The start hold is the set of switches of section 8.8, not
+``.ic`` lines, since ``.ic`` brings back the operating-point search of section 7.6. The checks are
+``while`` loops over cycles, bits and cells in ``bench/control/``, included inside ``.control``.
+Three points of the machine's ngspice 45 were tried on small decks before the loops were written:
+
+- A ``.include`` inside ``.control`` is read in with the deck, with ``$ROOT`` in its path
+  expanded. signoff also reads the project's includes into the deck that it runs.
+- ``$&name`` writes a vector with six significant digits (``1.23457E-09``), so a time passed to
+  ``meas`` that way is rounded. Every time that the checks use is a multiple of 0.1 ns below
+  1 us, which six digits hold.
+- A node name is built with braces, as in ``v(xdut.xarray.xcol{$&column}.xcell{$&row}.q)``.
+  Written as ``$&column.xcell``, it is read as a vector named ``column.xcell`` and ngspice prints
+  an error.
+
+The deck that signoff ran for ``rw`` and for ``walk`` at typ holds, above ``.control``, the same
+lines as in the CI run of 104f5fe, apart from the spacing of the supply line and the stop time
+written as ``355n`` for ``355.000n``, and its ``cells.spice`` is the same byte for byte. The runs
+below were made with ``signoff sim signoff/zapsen.toml BENCH --corner CORNER -j 1 --out`` a
+scratch folder, on the decks of 14a0a72, which later commits leave unchanged. The figures match
+that CI run to the printed digit, and the CPU of each run lies within the spread between CI runs of
+one deck (section 8.8):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figures, CI run of 104f5fe
+     - Figures, short decks
+     - CPU (s), CI / short
+   * - ``rw`` at typ
+     - 128 bits, 1.78134 ns, no error of any kind
+     - 128 bits, 1.78134 ns, no error of any kind
+     - 836.5 / 841.9
+   * - ``walk`` at typ
+     - 32 bits, 3.22389 pJ, 389.77 mV
+     - 32 bits, 3.22389 pJ, 389.77 mV
+     - 264.9 / 250.5
+   * - ``standby`` at fast
+     - 3.65029 uA, no cell or start error
+     - 3.65029 uA, no cell or start error
+     - 17.7 / 16.0
+
+7.10 Test patterns at typ
+-------------------------
+
+``make patterns`` writes and reads three patterns over all 64 words, through the real decoder, at
+typ: the checkerboard (0000 or 1111 by row and mux position), its inverse, and address as data.
+Address as data takes A[3:0] and folds A5 and A4 onto D1 and D0, so that two words one address
+bit apart never hold the same data. Each pattern is one deck (``bench/patterns_*.sp``) of 130
+cycles, with the checks of ``rw``: the start state, every bit read, Q held through writes and idle
+cycles, and every cell at the end. The benches are in ``signoff/outside/patterns.toml``, outside
+CI. They were run once on 14a0a72 with ``signoff sim signoff/outside/patterns.toml
+patterns_checkerboard patterns_inverse patterns_address --corner typ -j 3 --out`` a scratch
+folder, which is what ``make patterns`` runs, and summed by ``scripts/pattern_results.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pattern
+     - Bits right
+     - Slowest read (ns)
+     - CPU (s)
+   * - checkerboard
+     - 256 of 256
+     - 1.7792
+     - 1354
+   * - inverse
+     - 256 of 256
+     - 1.77937
+     - 1402
+   * - address as data
+     - 256 of 256
+     - 1.77927
+     - 1398
+
+All 768 bits were read right, with no change of Q outside reads and no cell or start error.
+A copy of the address-as-data run's deck, stopped at 342 ns, wrote out the read of word 1 (row 0,
+mux position 1, Q0 rising) with ``wrdata``, which was plotted with gnuplot (810 s of CPU). CLK
+crossed half VDD at 335.10 ns, RSEL_N1 fell at 335.75 ns, WL0 rose at 335.88 ns and SAE_RD at
+336.15 ns, when BLB1 stood 359 mV below BL1. The word line fell at 336.29 ns with 390 mV between
+the lines, as in ``walk``, and Q0 crossed half VDD at 336.80 ns (1.695 ns by ``meas``). After
+firing, BL1 fell from 1.19 to 0.80 V and BLB1 to 0.60 V through the open read mux until RSEL_N1
+rose at 336.89 ns, which is the charge drawn by the amplifier's input pair (section 1.5). Both
+lines were back at VDD by 337.7 ns, and Q1, which reads 0, did not move.
+
 8. Read path, second cut
 ========================
 
