@@ -421,7 +421,9 @@ written as ``355n`` for ``355.000n``, and its ``cells.spice`` is the same byte f
 below were made with ``signoff sim signoff/zapsen.toml BENCH --corner CORNER -j 1 --out`` a
 scratch folder, on the decks of 14a0a72, which later commits leave unchanged. The figures match
 that CI run to the printed digit, and the CPU of each run lies within the spread between CI runs of
-one deck (section 8.8):
+one deck (section 8.8). The loops themselves cost little: the ``rw`` case of
+``tests/deck_measure.test`` took 1.22 s of CPU against 1.00 s with the unrolled deck, three runs
+each.
 
 .. list-table::
    :header-rows: 1
