@@ -6,7 +6,7 @@
 * scripts/model.tcl runs this deck beside the model. Word 2 (1111) is
 * read at the edge at 5 ns and word 0 (0000) at 10 ns, so every Q rises
 * and then falls. The macro starts from the fixed pattern of the
-* whole-macro benches, which the script writes in below.
+* whole-macro benches.
 
 .include $ROOT/netlist/column.spice
 .include $ROOT/netlist/array.spice
@@ -61,7 +61,7 @@ xbuf_d3  D3    0          vddb 0 sg13g2_buf_1
 * Start state
 * ------------------------------------------------------------------
 
-* start state: written in by scripts/model.tcl
+.include $ROOT/bench/include/start.hold
 
 .tran 10p 15n 0 50p
 

@@ -20,17 +20,9 @@ namespace eval model {
 # Decks
 # ------------------------------------------------------------------
 
-# The deck with the header and cells after its title line, and the start
-# state of the whole-macro benches at its marker line
-proc model::deck {template header netlist {start {}}} {
+# The deck with the header and cells after its title line
+proc model::deck {template header netlist} {
     set lines [split $template "\n"]
-    set marker [lsearch -exact $lines "* start state: written in by scripts/model.tcl"]
-    if {$start ne ""} {
-        if {$marker < 0} {
-            error "the deck has no start-state marker"
-        }
-        set lines [lreplace $lines $marker $marker {*}$start]
-    }
     set lines [linsert $lines 1 ".include $header" ".include $netlist"]
     return [join $lines "\n"]
 }
@@ -208,11 +200,7 @@ proc model::run {root header netlist folder vdd} {
         set channel [open [file join $root bench $name.sp]]
         set template [read $channel]
         close $channel
-        set start {}
-        if {$name eq "model_read"} {
-            set start [bench::start_state]
-        }
-        set text [deck $template $header $netlist $start]
+        set text [deck $template $header $netlist]
         if {$name eq "model_sense"} {
             set output [run_sense $folder $text]
             dict set results $name $output

@@ -93,15 +93,6 @@ test deck-includes {header and cells follow the title line} -body {
     lrange [split [model::deck "* title\nx1 a b c" h.spice n.spice] \n] 0 2
 } -result {{* title} {.include h.spice} {.include n.spice}}
 
-test deck-start {the start state replaces its marker} -body {
-    set text "* t\n* start state: written in by scripts/model.tcl\n.end"
-    split [model::deck $text h n {s1 s2}] \n
-} -result {{* t} {.include h} {.include n} s1 s2 .end}
-
-test deck-no-marker {a start state without its marker fails} -body {
-    model::deck "* t\n.end" h n {s1}
-} -returnCodes error -result {the deck has no start-state marker}
-
 # Word 2 (row 0, columns 2, 6, 10 and 14) holds 1111 and word 0 (columns
 # 0, 4, 8 and 12) holds 0000, as the macro read expects
 test start-rows {the model starts from the benches' pattern} -body {

@@ -138,7 +138,11 @@ as data over all 64 words), with the slowest read at 1.779 ns (design notes, sec
 | `make patterns` | runs checkerboard, its inverse and address as data over all 64 words at typ, one deck a pattern on three cores (about 25 minutes, outside CI, `signoff/outside/patterns.toml`), and prints the bits right of 768 and the slowest read |
 | `make decks` | writes the generated includes of the whole-macro decks into `bench/include/` |
 | `make layout` | draws the sense slice and its plain twin (`layout/sense_slice.tcl`) into `build/slice/` |
-| `make slice` | draws the slice, signs it off (`signoff/sense_slice.toml`) and writes its extraction to `build/extracted/` |
+| `make slice` | draws the slice, signs it off (`signoff/sense_slice.toml`), writes its extraction to `build/extracted/`, and prints DRC, LVS and the wiring capacitance of its sensing nets |
+| `make offset CORNER=typ` | runs the 40 seeded offset samples of the stabilized slice and its plain twin at one corner (outside CI, `JOBS=2` cores by default) and prints each pair, the means, the sigmas and the paired ratio with its scatter |
+| `make model CORNER=typ` | runs the model bench at one corner (block runs, the model in Icarus, two reads of the whole macro, about a minute) and prints each model parameter beside the run that gave it, and the difference in access time |
+| `make budget CORNER=slow` | runs the failure budget at one corner and prints the macro's access-failure probability, its log10 and the fitted parameters |
+| `make datasheet` | draws the datasheet's plots into `doc/` from a sign-off folder (`SIGNOFF_DIR`, by default `build/signoff/zapsen` of the last `make check`), installing gnuplot-nox if it is missing |
 | `make rules` | the project's own measurements of LU.b and of the space beside wide metal on both slices |
 | `make slice_png` | redraws `doc/sense_slice.png` (needs xvfb, xauth and netpbm) |
 | `make check` | builds everything from source, runs the rule measurements, the tcltest suite and `signoff run` on each configuration in `signoff/`, and fails on SIGNOFF FAIL or ERROR |
