@@ -9,10 +9,15 @@
 
 proc run_logs {folder} {
     set logs {}
+    # A command may leave a run.log of its own beside command.log, so
+    # command.log is taken first
     foreach point [glob -nocomplain -type d -directory $folder spec/*/*] {
-        foreach name {run.log command.log} {
+        foreach name {command.log run.log} {
             set log [file join $point $name]
-            if {[file isfile $log]} { lappend logs $log }
+            if {[file isfile $log]} {
+                lappend logs $log
+                break
+            }
         }
     }
     foreach fault [glob -nocomplain -type d -directory $folder faults/*] {

@@ -67,7 +67,7 @@ proc logic_simulate {folder top sources} {
     }
 
     set failed [catch {exec vvp -n $binary 2>@1} output]
-    set channel [open [file join $folder run.log] w]
+    set channel [open [file join $folder simulation.log] w]
     puts $channel $output
     close $channel
     if {$failed} {

@@ -22,7 +22,8 @@ proc run_total {name} {
 # ------------------------------------------------------------------
 
 # 812.25 + 1029.50 + 8.75 + 9.25 + 40.00 + 254.25. The fault's own log
-# one level up repeats 254.25 and must not count.
+# one level up repeats 254.25 and must not count, and the budget command
+# left a run.log of its own, without cpu_s, beside its command.log.
 test total-known-answer {every run of every bench and fault, once} -body {
     lindex [cpu_report [file join $cases good]] end
 } -result {cpu_s_total = 2154.00}
