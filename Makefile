@@ -23,7 +23,7 @@ SLICES := sense_slice sense_slice_plain
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists ctrl layout slice rules slice_png decks test read patterns model offset \
-        flow datasheet check clean
+        budget flow datasheet check clean
 
 all: netlists ctrl
 
@@ -112,6 +112,21 @@ read: all layout
 	signoff sim signoff/zapsen.toml rw --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
 	    | tee build/read.$(CORNER).log
 	@grep -E '(bits_correct|t_access_ns)' build/read.$(CORNER).log
+
+# The failure budget at one corner, on the two seeded samples that CI
+# draws first (signoff sim takes 0 or 2 and more): about 65 s of CPU
+# each, one core each
+budget: all layout
+	@echo "make budget: 256 cells, 40 amplifiers, T_SE and C_BL in one deck at corner $(CORNER),"
+	@echo "samples 1 and 2. Output in build/budget.$(CORNER)."
+	signoff sim signoff/zapsen.toml budget --corner $(CORNER) --samples 2 -j 2 \
+	    --out build/budget.$(CORNER) > build/budget.$(CORNER).log
+	@for sample in 1 2; do \
+	    echo "sample $$sample:"; \
+	    log=build/budget.$(CORNER)/spec/budget/$(CORNER)_sample_$$sample/command.log; \
+	    cat $$log || exit 1; \
+	    grep -q '^p_fail = ' $$log || exit 1; \
+	done
 
 # The model's block runs, the model in Icarus and a short read of the
 # macro at one corner; each parameter is printed beside its source
