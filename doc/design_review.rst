@@ -73,8 +73,12 @@ from the plan's budgets in that reading, not simulations.
    * - R8
      - Model parameters held at typical missed by 15 to 22% at slow and fast.
      - serious
-     - The model bench measures every stage of the read path at its corner.
-     - model_agreement, to come with the model.
+     - The model bench measures every stage of the read path at its corner: clock to RWLEN and
+       WLEN on the control's netlist, decoder, replica, chain, cell current, C_BL, the
+       amplifier's resolution against three inputs and the output stage, on the drawn slice's
+       extraction. The model sums them with the bit-line physics.
+     - model_agreement at all five corners in CI (4.5 to 6.7%, README), and the model at the
+       four crossings outside CI (4.3 to 6.2%, design notes, section 9).
    * - R9
      - The failure figure rounded to 0 at typical margins and returned 1 at large differentials.
      - serious

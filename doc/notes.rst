@@ -970,3 +970,28 @@ measured on one bit's rising read. The model's differential at firing, I_cell x 
 the word line at half supply, is 410 mV at typ against 319 mV on the path deck's lines, since the
 cell current ramps with the word line and falls with the line voltage. The difference moves the
 resolution time by 15 ps, because resolution follows the logarithm of the input.
+
+10.3 Failure budget at its floor, and the differential it assumes
+-----------------------------------------------------------------
+
+The first cut of ``scripts/budget.tcl`` integrated over the offset's own mean plus or minus 12
+sigma and counted the offset's mass beyond as failure. At every corner that mass, 1.8e-33 a
+group, was the whole figure: both samples of all five corners printed 1.4212e-32, whatever the
+offset sigma. The integral now spans every fitted mean plus or minus 12 sigma (the offset's and
+both polarities' differentials), so that it holds the region where the offset meets the weakest
+differential; a tcltest case holds two offset sigmas at typical margins to two figures (1e-47.1
+and 1e-43.9). Scratch runs on 707128f gave 1.6e-40 to 5.9e-39 at sf and 1.6e-35 to 3.3e-34 at
+slow.
+
+The budget takes each cell's differential as I_cell x T_SE / C_BL, with the cell's current at
+the line's cell end 60 mV below VDD, T_SE from the replica word line to SAE_RD and C_BL from a
+40 uA pull on a column with its mux and amplifier. That gives 336 mV for a mean cell at typ and
+218 mV at sf, while ``bl_diff`` reads about 200 and 157 mV at the amplifier's input when it fires:
+the word line's rise, the fall of the current with the line and the mux between the line and the
+input all take their share. The budget's margin is therefore about 40% too large. The row holds
+either way, since the same integral with ``bl_diff``'s mean and spread at sf (157 and 11.4 mV)
+and an offset sigma of 5.9 mV gives 5e-32. The planted fault is not caught because of it: with
+the input pair at 0.6/0.13 um (two fingers of 0.30 um, the smallest that the slice's script
+draws) the offset sigma rose to 24.2 to 25.3 mV at typ, and the budget still gave 8.7e-28 to
+1.3e-25. Measuring the differential at the amplifier's input in the budget's own timing column is
+the next step, and the fault stays a listed miss until then.

@@ -108,7 +108,7 @@ proc model::parameters {vdd cell path sense} {
         T_WRITE_TAP  [dict get $path write_tap_ns]    "model_path: RWL to WDONE" \
         I_CELL0_UA   [dict get $cell i_cell0_ua]      "model_cell: cell holding 0" \
         I_CELL1_UA   [dict get $cell i_cell1_ua]      "model_cell: cell holding 1" \
-        C_BL_FF      [dict get $sense c_bl_ff]        "model_sense: 10 uA pull on BL" \
+        C_BL_FF      [dict get $sense c_bl_ff]        "model_sense: 50 uA pull on BL" \
         T_RESOLVE_1V $t_1v                            "model_sense: fit of 3 inputs" \
         TAU          $tau                             "model_sense: fit of 3 inputs" \
         T_OUTPUT     $output                          "model_sense: decision to Q"]
