@@ -14,6 +14,19 @@ namespace eval results {
         "Checkerboard" "Read access time" "Eight words" "Supply energy" "Supply current"
         "Standby leakage" "Sense offset sigma" "Offset sigma of"
     }
+
+    # Rows whose figure comes from the model, the logic simulation or the
+    # flow, by the first words of their text. They are looked up first,
+    # since the model's row also begins "Read access time".
+    variable own_sources {
+        "Read access time of the real-number model" "model against the extracted slice"
+        "Macro access-failure probability"          "model, parameters from transistor runs"
+        "Self-checking bench of the control"        "logic simulation"
+        "Outputs of the control logic"              "logic simulation"
+        "Routing and DRC violations"                "OpenROAD flow"
+        "Worst setup slack"                         "OpenROAD flow"
+        "Worst hold slack"                          "OpenROAD flow"
+    }
 }
 
 # Rows of the run's spec table, each a list of its eight cells. A table
@@ -44,6 +57,15 @@ proc results::parse {text} {
 # Source of each figure, from the status words of the run and the row
 proc results::source {status {row ""}} {
     variable slice_rows
+    variable own_sources
+    if {[string match "not measured*" $status]} {
+        return "not measured"
+    }
+    foreach {prefix label} $own_sources {
+        if {[string match "$prefix*" $row]} {
+            return $label
+        }
+    }
     foreach word {extracted schematic model} {
         if {[string match "*$word*" $status]} {
             if {$word eq "schematic"} {

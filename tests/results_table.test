@@ -26,6 +26,17 @@ test source-slice {rows of benches with the drawn slice are marked so} -body {
         [results::source "met on the schematic (stretch)" "Offset sigma of the stabilized amplifier"]
 } -result {{extracted slice, schematic periphery} schematic {not measured} {extracted slice, schematic periphery}}
 
+# The model's row begins as the access-time row of the macro does, and
+# the logic and flow rows carry no netlist word in their status
+test source-own {model, logic and flow rows are marked by their text} -body {
+    list [results::source "met on the schematic" "Read access time of the real-number model against"] \
+        [results::source "met on the schematic" "Read access time, clock to data out"] \
+        [results::source "met on the schematic" "Macro access-failure probability (model"] \
+        [results::source "met" "Self-checking bench of the control logic"] \
+        [results::source "met" "Worst hold slack at the fast corner"] \
+        [results::source "not measured" "Routing and DRC violations"]
+} -result {{model against the extracted slice} {extracted slice, schematic periphery} {model, parameters from transistor runs} {logic simulation} {OpenROAD flow} {not measured}}
+
 test table-row {a row keeps its worst value and corner} -body {
     set block [results::table [results::parse $table] "run X"]
     lsearch -inline [split $block \n] "| offset_sigma *"
