@@ -87,7 +87,7 @@ rsob_probe sob 0 1e12
 * line; the offset itself is read back from the lines.
 .control
 set num_threads=1
-save vdd bl blb so sob xslice.sbl xslice.sblb
+save vdd bl blb so sob apart xslice.sbl xslice.sblb
 
 * coupling ratio
 alter @vkb[pwl] = [ 0 0 40p 0 60p -0.2 ]

@@ -995,3 +995,25 @@ the input pair at 0.6/0.13 um (two fingers of 0.30 um, the smallest that the sli
 draws) the offset sigma rose to 24.2 to 25.3 mV at typ, and the budget still gave 8.7e-28 to
 1.3e-25. Measuring the differential at the amplifier's input in the budget's own timing column is
 the next step, and the fault stays a listed miss until then.
+
+10.4 Offset steps that ran to their end
+---------------------------------------
+
+A transient of the budget's bisection, read against ``bench/offset.sp``, showed that the offset
+deck's breakpoint never acted: it names the node ``apart``, which the deck did not save, so
+ngspice warned "v(apart): no such node" at every time point (1,498 lines in each log of the CI
+run of 441940b) and every step ran the full 3 ns. The earlier figure of 65 to 86 points a step
+came from a scratch deck that saved every node. ``apart`` is now saved, and a tcltest case checks
+that the node of each stop condition is. On two samples at typ and slow the offsets are the same
+to the printed digit and the CPU of a pair fell from 5.7 to 6.5 s to 4.6 to 5.0 s at typ, and
+from 9.4 to 9.9 s to 7.9 to 8.2 s at slow (scratch run of ea656c8 with the fix).
+
+10.5 Precharge release on the sensed pair
+-----------------------------------------
+
+The extraction of the drawn slice couples PRE_N to BLB0 with 0.67 fF and to BL0 with 0.12 fF. In
+the budget's deck, which releases precharge before each step, every release put 11 to 18 mV on the
+pair, the same way in all 40 samples. The offset bench holds precharge off throughout and does
+not see it, and ``bl_diff`` carries the slice's wires as lumped loads to ground. The whole-macro
+benches run the extraction and read right at every corner, so the step costs margin on one read
+polarity and gives it to the other. The routing of PRE_N past BLB0 is not changed yet.

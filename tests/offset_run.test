@@ -152,4 +152,18 @@ test figures-error-line {an error line fails} -body {
     offset_figures "error: something\nvos_mv = 1.5" {vos_mv}
 } -returnCodes error -result {error: something}
 
+# A stop condition on a node that is not saved is ignored with a warning
+# at every time point, and the transient runs to its end
+test stop-node-saved {the node that ends each step is saved} -body {
+    set channel [open [file join $root bench offset.sp]]
+    set text [read $channel]
+    close $channel
+    regexp -line {^save (.*)$} $text -> saved
+    set missing {}
+    foreach {- node} [regexp -all -inline -line {^stop when v\((\w+)\)} $text] {
+        if {$node ni $saved} { lappend missing $node }
+    }
+    list [llength [regexp -all -line {^stop when} $text]] $missing
+} -result {1 {}}
+
 cleanupTests
