@@ -82,8 +82,15 @@ from the plan's budgets in that reading, not simulations.
    * - R9
      - The failure figure rounded to 0 at typical margins and returned 1 at large differentials.
      - serious
-     - Tail-accurate complement in the log domain over plus or minus 12 sigma.
-     - access_failure and its tcltest cases, to come with the budget.
+     - Tail-accurate complement in the log domain, integrated over every fitted mean (the
+       offset's and both read polarities') plus or minus 12 sigma, and -expm1(4 log1p(-p)) for
+       the macro. The figure and its log10 are printed with the fitted parameters. With the
+       offset's range alone the budget printed its truncation, 1.4e-32, at every corner (design
+       notes, section 10.3).
+     - access_failure at all five corners, two samples each, and ``tests/budget.test``: a tail
+       at z = 6, a tiny and a near-1 failure, the plan's four cell spreads, a factor of 2 in
+       the spread, the sign of the offset mean, both polarities, two offset sigmas at typical
+       margins, and missing or garbled deck output.
    * - R10
      - The stretch ratio divided sigmas from different corners.
      - moderate
@@ -245,7 +252,10 @@ now stands.
      - The cap is 12,000 s. Each fault is aimed at the cheapest row that catches it (all three
        whole-macro faults at ``function_typ``, one ``walk`` run each); the whole-macro
        operating point is gone (case V6).
-     - The sum of ``cpu_s`` that ``.ci/run`` prints, recorded in the README with its run.
+     - The sum of ``cpu_s`` that ``.ci/run`` prints, recorded in the README with its run. With
+       the model (5 runs, 356 s), the failure budget (10 runs, 827 s), the logic benches and the
+       flow (47 s) and two more faults (``write_select`` under 1 s, ``input_pair`` 1,014 s), the
+       CI run of 936cc68 came to 11,286 s without one failed run of the input-pair fault.
    * - R16
      - A 1 um2 pair on a 21 fF line keeps at most 0.68 of the differential, so the kickback
        bound alone turns 7 mV at the gates into 10.3 mV at the line.

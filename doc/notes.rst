@@ -1017,3 +1017,13 @@ pair, the same way in all 40 samples. The offset bench holds precharge off throu
 not see it, and ``bl_diff`` carries the slice's wires as lumped loads to ground. The whole-macro
 benches run the extraction and read right at every corner, so the step costs margin on one read
 polarity and gives it to the other. The routing of PRE_N past BLB0 is not changed yet.
+
+10.6 A failed run without its CPU
+---------------------------------
+
+In the CI run of 936cc68 the planted fault ``input_pair`` drew an amplifier whose offset lay
+beyond the budget's search of plus or minus 64 mV at fast, sample 2, and ``scripts/budget.tcl``
+stopped on the lines read the wrong way across its decision, as it must. The run printed no
+``cpu_s``, so the sum of ``.ci/run`` stopped with an error and CI failed although every check had
+run. The budget and model commands now print their CPU before they exit on an error. The other
+runs of that CI came to 11,286 s.

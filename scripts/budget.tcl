@@ -644,7 +644,10 @@ if {[info exists ::argv0] && [info script] eq $::argv0} {
             $::env(SIGNOFF_DIR)]
         set lines [budget::report $figures]
     } message]} {
+        # The CPU spent still counts in the run's sum, since a planted
+        # fault can make a run fail on purpose
         puts stderr "error: $message"
+        puts [format "cpu_s = %.2f" [budget::cpu_seconds]]
         exit 1
     }
     puts [join $lines "\n"]

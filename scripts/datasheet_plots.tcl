@@ -162,6 +162,7 @@ proc plots::margin {values output work} {
     gnuplot "set terminal pngcairo noenhanced size 640,360 font ',9'
 set output '$output'
 set title 'Read margin by corner'
+set key below
 set style data linespoints
 set xrange \[-0.5:4.5\]
 set ylabel 'weakest of 64 differentials (mV)'

@@ -252,7 +252,9 @@ if {[info script] eq $::argv0} {
     set ::env(ROOT) $root
     if {[catch {model::run $root $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
                     $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD)} result]} {
+        # the CPU spent still counts in the run's sum
         puts stderr "error: $result"
+        puts "cpu_s = [format %.2f [model::cpu_seconds]]"
         exit 1
     }
     lassign $result parameters model_ns macro_ns error
