@@ -981,7 +981,9 @@ offset sigma. The integral now spans every fitted mean plus or minus 12 sigma (t
 both polarities' differentials), so that it holds the region where the offset meets the weakest
 differential; a tcltest case holds two offset sigmas at typical margins to two figures (1e-47.1
 and 1e-43.9). Scratch runs on 707128f gave 1.6e-40 to 5.9e-39 at sf and 1.6e-35 to 3.3e-34 at
-slow.
+slow. A second draw (``signoff sim signoff/zapsen.toml budget --samples 2 --seed 7``, on
+the sources of 27ee86b) gave 3.4e-32 at worst (slow) and 2.8e-105 at
+best (fast), every corner under 1e-6.
 
 The budget takes each cell's differential as I_cell x T_SE / C_BL, with the cell's current at
 the line's cell end 60 mV below VDD, T_SE from the replica word line to SAE_RD and C_BL from a
