@@ -2,6 +2,9 @@
 # budget.tcl  access-failure budget of the macro from one deck
 # ------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] spice_run.tcl]
+source [file join [file dirname [file normalize [info script]]] cpu_seconds.tcl]
+
 namespace eval budget {
     variable cells       256
     variable amplifiers  40
@@ -198,17 +201,30 @@ proc budget::log_macro_failure {log_group groups} {
     return [expr {log(-[expm1 [expr {$groups * [log1p [expr {-$p}]]}]])}]
 }
 
-# Figures of the budget from the cell currents (A), T_SE (s), C_BL (F)
-# and the offsets (V)
-proc budget::evaluate {read1 read0 t_se c_bl offsets} {
+# Figures of the budget from the cell currents (A), T_SE (s), C_BL (F),
+# the differential at the amplifier's input when the timing column's
+# amplifier fires on a stored 1 (V), and the offsets (V).
+#
+# Each cell's differential is the timing column's, scaled by the cell's
+# read current against the mean of the read-1 currents: dv = I x dv_fire
+# / mean(I1). The plan's I x T_SE / C_BL, with the current at its static
+# bias, leaves out the word line's rise, the fall of the current as the
+# line drops and the mux between line and input; its ratio to dv_fire
+# is printed as line_ratio. The timing cell is one draw of its own, so
+# dv_fire carries that cell's own spread (about 7% of the mean at sf).
+proc budget::evaluate {read1 read0 t_se c_bl dv_fire offsets} {
     variable group_cells
     variable groups
     if {!($t_se > 0) || !($c_bl > 0)} {
         error "T_SE and C_BL must be positive: $t_se s, $c_bl F"
     }
-    set scale [expr {$t_se / $c_bl}]
+    if {!($dv_fire > 0)} {
+        error "the timing read of a stored 1 gave $dv_fire V at the amplifier's input, not a positive differential"
+    }
     lassign [fit $read1] current1 spread1
     lassign [fit $read0] current0 spread0
+    set scale [expr {$dv_fire / $current1}]
+    set line_ratio [expr {$dv_fire / ($current1 * $t_se / $c_bl)}]
     lassign [fit $offsets] vos_mean vos_sigma
     set one [list [expr {$current1 * $scale}] [expr {$spread1 * $scale}]]
     set zero [list [expr {$current0 * $scale}] [expr {$spread0 * $scale}]]
@@ -225,7 +241,8 @@ proc budget::evaluate {read1 read0 t_se c_bl offsets} {
         dv_mean1_mv [expr {[lindex $one 0] * 1e3}] dv_mean0_mv [expr {[lindex $zero 0] * 1e3}] \
         dv_weakest_mv [expr {$weakest * 1e3}] \
         vos_mean_mv [expr {$vos_mean * 1e3}] vos_sigma_mv [expr {$vos_sigma * 1e3}] \
-        t_se_ps [expr {$t_se * 1e12}] c_bl_ff [expr {$c_bl * 1e15}]]
+        t_se_ps [expr {$t_se * 1e12}] c_bl_ff [expr {$c_bl * 1e15}] \
+        dv_fire_mv [expr {$dv_fire * 1e3}] line_ratio $line_ratio]
 }
 
 # p_fail printed from its log; a figure below the smallest double stops
@@ -253,8 +270,15 @@ proc budget::read_text {path} {
 # The circuit of bench/bl_diff.sp from its supply to its first
 # .nodeset, on the supply VDDT. VDDT is up in the first step only, so
 # that in the later steps the timing column, the cells and the chain
-# rest at 0 V and their operating point costs nothing. The word-line
-# start is moved to 250 ps to leave time for VDDT to settle.
+# rest at 0 V and their operating point costs nothing. VDDT rises in
+# the first 100 ps and pulses the chain on its way up, and the lines
+# overshoot and settle by about 1.5 ns, so the word-line start is moved
+# to 1.25 ns. A first cut started it at 250 ps: the word line then rose
+# 110 ps after the replica line, against 25 to 47 ps in bl_diff, and
+# the differential at firing was 71 and 111 mV at sf against
+# bl_diff's 145 to 170 mV. Bringing VDDT up from the operating point
+# instead cost 350 to 411 s a run at sf, in gmin and source stepping
+# that failed.
 proc budget::timing_part {text} {
     set lines [split $text "\n"]
     set first [lsearch -exact $lines "* supply and stimulus"]
@@ -270,7 +294,7 @@ proc budget::timing_part {text} {
             switch $name {
                 vdd   { continue }
                 vhigh { lappend result "vhigh high 0 pwl(0 0 100p {vdd})" }
-                vact  { lappend result "vact act_src 0 pwl(0 0 250p 0 300p {vdd})" }
+                vact  { lappend result "vact act_src 0 pwl(0 0 1250p 0 1300p {vdd})" }
             }
             continue
         }
@@ -286,6 +310,23 @@ proc budget::timing_part {text} {
     }
     if {[lsort $found] ne {vact vdd vhigh}} {
         error "bl_diff.sp lacks one of its sources vdd, vhigh and vact"
+    }
+    return [join $result "\n"]
+}
+
+# The stored data of bl_diff.sp's column with 'stored' at 1: cell 5,
+# which the timing read selects, holds 1 and the other fifteen hold 0,
+# so that their leakage works against the read. Without it the cells
+# came up from the operating point in no chosen state.
+proc budget::timing_ic {text} {
+    set result {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\.ic v\(xcol\.xcell\d+\.q\)=} $line]} {
+            lappend result [string map {stored 1} $line]
+        }
+    }
+    if {[llength $result] != 16} {
+        error "bl_diff.sp holds [llength $result] of the 16 .ic lines of its column"
     }
     return [join $result "\n"]
 }
@@ -378,7 +419,7 @@ proc budget::checkerboard_ic {column} {
 proc budget::saves {} {
     variable cells
     variable amplifiers
-    set names {vdd active rwl sae_rd csbl csblb decided}
+    set names {vdd active rwl sae_rd sbl sblb csbl csblb decided}
     for {set k 0} {$k < $cells} {incr k} {
         lappend names vread$k#branch vreadb$k#branch
     }
@@ -397,8 +438,8 @@ proc budget::first_step_lines {} {
     lappend lines "let half = v(vdd)\[0\]/2"
     lappend lines "let t_active = -1" "let t_rwl = -1" "let t_fire = -1" "let t_low = -1" "let t_high = -1"
     # VDDT comes up at 100 ps and can pulse the chain, so the edges are
-    # taken after the control's active rises from 250 ps
-    lappend lines "meas tran t_active when v(active)=\$&half rise=1 from=200p"
+    # taken after the control's active rises from 1.25 ns
+    lappend lines "meas tran t_active when v(active)=\$&half rise=1 from=1.2n"
     lappend lines "meas tran t_rwl when v(rwl)=\$&half rise=1 from=\$&t_active"
     lappend lines "meas tran t_fire when v(sae_rd)=\$&half rise=1 from=\$&t_active"
     lappend lines "let apart = v(csblb) - v(csbl)"
@@ -408,6 +449,12 @@ proc budget::first_step_lines {} {
     lappend lines "  echo \"error: an edge of the timing or C_BL run was not found\""
     lappend lines "  quit 1"
     lappend lines "end"
+    # The timing column's cell 5 holds 1, so SBL stays high and SBLB
+    # falls; a differential that cannot be read keeps -99 and stops the
+    # run in the parser
+    lappend lines "let dv_fire = -99" "let diff_fire = v(sbl) - v(sblb)"
+    lappend lines "meas tran dv_fire find diff_fire at=\$&t_fire"
+    lappend lines "echo \"dv_fire = \$&dv_fire\""
     lappend lines "let t_se = t_fire - t_rwl"
     lappend lines "let c_bl = $test_amps*(t_high - t_low)/0.08"
     lappend lines "echo \"t_se = \$&t_se\"" "echo \"c_bl = \$&c_bl\""
@@ -490,11 +537,11 @@ proc budget::deck {header netlist root} {
         # the schematic slice names the amplifier's nodes one level down
         set amplifiers [string map {.xamp_ .xamp.} $amplifiers]
     }
-    set timing [timing_part [read_text [file join $root bench bl_diff.sp]]]
+    set bl_diff [read_text [file join $root bench bl_diff.sp]]
     return [join [list "* budget" {*}$includes \
         ".options method=gear klu noopiter gminfactor=1000" \
         "vdd  vdd  0 {vdd}" "vddt vddt 0 pwl(0 0 100p {vdd})" \
-        $timing [capacitance_lines] [cell_lines] $amplifiers [control] ".end"] "\n"]
+        [timing_part $bl_diff] [timing_ic $bl_diff] [capacitance_lines] [cell_lines] $amplifiers [control] ".end"] "\n"]
 }
 
 # ------------------------------------------------------------------
@@ -547,7 +594,7 @@ proc budget::parse {output} {
                 error "amplifier $index: the lines read $seen_low and $seen_high across its decision"
             }
             lappend offsets [expr {($seen_low + $seen_high) / 2.0}]
-        } elseif {[regexp {^(t_se|c_bl|undecided) = (\S+)$} $line -> name value]} {
+        } elseif {[regexp {^(t_se|c_bl|dv_fire|undecided) = (\S+)$} $line -> name value]} {
             if {![string is double -strict $value]} {
                 error "unreadable $name: $value"
             }
@@ -560,7 +607,7 @@ proc budget::parse {output} {
     if {[llength $offsets] != $amplifiers} {
         error "[llength $offsets] of $amplifiers offsets in the output"
     }
-    foreach name {t_se c_bl undecided} {
+    foreach name {t_se c_bl dv_fire undecided} {
         if {![dict exists $figures $name]} {
             error "no $name in the output"
         }
@@ -577,20 +624,7 @@ proc budget::parse {output} {
 
 # CPU seconds of this process and its finished children
 proc budget::cpu_seconds {} {
-    set channel [open /proc/[pid]/stat]
-    set text [read $channel]
-    close $channel
-    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end]]
-    set ticks [exec getconf CLK_TCK]
-    set total 0
-    foreach index {11 12 13 14} {
-        set value [lindex $fields $index]
-        if {![string is integer -strict $value]} {
-            error "unreadable CPU time in /proc/[pid]/stat"
-        }
-        incr total $value
-    }
-    return [expr {double($total) / $ticks}]
+    return [process_cpu_seconds /proc [pid] [exec getconf CLK_TCK]]
 }
 
 proc budget::run {header netlist root folder} {
@@ -612,19 +646,29 @@ proc budget::run {header netlist root folder} {
         }
         error "ngspice failed on budget.sp: [lrange [split $output "\n"] end-4 end]"
     }
+    # A bisection step whose transient fails leaves its decisions to
+    # what the plot holds, and the run goes on. A scratch run at sf with
+    # the timing column started at full supply failed so in the first
+    # step of both samples, and moved the offset mean from 0.14 and
+    # -0.34 mV to -1.7 and -6.9 mV without a word in its figures.
+    set failures [spice_analysis_failures [read_text $errors]]
+    if {[llength $failures] > 0} {
+        error "ngspice on budget.sp: [lindex $failures 0]"
+    }
     return [parse $output]
 }
 
 proc budget::report {figures} {
     set result [evaluate [dict get $figures read1] [dict get $figures read0] \
-        [dict get $figures t_se] [dict get $figures c_bl] [dict get $figures offsets]]
+        [dict get $figures t_se] [dict get $figures c_bl] [dict get $figures dv_fire] \
+        [dict get $figures offsets]]
     set lines {}
     lappend lines "p_fail = [p_fail_text [dict get $result log10_p_fail]]"
     lappend lines [format "log10_p_fail = %.4f" [dict get $result log10_p_fail]]
     foreach {name digits} {
         i_read1_ua 3 sigma_read1_ua 3 i_read0_ua 3 sigma_read0_ua 3
         dv_mean1_mv 2 dv_mean0_mv 2 dv_weakest_mv 2
-        vos_mean_mv 3 vos_sigma_mv 3 t_se_ps 1 c_bl_ff 2
+        vos_mean_mv 3 vos_sigma_mv 3 t_se_ps 1 c_bl_ff 2 dv_fire_mv 2 line_ratio 3
     } {
         lappend lines [format "%s = %.${digits}f" $name [dict get $result $name]]
     }

@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] spice_run.tcl]
 source [file join [file dirname [info script]] bench_gen.tcl]
+source [file join [file dirname [info script]] cpu_seconds.tcl]
 
 namespace eval model {
     # Figures that each block deck must print
@@ -173,20 +174,7 @@ proc model::error_pct {model transistor} {
 
 # CPU seconds of this script and of every child it waited for
 proc model::cpu_seconds {} {
-    set channel [open /proc/[pid]/stat]
-    set text [read $channel]
-    close $channel
-    set fields [split [string trim [string range $text [expr {[string last ")" $text] + 2}] end]]]
-    set ticks [exec getconf CLK_TCK]
-    set total 0
-    foreach index {11 12 13 14} {
-        set value [lindex $fields $index]
-        if {![string is integer -strict $value]} {
-            error "unreadable CPU times of this process"
-        }
-        incr total $value
-    }
-    return [expr {$total / double($ticks)}]
+    return [process_cpu_seconds /proc [pid] [exec getconf CLK_TCK]]
 }
 
 # ------------------------------------------------------------------

@@ -25,6 +25,24 @@ proc spice_figures {output names} {
     return $figures
 }
 
+# Lines in which ngspice says that an analysis failed. A failed
+# transient inside a .control loop does not stop ngspice: the loop goes
+# on and reads what the last plot left, so such a line must stop the
+# run. A 'stop when' ends its transient with "doAnalyses: pause
+# requested", which is not a failure.
+proc spice_analysis_failures {text} {
+    set found {}
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {([string match "doAnalyses:*" $line] && $line ne "doAnalyses: pause requested")
+                || [regexp -nocase {timestep too small|simulation\(s\) aborted} $line]
+                || [string match "Error:*" $line]} {
+            lappend found $line
+        }
+    }
+    return $found
+}
+
 # Writes the deck into the folder, runs it there, so that files it writes
 # stay beside it, and keeps its log
 proc spice_run {folder name text names} {
@@ -46,6 +64,10 @@ proc spice_run {folder name text names} {
             error $said
         }
         error "ngspice failed on $name.sp: [lrange [split $output \n] end-4 end]"
+    }
+    set failures [spice_analysis_failures $output]
+    if {[llength $failures] > 0} {
+        error "ngspice on $name.sp: [lindex $failures 0]"
     }
     return [spice_figures $output $names]
 }

@@ -126,9 +126,10 @@ test polarity-mirror {swapping the polarities and the offset sign} -body {
     expr {[relative $one $two] < 1e-9}
 } -result 1
 
+# The timing read is scaled by the read-1 mean, 8 mV per uA in both
 test weakest-both-orders {the weakest median picks the lower polarity} -body {
-    set first [budget::evaluate {3e-5 3.2e-5 2.8e-5} {2e-5 2.1e-5 1.9e-5} 4e-10 5e-14 {0.001 -0.001 0.003}]
-    set second [budget::evaluate {2e-5 2.1e-5 1.9e-5} {3e-5 3.2e-5 2.8e-5} 4e-10 5e-14 {0.001 -0.001 0.003}]
+    set first [budget::evaluate {3e-5 3.2e-5 2.8e-5} {2e-5 2.1e-5 1.9e-5} 4e-10 5e-14 0.24 {0.001 -0.001 0.003}]
+    set second [budget::evaluate {2e-5 2.1e-5 1.9e-5} {3e-5 3.2e-5 2.8e-5} 4e-10 5e-14 0.16 {0.001 -0.001 0.003}]
     list [format %.2f [dict get $first dv_weakest_mv]] [format %.2f [dict get $second dv_weakest_mv]]
 } -result {141.61 141.61}
 
@@ -152,22 +153,53 @@ test p-fail-underflow {a figure below a double stops the run} -body {
 # Deck output
 # ------------------------------------------------------------------
 
-# 27 and 33 uA alternate on each side, T_SE 400 ps and C_BL 50 fF: the
-# differentials have a mean of 240 mV and a sigma of 24 mV (times
-# sqrt(256/255)); the offsets +5 and -5 mV alternate
-test standin-report {figures of the stand-in output} -body {
-    set lines [budget::report [budget::parse $standin]]
+proc report_figures {text} {
     set figures [dict create]
-    foreach line $lines {
+    foreach line [budget::report [budget::parse $text]] {
         regexp {^(\w+) = (\S+)$} $line -> name value
         dict set figures $name $value
     }
-    list [within [dict get $figures p_fail] 4.022499971202864e-20 0.01] \
+    return $figures
+}
+
+# 27 and 33 uA alternate on each side and the timing read gives 168 mV:
+# the differentials have a mean of 168 mV and a sigma of 16.8 mV (times
+# sqrt(256/255)); the offsets +5 and -5 mV alternate. T_SE 400 ps and
+# C_BL 50 fF would give 240 mV for the mean cell, so line_ratio is 0.7.
+# The reference p_fail is the group integral at 60 digits (mpmath's
+# quad over the offset, Python 3.11), 3.0920e-19.
+test standin-report {figures of the stand-in output} -body {
+    set figures [report_figures $standin]
+    list [within [dict get $figures p_fail] 3.092030187447661e-19 0.01] \
          [dict get $figures i_read1_ua] [dict get $figures sigma_read1_ua] \
          [dict get $figures dv_mean0_mv] [dict get $figures vos_mean_mv] \
          [dict get $figures vos_sigma_mv] [dict get $figures t_se_ps] \
-         [dict get $figures c_bl_ff] [dict get $figures vos_range_ends]
-} -result {1 30.000 3.006 240.00 0.000 5.064 400.0 50.00 0}
+         [dict get $figures c_bl_ff] [dict get $figures dv_fire_mv] \
+         [dict get $figures line_ratio] [dict get $figures vos_range_ends]
+} -result {1 30.000 3.006 168.00 0.000 5.064 400.0 50.00 168.00 0.700 0}
+
+# The differentials follow the timing read, not T_SE / C_BL: twice the
+# read doubles them, and twice T_SE halves only line_ratio
+test standin-dv-fire-factor-2 {a factor of 2 in the timing read} -body {
+    set twice [report_figures [string map {"dv_fire = 0.168" "dv_fire = 0.336"} $standin]]
+    set slow [report_figures [string map {"t_se = 4e-10" "t_se = 8e-10"} $standin]]
+    list [dict get $twice dv_mean1_mv] [dict get $twice line_ratio] \
+         [dict get $slow dv_mean1_mv] [dict get $slow line_ratio]
+} -result {336.00 1.400 168.00 0.350}
+
+test standin-no-dv-fire {a missing timing read fails} -body {
+    budget::parse [string map {"dv_fire = 0.168\n" ""} $standin]
+} -returnCodes error -result {no dv_fire in the output}
+
+# A stored 1 must leave SBL above SBLB; the deck's -99 for a differential
+# it could not read ends here too
+test standin-dv-fire-sign {a timing read of the wrong sign fails} -body {
+    budget::report [budget::parse [string map {"dv_fire = 0.168" "dv_fire = -0.168"} $standin]]
+} -returnCodes error -match glob -result {the timing read of a stored 1 gave -0.168 V*}
+
+test standin-dv-fire-garbled {a garbled timing read fails} -body {
+    budget::parse [string map {"dv_fire = 0.168" "dv_fire = 0.1.68"} $standin]
+} -returnCodes error -result {unreadable dv_fire: 0.1.68}
 
 test standin-missing-cell {a missing cell line fails} -body {
     budget::parse [string map {"cell 17 3.3e-5 2.7e-5\n" ""} $standin]
@@ -216,11 +248,43 @@ test standin-empty {an empty output fails} -body {
 
 set bl_diff [budget::read_text [file join $root bench bl_diff.sp]]
 
-test timing-part {bl_diff's circuit on VDDT, its word line at 250 ps} -body {
+test timing-part {bl_diff's circuit on VDDT, its word line from 1.25 ns} -body {
     set text [budget::timing_part $bl_diff]
     list [regexp -line {^vdd\s} $text] [regexp -line {^xchain rwl sae_rd rd sae wdone vddt 0 sae_chain$} $text] \
-         [regexp {vact act_src 0 pwl\(0 0 250p 0 300p \{vdd\}\)} $text] [regexp {\.nodeset|\.ic } $text]
+         [regexp {vact act_src 0 pwl\(0 0 1250p 0 1300p \{vdd\}\)} $text] [regexp {\.nodeset|\.ic } $text]
 } -result {0 1 1 0}
+
+test timing-ic {the timing column's cell 5 holds 1 and the others 0} -body {
+    set text [budget::timing_ic $bl_diff]
+    list [llength [split $text "\n"]] \
+         [regexp -line {^\.ic v\(xcol\.xcell5\.q\)=\{1\*vdd\}\s+v\(xcol\.xcell5\.qb\)=\{\(1-1\)\*vdd\}$} $text] \
+         [regexp -all -line {^\.ic v\(xcol\.xcell\d+\.q\)=\{\(1-1\)\*vdd\}} $text] [string match "*stored*" $text]
+} -result {16 1 15 0}
+
+test timing-ic-cut {a bl_diff text short of its stored data fails} -body {
+    budget::timing_ic [regsub -line {^\.ic v\(xcol\.xcell9\..*$} $bl_diff ""]
+} -returnCodes error -result {bl_diff.sp holds 15 of the 16 .ic lines of its column}
+
+# ------------------------------------------------------------------
+# Failed analyses in the simulator's notes
+# ------------------------------------------------------------------
+
+# budget.err of a scratch run of the budget at sf, sample 1, copied as
+# it was written: five steps, each ended by its stop
+set clean [budget::read_text [file join $cases clean.err]]
+
+test notes-clean {the notes of five stopped steps hold no failure} -body {
+    spice_analysis_failures $clean
+} -result {}
+
+test notes-no-convergence {a transient that did not converge fails} -body {
+    spice_analysis_failures [string map {"doAnalyses: pause requested\n\ntran simulation interrupted\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n684" \
+        "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n684"} $clean]
+} -result {{doAnalyses: Too many iterations without convergence}}
+
+test notes-timestep {a time step too small and a missing vector fail} -body {
+    spice_analysis_failures "$clean\ndoAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"abl3\"\nError: no such vector so3\n"
+} -result {{doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node "abl3"} {Error: no such vector so3}}
 
 test timing-part-cut {a bl_diff text without its sources fails} -body {
     budget::timing_part [regsub -line {^vhigh .*$} $bl_diff ""]

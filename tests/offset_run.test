@@ -166,4 +166,18 @@ test stop-node-saved {the node that ends each step is saved} -body {
     list [llength [regexp -all -line {^stop when} $text]] $missing
 } -result {1 {}}
 
+# A control line that fails prints its error and ngspice goes on, so
+# the runner reads the notes: a missing vector stops the run, a clean
+# deck gives its figure
+test runner-control-error {an error inside .control fails the run} -body {
+    set folder [file join [temporaryDirectory] runner_[pid]]
+    file mkdir $folder
+    set deck "* missing vector\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = v(nosuch)\necho \"a = 1\"\n.endc\n.end"
+    set failed [catch {spice_run $folder missing $deck {a}} message]
+    set deck "* clean\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = v(a)*2\necho \"a = \$&x\"\n.endc\n.end"
+    set figures [spice_run $folder clean $deck {a}]
+    file delete -force $folder
+    list $failed $message [dict get $figures a]
+} -result {1 {ngspice on missing.sp: Error: RHS "v(nosuch)" invalid} 2}
+
 cleanupTests
