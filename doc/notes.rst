@@ -995,8 +995,8 @@ either way, since the same integral with ``bl_diff``'s mean and spread at sf (15
 and an offset sigma of 5.9 mV gives 5e-32. The planted fault is not caught because of it: with
 the input pair at 0.6/0.13 um (two fingers of 0.30 um, the smallest that the slice's script
 draws) the offset sigma rose to 24.2 to 25.3 mV at typ, and the budget still gave 8.7e-28 to
-1.3e-25. Measuring the differential at the amplifier's input in the budget's own timing column is
-the next step, and the fault stays a listed miss until then.
+1.3e-25. The budget now measures the differential at the amplifier's input in its own timing
+column (section 10.7), and the fault is still not caught.
 
 10.4 Offset steps that ran to their end
 ---------------------------------------
@@ -1029,3 +1029,39 @@ stopped on the lines read the wrong way across its decision, as it must. The run
 ``cpu_s``, so the sum of ``.ci/run`` stopped with an error and CI failed although every check had
 run. The budget and model commands now print their CPU before they exit on an error. The other
 runs of that CI came to 11,286 s.
+
+10.7 The budget's differential at the amplifier's input
+-------------------------------------------------------
+
+The budget now takes each cell's differential from a read in its own deck: the timing column of
+``bl_diff``, its cell 5 holding 1 against fifteen cells holding 0, is read once in the first
+step, and the differential between SBL and SBLB when SAE_RD crosses half VDD (``dv_fire``) is
+scaled by each sampled cell's current over the mean read current: dv = I x dv_fire / mean(I). The
+plan's I_cell x T_SE / C_BL is still measured, and its ratio to ``dv_fire`` is printed as
+``line_ratio``. The timing cell is one draw of its own, so ``dv_fire`` carries its spread, about 7%
+of the mean at sf. The figures below come from scratch runs of the budget of 6898a97 (``signoff
+sim signoff/zapsen.toml budget --corner CORNER -j 2``, two samples, schematic slice), and
+``bl_diff`` at sf with 8 samples on the same sources gave 145 to 170 mV.
+
+- First cut: the timing column's supply rose from 0 V in 100 ps and the read started at 250 ps.
+  The lines had not settled: the chain pulsed SAE_RD as the supply came up, the word line rose
+  110 ps after the replica line (25 to 47 ps in ``bl_diff``), and ``dv_fire`` was 71 and 111 mV at
+  sf. A look at SBL, SBLB, the word line and PRE_N showed the lines still moving when the word
+  line rose.
+- Second cut: the timing column stood at full supply from the operating point, as in ``bl_diff``.
+  ``dv_fire`` was 147 and 173 mV, but the operating point failed gmin and source stepping, the
+  first step's transient ended in "Too many iterations without convergence", the run took 351
+  to 411 s, and the offsets' mean moved from 0.14 and -0.34 mV to -1.7 and -6.9 mV. ngspice went
+  on after the failed transient and the budget printed its figures without a word. The budget and
+  the shared runner now stop on any such line in ngspice's notes, with tcltest cases.
+- Now: the supply rises as before and the read starts at 1.25 ns, when the lines have settled.
+  At sf ``dv_fire`` is 147 and 168 mV (line_ratio 0.67 and 0.77), p_fail 1.3e-35 and 9.0e-35, in
+  75 to 76 s a run; at slow 148 and 172 mV (0.66 and 0.76), 5.1e-31 and 7.0e-30, in 84 to 86 s.
+
+With the input pair at 0.6/0.13 um the pair's gate leaves the line, C_BL falls from 50 to 42 fF
+at sf, and ``dv_fire`` rises to 181 to 206 mV. The offset sigma is 20.0 to 21.0 mV at sf and
+23.6 to 25.6 mV at slow, and p_fail reaches 9.5e-11 at sf and 1.9e-7 at slow (scratch runs of
+the patched copy on the same sources). The weakest median differential, 148 to 173 mV, stays 6
+to 9 offset sigmas from zero, and the fault is not caught by access_failure: the smaller pair loads
+the line less, which takes back part of what its offset costs.
+
