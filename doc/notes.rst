@@ -1049,11 +1049,10 @@ sim signoff/zapsen.toml budget --corner CORNER -j 2``, two samples, schematic sl
   sf. A look at SBL, SBLB, the word line and PRE_N showed the lines still moving when the word
   line rose.
 - Second cut: the timing column stood at full supply from the operating point, as in ``bl_diff``.
-  ``dv_fire`` was 147 and 173 mV, but the operating point failed gmin and source stepping, the
-  first step's transient ended in "Too many iterations without convergence", the run took 351
-  to 411 s, and the offsets' mean moved from 0.14 and -0.34 mV to -1.7 and -6.9 mV. ngspice went
-  on after the failed transient and the budget printed its figures without a word. The budget and
-  the shared runner now stop on any such line in ngspice's notes, with tcltest cases.
+  ``dv_fire`` was 147 and 173 mV, but the deck's operating point failed gmin and source stepping
+  and was found by a transient op, the run took 351 to 411 s, and the offsets' mean moved from 0.14
+  and -0.34 mV to -1.7 and -6.9 mV, most likely because the amplifiers started from another state.
+  That was not looked into further.
 - Now: the supply rises as before and the read starts at 1.25 ns, when the lines have settled.
   At sf ``dv_fire`` is 147 and 168 mV (line_ratio 0.67 and 0.77), p_fail 1.3e-35 and 9.0e-35, in
   75 to 76 s a run; at slow 148 and 172 mV (0.66 and 0.76), 5.1e-31 and 7.0e-30, in 84 to 86 s.
@@ -1064,4 +1063,20 @@ at sf, and ``dv_fire`` rises to 181 to 206 mV. The offset sigma is 20.0 to 21.0 
 the patched copy on the same sources). The weakest median differential, 148 to 173 mV, stays 6
 to 9 offset sigmas from zero, and the fault is not caught by access_failure: the smaller pair loads
 the line less, which takes back part of what its offset costs.
+
+10.8 A stop taken for a failed analysis
+---------------------------------------
+
+ngspice goes on after a transient that fails inside a ``.control`` loop, and the loop then reads
+what the plot holds. The budget and the shared runner of the offset and model benches
+(``scripts/spice_run.tcl``) now read ngspice's notes and stop on a failed analysis: a
+``doAnalyses`` line other than a pause, a time step too small, an aborted simulation or an
+``Error:`` line. The first version of the check also stopped on "Too many iterations without
+convergence" right after "condition met: stop", and the CI run of 6ab2ca0 lost 53 of its 200
+offset runs to it (1 at typ, 19 at slow, 33 at fs, none at fast and sf), so the offset rows had no
+figure there. That pair ends a transient at its stop: the step after the stop did not converge,
+and the decision at the last point is at full swing, as the benches check. The notes of every
+offset, budget and model run of that CI run (385 files) hold the pair 477 times and no other
+failure. The check now passes the pair and still stops on the same line anywhere else, with
+tcltest cases for both. The notes of earlier CI runs were not read: their run folders are gone.
 

@@ -647,10 +647,8 @@ proc budget::run {header netlist root folder} {
         error "ngspice failed on budget.sp: [lrange [split $output "\n"] end-4 end]"
     }
     # A bisection step whose transient fails leaves its decisions to
-    # what the plot holds, and the run goes on. A scratch run at sf with
-    # the timing column started at full supply failed so in the first
-    # step of both samples, and moved the offset mean from 0.14 and
-    # -0.34 mV to -1.7 and -6.9 mV without a word in its figures.
+    # what the plot holds, and the run goes on, so ngspice's notes are
+    # read for a failed analysis
     set failures [spice_analysis_failures [read_text $errors]]
     if {[llength $failures] > 0} {
         error "ngspice on budget.sp: [lindex $failures 0]"

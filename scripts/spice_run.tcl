@@ -27,13 +27,26 @@ proc spice_figures {output names} {
 
 # Lines in which ngspice says that an analysis failed. A failed
 # transient inside a .control loop does not stop ngspice: the loop goes
-# on and reads what the last plot left, so such a line must stop the
-# run. A 'stop when' ends its transient with "doAnalyses: pause
-# requested", which is not a failure.
+# on and reads what the plot holds, so such a line must stop the run.
+# A 'stop when' ends its transient with "doAnalyses: pause requested",
+# or, when the step after the stop does not converge, with "Too many
+# iterations without convergence" on the line after "condition met":
+# the transient has then reached its stop, and that is not a failure
+# (477 times in the offset runs of a CI run of 6ab2ca0, at every corner,
+# each with its decisions at full swing).
 proc spice_analysis_failures {text} {
     set found {}
+    set after_stop 0
     foreach line [split $text "\n"] {
         set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {$after_stop && $line eq "doAnalyses: Too many iterations without convergence"} {
+            set after_stop 0
+            continue
+        }
+        set after_stop [regexp {condition met: stop } $line]
         if {([string match "doAnalyses:*" $line] && $line ne "doAnalyses: pause requested")
                 || [regexp -nocase {timestep too small|simulation\(s\) aborted} $line]
                 || [string match "Error:*" $line]} {

@@ -277,9 +277,16 @@ test notes-clean {the notes of five stopped steps hold no failure} -body {
     spice_analysis_failures $clean
 } -result {}
 
+# The same words right after a stop end a transient at its stop; after
+# an operating point they end one that never ran
+test notes-after-stop {a transient that ends at its stop does not fail} -body {
+    spice_analysis_failures [string map {"doAnalyses: pause requested" \
+        "doAnalyses: Too many iterations without convergence"} $clean]
+} -result {}
+
 test notes-no-convergence {a transient that did not converge fails} -body {
-    spice_analysis_failures [string map {"doAnalyses: pause requested\n\ntran simulation interrupted\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n684" \
-        "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n684"} $clean]
+    spice_analysis_failures [string map {"Dynamic gmin stepping completed\n684" \
+        "Dynamic gmin stepping completed\ndoAnalyses: Too many iterations without convergence\n684"} $clean]
 } -result {{doAnalyses: Too many iterations without convergence}}
 
 test notes-timestep {a time step too small and a missing vector fail} -body {
