@@ -8,8 +8,8 @@ source [file join [file dirname [file normalize [info script]]] cpu_seconds.tcl]
 namespace eval budget {
     variable cells       256
     variable amplifiers  40
-    variable steps       5
-    variable range       0.064
+    variable steps       6
+    variable range       0.128
     variable ratio       0.046
     variable group_cells 64
     variable groups      4
@@ -558,7 +558,6 @@ proc budget::parse {output} {
     set read1 {}
     set read0 {}
     set offsets {}
-    set ends 0
     set figures [dict create]
     foreach line [split $output "\n"] {
         set line [string trim $line]
@@ -585,10 +584,11 @@ proc budget::parse {output} {
             if {$index != [llength $offsets]} {
                 error "amplifier $index out of order"
             }
-            # A search that never turned at one end keeps the bound
-            # it reached, and is counted
+            # A search that never turned at one end has no reading on
+            # that side: the offset lies beyond the search
             if {$low <= -$range * 0.999 || $high >= $range * 0.999} {
-                incr ends
+                error [format "amplifier %d: its offset lies beyond the search of plus or minus %.0f mV" \
+                    $index [expr {$range * 1e3}]]
             }
             if {!($seen_low < $seen_high)} {
                 error "amplifier $index: the lines read $seen_low and $seen_high across its decision"
@@ -618,7 +618,6 @@ proc budget::parse {output} {
     dict set figures read1 $read1
     dict set figures read0 $read0
     dict set figures offsets $offsets
-    dict set figures range_ends $ends
     return $figures
 }
 
@@ -670,7 +669,6 @@ proc budget::report {figures} {
     } {
         lappend lines [format "%s = %.${digits}f" $name [dict get $result $name]]
     }
-    lappend lines "vos_range_ends = [dict get $figures range_ends]"
     return $lines
 }
 

@@ -175,8 +175,8 @@ test standin-report {figures of the stand-in output} -body {
          [dict get $figures dv_mean0_mv] [dict get $figures vos_mean_mv] \
          [dict get $figures vos_sigma_mv] [dict get $figures t_se_ps] \
          [dict get $figures c_bl_ff] [dict get $figures dv_fire_mv] \
-         [dict get $figures line_ratio] [dict get $figures vos_range_ends]
-} -result {1 30.000 3.006 168.00 0.000 5.064 400.0 50.00 168.00 0.700 0}
+         [dict get $figures line_ratio]
+} -result {1 30.000 3.006 168.00 0.000 5.064 400.0 50.00 168.00 0.700}
 
 # The differentials follow the timing read, not T_SE / C_BL: twice the
 # read doubles them, and twice T_SE halves only line_ratio
@@ -233,10 +233,24 @@ test standin-crossed {lines read the wrong way across a decision fail} -body {
     budget::parse [string map {"amplifier 3 -0.008 -0.004 -0.006 -0.004" "amplifier 3 -0.008 -0.004 -0.004 -0.006"} $standin]
 } -returnCodes error -match glob -result {amplifier 3: the lines read*}
 
-test standin-range-end {a search at the end of its range is counted} -body {
-    set figures [budget::parse [string map {"amplifier 3 -0.008 -0.004" "amplifier 3 -0.064 -0.060"} $standin]]
-    dict get $figures range_ends
-} -result 1
+# A search that decided high at every step keeps the lower bound of the
+# range and no reading below the offset, which the deck leaves at 0;
+# one that decided low at every step, the mirror
+test standin-range-end {an offset beyond the search fails} -body {
+    set below [catch {budget::parse [string map {"amplifier 3 -0.008 -0.004 -0.006 -0.004" \
+        "amplifier 3 -0.128 -0.124 0 -0.121"} $standin]} first]
+    set above [catch {budget::parse [string map {"amplifier 4 0.004 0.008 0.004 0.006" \
+        "amplifier 4 0.124 0.128 0.121 0"} $standin]} second]
+    list $below $first $above $second
+} -result {1 {amplifier 3: its offset lies beyond the search of plus or minus 128 mV} 1 {amplifier 4: its offset lies beyond the search of plus or minus 128 mV}}
+
+# The last steps just inside both ends of the search are readings
+test standin-range-near-end {offsets near both ends of the search are read} -body {
+    set figures [budget::parse [string map {"amplifier 3 -0.008 -0.004 -0.006 -0.004" \
+        "amplifier 3 -0.124 -0.120 -0.123 -0.121" "amplifier 4 0.004 0.008 0.004 0.006" \
+        "amplifier 4 0.120 0.124 0.121 0.123"} $standin]]
+    lrange [dict get $figures offsets] 3 4
+} -result {-0.122 0.122}
 
 test standin-empty {an empty output fails} -body {
     budget::parse ""
