@@ -1030,6 +1030,16 @@ stopped on the lines read the wrong way across its decision, as it must. The run
 run. The budget and model commands now print their CPU before they exit on an error. The other
 runs of that CI came to 11,286 s.
 
+The CI run of 9f596e5 met the same amplifier at fast, sample 2, of the patched copy: its search
+decided low at every step and read 57 mV on that side and nothing on the other. The parser's count
+of searches that ended at the range could never be reached, since such a search leaves one side
+unread and the crossed-lines check stopped first, with a message that did not say why. The search
+now spans plus or minus 128 mV in six steps, at the same 4 mV interval, and a search that never
+turns at one end stops the budget with "its offset lies beyond the search". The unpatched design
+reads the same offsets to the digit (typ, both samples, scratch run), at 83 s a run against 74 s;
+the patched copy at fast now gives a figure, 2.0e-25 and 8.7e-20 with an offset sigma of 24.9 to
+26.2 mV (scratch runs of the budget of bfdf1ec).
+
 10.7 The budget's differential at the amplifier's input
 -------------------------------------------------------
 
