@@ -185,7 +185,7 @@ stress the write and the read stability of the cell.
      - 105
      - typ
 
-The figures below are from the CI run of 9f596e5 on 2026-12-25. "Extracted" marks a whole-macro
+The figures below are from the CI run of ba5d3c9 on 2026-12-25. "Extracted" marks a whole-macro
 run with the drawn slice's extraction and the rest of the macro on its schematics, "schematic" a
 run of leaf schematics, and "model" the real-number model with parameters from transistor runs at
 the same corner.
@@ -280,7 +280,7 @@ slowest read at 1.779 ns (design notes, section 7.11). At the crossing of ss, 1.
 
 The model (``model/zapsen_model.sv``) holds the control's RTL and sums the stages of the read
 path with the bit-line physics. Its parameters are measured at each corner by the model bench and
-are listed below (the CI run of 9f596e5 on 2026-12-25, times in ns).
+are listed below (the CI run of ba5d3c9 on 2026-12-25, times in ns).
 
 .. list-table::
    :header-rows: 1
@@ -404,9 +404,10 @@ The plan's I_cell x T_SE / C_BL at the line is 1.3 to 1.5 times the timing read'
 (``line_ratio`` 0.66 to 0.77 over the corners and samples), because the word line's rise, the fall
 of the cell current with the line and the mux all take their share. The timing cell is one draw,
 so each sample's figure carries its spread: the two samples' timing reads differ by 10 to 16% at
-every corner. The planted fault of an input pair at 0.6/0.13 um (offset sigma 20 to 26 mV) is not
-caught: the smaller pair takes about 8 fF off the line, the differential rises with it, and the
-weakest median stays 6 to 9 offset sigmas from zero (design notes, section 10.7).
+every corner. The planted fault of an input pair at 0.6/0.13 um (offset sigma 20 to 27 mV) is not
+caught: the smaller pair takes 7 to 8 fF off the line, the differential rises with it, and the
+weakest median stays 5.8 to 11 offset sigmas from zero, for 1.9e-7 at worst (slow; fault rerun of
+the same CI run; design notes, sections 10.6 and 10.7).
 
 The offset of the stabilized amplifier and of its plain twin, both extracted from the drawing, is
 shown below for the 40 seeded samples at typ. Its sigma is 5.58 to 7.37 mV over the corners, against
@@ -420,7 +421,7 @@ the 12 mV limit.
 
 Each offset sample runs twice on one seed, with the stabilized slice and with its plain twin, whose
 stabilizers keep their place and junctions but have their gates on VDD. The ratio of the two sigmas
-and its jackknife scatter over the 40 pairs are listed below (the CI run of 9f596e5 on 2026-12-25).
+and its jackknife scatter over the 40 pairs are listed below (the CI run of ba5d3c9 on 2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -464,7 +465,7 @@ they change the offset by about 2% in this process, and the stretch row is not m
 =================
 
 The read of a 1 on bit 0 of the whole macro at typ and at slow is shown below, from the model
-bench's transistor read (the CI run of 9f596e5 on 2026-12-25, extracted slice). SBL and SBLB are the
+bench's transistor read (the CI run of ba5d3c9 on 2026-12-25, extracted slice). SBL and SBLB are the
 amplifier's inputs behind the mux. After firing, the amplifier's input pair draws its channel charge
 from the lines through the open mux until the read select rises.
 
@@ -493,7 +494,7 @@ The items below are not met, and stand in ``signoff/pending`` with their reasons
 - Planted faults not caught: the word-line kill on RWL (``kill_phase``) and the amplifier's
   input equalizer on SAE (``equalizer_phase``, caught by the slice's LVS but not by the macro,
   which runs the drawn slice) cost margin and not function, and the input pair at minimum size
-  (``input_pair``) is not caught by the failure budget, whose weakest differential stays 6 to 9
+  (``input_pair``) is not caught by the failure budget, whose weakest differential stays 5.8 to 11
   offset sigmas from zero with the smaller pair.
 - Stretch rows: standby leakage 3.65 uA at fast against 3 uA, and the stabilized-to-plain offset
   ratio 1.009 to 1.027 against 0.7.

@@ -90,7 +90,9 @@ from the plan's budgets in that reading, not simulations.
      - access_failure at all five corners, two samples each, and ``tests/budget.test``: a tail
        at z = 6, a tiny and a near-1 failure, the plan's four cell spreads, a factor of 2 in
        the spread, the sign of the offset mean, both polarities, two offset sigmas at typical
-       margins, and missing or garbled deck output.
+       margins, a factor of 2 and the wrong sign in the timing read at the amplifier's input
+       (design notes, section 10.7), an offset beyond the search, a failed analysis in
+       ngspice's notes, and missing or garbled deck output.
    * - R10
      - The stretch ratio divided sigmas from different corners.
      - moderate
@@ -253,9 +255,9 @@ now stands.
        whole-macro faults at ``function_typ``, one ``walk`` run each); the whole-macro
        operating point is gone (case V6).
      - The sum of ``cpu_s`` that ``.ci/run`` prints, recorded in the README with its run. With
-       the model (5 runs, 356 s), the failure budget (10 runs, 827 s), the logic benches and the
-       flow (47 s) and two more faults (``write_select`` under 1 s, ``input_pair`` 1,014 s), the
-       CI run of 936cc68 came to 11,286 s without one failed run of the input-pair fault.
+       the model (5 runs, 300 s), the failure budget (10 runs, 879 s), the logic benches and the
+       flow (42 s) and two more faults (``write_select`` under 1 s, ``input_pair`` 956 s), the
+       CI run of ba5d3c9 came to 10,380 s.
    * - R16
      - A 1 um2 pair on a 21 fF line keeps at most 0.68 of the differential, so the kickback
        bound alone turns 7 mV at the gates into 10.3 mV at the line.
