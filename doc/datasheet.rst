@@ -390,24 +390,24 @@ access-failure probability from the failure budget (model) at each corner.
    :width: 640
 
 The budget (``scripts/budget.tcl``) draws its own samples in one deck: 256 bitcells read in both
-polarities, 40 extracted slices bisected side by side on the bit-line differential (6 steps over
-plus or minus 128 mV), the circuit of ``bl_diff`` for one timing read of a stored 1, and a column
-for C_BL. It fits the cell current of each polarity and takes each cell's differential as the
-timing read's differential at the amplifier's input when SAE_RD fires, scaled by the cell's
-current over the mean. It then takes the order-statistics bound on the weakest differential over
-the 64 cells of a mux group, integrates it against the offset distribution with its measured mean,
-and combines the four groups. Each corner runs two samples, and the worse is shown. At slow the
-weakest median differential is 122 mV against an offset sigma of 6.5 mV, and the macro failure is
-7.0e-30.
+polarities, 40 extracted slices bisected side by side on the bit-line differential behind a lumped
+line each (6 steps over plus or minus 128 mV), the circuit of ``bl_diff`` for one timing read of a
+stored 1, and a column for C_BL. It fits the cell current of each polarity and takes each cell's
+differential as the timing read's differential at the amplifier's input when SAE_RD fires, scaled by
+the cell's current over the mean. It then takes the order-statistics bound on the weakest
+differential over the 64 cells of a mux group, integrates it against the offset distribution with
+its measured mean, and combines the four groups. Each corner runs two samples, and the worse is
+shown. In the CI run of ba5d3c9 the weakest median differential at slow is 122 mV against an offset
+sigma of 6.5 mV, and the macro failure is 7.0e-30.
 
-The plan's I_cell x T_SE / C_BL at the line is 1.3 to 1.5 times the timing read's differential
-(``line_ratio`` 0.66 to 0.77 over the corners and samples), because the word line's rise, the fall
-of the cell current with the line and the mux all take their share. The timing cell is one draw,
-so each sample's figure carries its spread: the two samples' timing reads differ by 10 to 16% at
-every corner. The planted fault of an input pair at 0.6/0.13 um (offset sigma 20 to 27 mV) is not
-caught: the smaller pair takes 7 to 8 fF off the line, the differential rises with it, and the
-weakest median stays 5.8 to 11 offset sigmas from zero, for 1.9e-7 at worst (slow; fault rerun of
-the same CI run; design notes, sections 10.6 and 10.7).
+In the same run the plan's I_cell x T_SE / C_BL at the line is 1.3 to 1.5 times the timing read's
+differential (``line_ratio`` 0.66 to 0.77 over the corners and samples), because the word line's
+rise, the fall of the cell current with the line and the mux all take their share. The timing cell
+is one draw, so each sample's figure carries its spread: the two samples' timing reads differ by 10
+to 16% at every corner. The planted fault of an input pair at 0.6/0.13 um (offset sigma 20 to 27 mV)
+is not caught: the smaller pair takes 7 to 8 fF off the line, the differential rises with it, and
+the weakest median stays 5.8 to 11 offset sigmas from zero, for 1.9e-7 at worst (slow; fault rerun
+of the same CI run; design notes, sections 10.6 and 10.7).
 
 The offset of the stabilized amplifier and of its plain twin, both extracted from the drawing, is
 shown below for the 40 seeded samples at typ. Its sigma is 5.58 to 7.37 mV over the corners, against

@@ -985,12 +985,12 @@ slow. A second draw (``signoff sim signoff/zapsen.toml budget --samples 2 --seed
 the sources of 27ee86b) gave 3.4e-32 at worst (slow) and 2.8e-105 at
 best (fast), every corner under 1e-6.
 
-The budget takes each cell's differential as I_cell x T_SE / C_BL, with the cell's current at
-the line's cell end 60 mV below VDD, T_SE from the replica word line to SAE_RD and C_BL from a
+The first budget took each cell's differential as I_cell x T_SE / C_BL, with the cell's current
+at the line's cell end 60 mV below VDD, T_SE from the replica word line to SAE_RD and C_BL from a
 40 uA pull on a column with its mux and amplifier. That gives 336 mV for a mean cell at typ and
 218 mV at sf, while ``bl_diff`` reads about 200 and 157 mV at the amplifier's input when it fires:
 the word line's rise, the fall of the current with the line and the mux between the line and the
-input all take their share. The budget's margin is therefore about 40% too large. The row holds
+input all take their share. That budget's margin was therefore about 40% too large. The row held
 either way, since the same integral with ``bl_diff``'s mean and spread at sf (157 and 11.4 mV)
 and an offset sigma of 5.9 mV gives 5e-32. The planted fault is not caught because of it: with
 the input pair at 0.6/0.13 um (two fingers of 0.30 um, the smallest that the slice's script
@@ -1036,7 +1036,8 @@ of searches that ended at the range could never be reached, since such a search 
 unread and the crossed-lines check stopped first, with a message that did not say why. The search
 now spans plus or minus 128 mV in six steps, at the same 4 mV interval, and a search that never
 turns at one end stops the budget with "its offset lies beyond the search". The unpatched design
-reads the same offsets to the digit (typ, both samples, scratch run), at 83 s a run against 74 s;
+reads the same offsets to the digit (typ, both samples, scratch run of bfdf1ec), at 83 s a run
+against 72 and 74 s in the CI run of 9f596e5;
 the patched copy at fast now gives a figure, 2.0e-25 and 8.7e-20 with an offset sigma of 24.9 to
 26.2 mV (scratch runs of the budget of bfdf1ec).
 
@@ -1048,10 +1049,13 @@ The budget now takes each cell's differential from a read in its own deck: the t
 step, and the differential between SBL and SBLB when SAE_RD crosses half VDD (``dv_fire``) is
 scaled by each sampled cell's current over the mean read current: dv = I x dv_fire / mean(I). The
 plan's I_cell x T_SE / C_BL is still measured, and its ratio to ``dv_fire`` is printed as
-``line_ratio``. The timing cell is one draw of its own, so ``dv_fire`` carries its spread, about 7%
-of the mean at sf. The figures below come from scratch runs of the budget of 6898a97 (``signoff
-sim signoff/zapsen.toml budget --corner CORNER -j 2``, two samples, schematic slice), and
-``bl_diff`` at sf with 8 samples on the same sources gave 145 to 170 mV.
+``line_ratio``. The timing cell is one draw of its own, so ``dv_fire`` carries its spread: the
+read-1 currents spread by 6.4 to 6.9% of their mean at sf, and the two samples' ``dv_fire``
+differ by 10 to 16% at every corner (CI run of ba5d3c9). Read-0 cells take the same scale, which
+puts them on the low side: ``bl_diff`` at sf reads 149 to 201 mV for a stored 0 against 145 to
+170 mV for a stored 1. The figures below come from scratch runs of the budget of 6898a97
+(``signoff sim signoff/zapsen.toml budget --corner CORNER -j 2``, two samples, extracted slice),
+and the ``bl_diff`` figures from a scratch run at sf with 8 samples on the same sources.
 
 - First cut: the timing column's supply rose from 0 V in 100 ps and the read started at 250 ps.
   The lines had not settled: the chain pulsed SAE_RD as the supply came up, the word line rose

@@ -6,16 +6,34 @@ source [file join [file dirname [file normalize [info script]]] spice_run.tcl]
 source [file join [file dirname [file normalize [info script]]] cpu_seconds.tcl]
 
 namespace eval budget {
+    # Samples: 256 cells for the read-current spread and 40 amplifiers
+    # for the offset, as the specification's budget asks; a mux group
+    # reads 16 rows by 4 columns, and the macro has four groups
     variable cells       256
     variable amplifiers  40
-    variable steps       6
-    variable range       0.128
-    variable ratio       0.046
     variable group_cells 64
     variable groups      4
+    # Offset search: plus or minus 128 mV in six halvings, a 4 mV
+    # interval. The input pair at 0.6/0.13 um put an offset at 68.5 mV
+    # (fast, sample 2, fault rerun of the CI run of ba5d3c9), beyond
+    # the plus or minus 64 mV of five steps (design notes, section 10.6)
+    variable steps       6
+    variable range       0.128
+    # Step on the 2 fF coupling capacitor per volt at the amplifier's
+    # input. It places the bisection's points only, since each offset is
+    # read back from the lines: the read-back came to 0.83 to 1.19 of
+    # the nominal point over the corners (CI run of ba5d3c9)
+    variable ratio       0.046
+    # The integral's range in sigmas (plan, section 5) and its Simpson
+    # intervals, held against a finer reference by tests/budget.test
     variable span        12.0
     variable intervals   4800
+    # Cell currents are taken with the line 60 mV below VDD, near the
+    # start of a read. Only each current against the mean enters the
+    # figure (design notes, section 10.7); the bias was not swept.
     variable read_drop   0.06
+    # C_BL from a pull of about one cell's read current (29 to 76 uA
+    # over the corners in the model bench)
     variable test_amps   40e-6
 }
 
@@ -211,7 +229,12 @@ proc budget::log_macro_failure {log_group groups} {
 # bias, leaves out the word line's rise, the fall of the current as the
 # line drops and the mux between line and input; its ratio to dv_fire
 # is printed as line_ratio. The timing cell is one draw of its own, so
-# dv_fire carries that cell's own spread (about 7% of the mean at sf).
+# dv_fire carries that cell's own spread: the read-1 currents spread by
+# 6.4 to 6.9% of their mean at sf, and the two samples' dv_fire differ
+# by 10 to 16% at every corner (CI run of ba5d3c9). Read-0 cells take
+# the same scale: bl_diff reads 149 to 201 mV for a stored 0 against
+# 145 to 170 mV for a stored 1 at sf (scratch run, 8 samples, on the
+# sources of 6898a97), so their differentials are taken on the low side.
 proc budget::evaluate {read1 read0 t_se c_bl dv_fire offsets} {
     variable group_cells
     variable groups
@@ -278,7 +301,7 @@ proc budget::read_text {path} {
 # the differential at firing was 71 and 111 mV at sf against
 # bl_diff's 145 to 170 mV. Bringing VDDT up from the operating point
 # instead cost 350 to 411 s a run at sf, in gmin and source stepping
-# that failed.
+# that failed (scratch runs, design notes, section 10.7).
 proc budget::timing_part {text} {
     set lines [split $text "\n"]
     set first [lsearch -exact $lines "* supply and stimulus"]
@@ -350,6 +373,15 @@ proc budget::cell_lines {} {
 proc budget::amplifier_lines {} {
     variable amplifiers
     set lines {}
+    # Each slice stands as in bench/offset.sp, whose offsets are the
+    # row offset_sigma, but behind a lumped line in place of a column, so
+    # that 40 of them fit one deck: SAE from its own sg13g2_buf_2, the
+    # step on a 2 fF coupling capacitor, and on each line the 10 fF wire
+    # of column.spice and the drains of its 16 access devices (0.20/0.13,
+    # as in the bitcell) with their word lines low. Each output carries
+    # the gates of the output latch's first stage, 1.0/0.13 and
+    # 0.5/0.13. Its offset sigma came to 5.8 to 7.4 mV over the corners
+    # against offset's 5.6 to 7.4 mV (CI run of ba5d3c9).
     lappend lines "vsae sae_in 0 pwl(0 0 100p 0 150p {vdd})"
     for {set i 0} {$i < $amplifiers} {incr i} {
         lappend lines "xsae$i sae$i sae_in vdd 0 sg13g2_buf_2"

@@ -283,8 +283,9 @@ test timing-ic-cut {a bl_diff text short of its stored data fails} -body {
 # Failed analyses in the simulator's notes
 # ------------------------------------------------------------------
 
-# budget.err of a scratch run of the budget at sf, sample 1, copied as
-# it was written: five steps, each ended by its stop
+# budget.err of a scratch run of the budget of 6898a97 at sf, sample 1,
+# copied as it was written: the five steps of that version, each ended
+# by its stop
 set clean [budget::read_text [file join $cases clean.err]]
 
 test notes-clean {the notes of five stopped steps hold no failure} -body {
