@@ -15,7 +15,7 @@
 * Newton attempt, which failed in every run looked at and handed over to
 * gmin stepping: in a scratch run at sf it cut the iterations of both
 * analyses from 1083 to 880 and left dv_mv the same to 1 uV.
-.options method=gear reltol=1e-4 rshunt=1e12 noopiter
+.options method=gear reltol=1e-4 rshunt=1e12 noopiter klu
 
 * supply and stimulus
 * The source stands for the control's active, and the gates below are

@@ -7,7 +7,7 @@
 * word line and both bit-lines sit at VDD, as at the start of a read;
 * the line that the cell pulls down is read through a 0 V source.
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 vdd  vdd 0 {vdd}
 vwl  wl  0 {vdd}

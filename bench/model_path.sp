@@ -12,7 +12,7 @@
 .include $ROOT/netlist/rowdec.spice
 .include $ROOT/build/ctrl/ctrl.spice
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 klu
 
 * ------------------------------------------------------------------
 * Supply, clock and pins

@@ -14,7 +14,7 @@
 .include $ROOT/build/ctrl/ctrl.spice
 .include $ROOT/netlist/zapsen.spice
 
-.options method=gear
+.options method=gear klu
 
 * ------------------------------------------------------------------
 * Supply and pins

@@ -11,7 +11,7 @@
 
 .include $ROOT/netlist/column.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * ------------------------------------------------------------------
 * Supply, firing and stimulus

@@ -76,8 +76,10 @@ rsob_probe sob 0 1e12
 * Bisection
 * ------------------------------------------------------------------
 
-* Eight steps over +/-64 mV give 0.5 mV, whose rounding (0.14 mV rms)
-* adds under 0.1% to a sigma of 6 mV. Each step decides on the sign of
+* Nine steps over +/-128 mV give 0.5 mV, whose rounding (0.14 mV rms)
+* adds under 0.1% to a sigma of 6 mV. The range holds an amplifier whose
+* sigma is four times the design's, as the planted input-pair fault
+* draws: at +/-64 mV 3 of its 40 samples at typ fell outside. Each step decides on the sign of
 * SO - SOB at the end of a 3 ns transient: near the end of the search
 * the input lies within a millivolt of the offset, and at slow such a
 * latch was still short of 0.8 VDD at 2 ns in a scratch run of the
@@ -85,6 +87,8 @@ rsob_probe sob 0 1e12
 * The share run starts 40 mV from the offset, so 2 ns serve it. The
 * first run, 110 ps long, only measures how much of a step reaches the
 * line; the offset itself is read back from the lines.
+.options klu
+
 .control
 set num_threads=1
 save vdd bl blb so sob apart xslice.sbl xslice.sblb
@@ -113,13 +117,13 @@ destroy all
 * step instead of 172.
 stop when v(apart) > $stop_level
 
-set low = -0.064
-set high = 0.064
-set seen_low = -0.064
-set seen_high = 0.064
+set low = -0.128
+set high = 0.128
+set seen_low = -0.128
+set seen_high = 0.128
 let step = 0
 let undecided = 0
-while step lt 8
+while step lt 9
   let mid = ($low + $high)/2
   let height = mid/$ratio
   let step_bl = (height lt 0)*height
@@ -155,8 +159,8 @@ if undecided gt 0
   echo "error: $&undecided amplifier decisions below 0.8 VDD"
   quit 1
 end
-if ($high ge 0.064) or ($low le -0.064)
-  echo "error: the search reached the end of the +/-64 mV range"
+if ($high ge 0.128) or ($low le -0.128)
+  echo "error: the search reached the end of the +/-128 mV range"
   quit 1
 end
 let vos_mv = ($seen_low + $seen_high)/2*1000

@@ -30,7 +30,7 @@ cwire1 Q1 0 10f
 cwire2 Q2 0 10f
 cwire3 Q3 0 10f
 
-.options method=gear
+.options method=gear klu
 
 .include $ROOT/bench/include/patterns_address.stim
 .include $ROOT/bench/include/start.hold

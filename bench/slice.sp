@@ -7,7 +7,7 @@
 .param low_side = 0
 .param dv = 0.03
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * supply and controls
 * Precharge is off and column 0 selected throughout, as in the sensing

@@ -30,7 +30,7 @@ cwire1 Q1 0 10f
 cwire2 Q2 0 10f
 cwire3 Q3 0 10f
 
-.options method=gear
+.options method=gear klu
 
 * inputs held low through kit buffers, reset released at 2 ns
 vrst rst_source 0 pwl(0 0 2n 0 2.05n {vdd})

@@ -219,14 +219,16 @@ the design as it now stands.
        the drawn slice's extraction, which the patch of the schematic does not change); a second
        entry of the same patch in the slice's configuration is caught by LVS.
        ``read_gate_phase`` is a read-path slip that ``function_typ`` catches;
-       ``stabilizer_strap`` is caught by the slice's LVS.
+       ``stabilizer_strap`` is caught by the slice's LVS. The input pair at minimum size is not
+       caught by ``access_failure`` and stays a listed miss there; the same patch is aimed at
+       ``offset_sigma`` as ``input_pair_offset`` (design notes, section 10.10).
      - The faults of ``signoff/zapsen.toml`` and ``signoff/sense_slice.toml`` in CI.
    * - V6
      - The whole CI run took about 10,000 s of CPU, over what a 2-core machine gives in CI's 120
        minutes once the slice and the model are added.
      - serious
      - The whole-macro decks start from a supply ramp with the cells held instead of a searched
-       operating point; the offset search takes eight steps and a 110 ps coupling run;
+       operating point; the offset search takes nine steps at 0.5 mV and a 110 ps coupling run;
        ``bl_diff`` skips the failing plain Newton attempt.
      - ``.ci/run`` prints the CPU seconds of every run and their sum (``scripts/cpu_total.tcl``,
        with ``tests/cpu_total.test``).

@@ -333,7 +333,8 @@ full swing. The bench stops with an error if any decision stays below 0.8 VDD or
 never turns at one end of its range. The CI run of e257f8a, the first with that guard, stopped 6 of 200 runs,
 because samples 13, 23 and 25 lay beyond 40 mV at fast or fs (sample 13 also at typ). The old
 bench had reported them near the end of the range, which held the sigma down. The search now
-covers +/-64 mV in eight steps, a resolution of 0.5 mV.
+covers +/-64 mV in eight steps, a resolution of 0.5 mV (+/-128 mV in nine steps since
+section 10.10).
 
 7.3 Test runner
 ---------------
@@ -745,7 +746,7 @@ precharge, section 1.6); the split was not run again.
   RST_N stays low until 2 ns, and each deck checks before the first clock edge that the cells hold
   the start pattern, Q is low, PRE_N is low and no word line rose. The shunts and noopiter are gone
   from those decks.
-- ``offset`` searches eight steps over +/-64 mV (0.5 mV) instead of eleven over +/-80 mV, and
+- ``offset`` searched eight steps over +/-64 mV (0.5 mV) instead of eleven over +/-80 mV, and
   its coupling run lasts 110 ps instead of 3 ns; the share run lasts 2 ns. A trial with 2 ns
   steps stopped 2 of 4 samples at slow with a decision short of 0.8 VDD, so the steps keep 3 ns.
   A pair of runs at typ took 8.1 to 10.1 s (4 samples, extracted slices) against 11.9 to 15.2 s
@@ -1093,4 +1094,41 @@ and the decision at the last point is at full swing, as the benches check. The n
 offset, budget and model run of that CI run (385 files) hold the pair 477 times and no other
 failure. The check now passes the pair and still stops on the same line anywhere else, with
 tcltest cases for both. The notes of earlier CI runs were not read: their run folders are gone.
+
+10.9 Sparse solver of the transistor decks
+------------------------------------------
+
+Every transistor deck now names KLU as its matrix solver (``.options klu``), as the budget's deck
+already did. Run side by side on the deck of ``rw`` at typ, cut to 40 ns, the two solvers took the
+same 1,203 time points and 4,544 iterations and left Q0 equal to seven digits, in 62.2 s with KLU
+against 72.1 s with SPARSE. Scratch runs of the decks with KLU on the sources of 1768ef9 gave the
+figures of the CI run of 1768ef9 to the last printed digit: ``rw`` at slow (128 bits right,
+2.79149 ns), ``walk`` at typ (32 bits, 3.22389 pJ, 389.77 mV of swing), ``standby`` at fast
+(3.65029 uA), ``bl_diff`` at slow (172.487 and 147.15 mV, 2 samples) and ``model`` at slow
+(4.673%). The slice's own bench at slow resolved in 0.838451 ns against 0.838453 ns. ``offset``
+at slow (2 samples, with the wider search of section 10.10 as well) gave 2.2394 and -7.88756 mV,
+as before. The CPU of those scratch runs is not compared with the CI run, which ran eight benches
+at once.
+
+10.10 The input-pair slip on the offset row
+-------------------------------------------
+
+The input pair at 0.6/0.13 um is not caught by access_failure (section 10.7), so the same patch
+is now also aimed at the cheapest row that catches it, offset_sigma (fault ``input_pair_offset``).
+The row at typ alone is a stretch row, and a fault cannot name it: a scratch run of
+``signoff run --only faults`` with the fault on offset_stab_typ reported that no item went from
+pass to fail, because the check judged nothing.
+
+A scratch run of ``offset`` at typ on the patched copy (40 samples, seed 1) stopped 3 of its 40
+runs at the end of the +/-64 mV search, so the row had no figure. A check that cannot run fails,
+but a row without a figure is no catch either. The search now spans +/-128 mV in nine steps at
+the same 0.5 mV interval, which holds the patched amplifier: the same run then measured all 40
+samples, with a sigma of 33.6 mV for the stabilized amplifier and 32.7 mV for the plain twin.
+With seed 7 the sigmas were 25.0 and 24.3 mV. The budget's own offset sigma for the same patch at
+typ, from its lumped lines, was 24.2 and 25.3 mV (fault rerun of the CI run of 1768ef9), and 23.6
+and 25.1 mV with a time step of 2 ps in place of 20 ps, so the budget's lines and step are not
+what sets it apart from seed 1. The two 40-sample sigmas of the offset bench differ by more than
+the 11% scatter of a normal sample, which points to a tail wider than normal for the small pair;
+that was not looked into further. The unpatched design gives the same offsets as before (section
+10.9). The extra step adds about an eighth to each offset run.
 

@@ -58,7 +58,7 @@ set known {@VOS_S@ 0.007 @VOS_P@ -0.023 @SWING@ 1 @SHARE@ 0.6}
 # Offsets and share
 # ------------------------------------------------------------------
 
-# Eight halvings of 128 mV leave 0.5 mV
+# Nine halvings of 256 mV leave 0.5 mV
 test pair-known-answer {each twin's offset and share, each its own} -body {
     run_pair $known
 } -result {7 0.60 -23 0.60}
@@ -77,15 +77,19 @@ test pair-share-factor {a share of 0.5 is not read as 1} -body {
 
 test pair-undecided {an output short of 0.8 VDD stops the run} -body {
     run_pair {@VOS_S@ 0.007 @VOS_P@ -0.023 @SWING@ 0.7 @SHARE@ 0.6}
-} -result {error {error: 8 amplifier decisions below 0.8 VDD}}
+} -result {error {error: 9 amplifier decisions below 0.8 VDD}}
 
 test pair-pinned-high {an offset above the range stops the run} -body {
-    run_pair {@VOS_S@ 0.1 @VOS_P@ -0.023 @SWING@ 1 @SHARE@ 0.6}
-} -result {error {error: the search reached the end of the +/-64 mV range}}
+    run_pair {@VOS_S@ 0.2 @VOS_P@ -0.023 @SWING@ 1 @SHARE@ 0.6}
+} -result {error {error: the search reached the end of the +/-128 mV range}}
 
 test pair-pinned-low {an offset below the range of the twin stops the run} -body {
-    run_pair {@VOS_S@ 0.007 @VOS_P@ -0.1 @SWING@ 1 @SHARE@ 0.6}
-} -result {error {error: the search reached the end of the +/-64 mV range}}
+    run_pair {@VOS_S@ 0.007 @VOS_P@ -0.2 @SWING@ 1 @SHARE@ 0.6}
+} -result {error {error: the search reached the end of the +/-128 mV range}}
+
+test pair-wide-offsets {offsets of four planted sigmas are measured, each its own} -body {
+    run_pair {@VOS_S@ 0.105 @VOS_P@ -0.087 @SWING@ 1 @SHARE@ 0.6}
+} -result {105 0.60 -87 0.60}
 
 test pair-no-step {a line that the step does not reach stops the run} -body {
     run_pair $known {"xckb kb blb cparasitic" "xckb kb 0 cparasitic"}
@@ -95,7 +99,7 @@ test pair-no-step {a line that the step does not reach stops the run} -body {
 # that SOB wins are decided
 test pair-missing-output {an output that is not in the circuit stops the run} -body {
     run_pair [concat $known {"bso   so " "bso   so_other "}]
-} -result {error {error: 7 amplifier decisions below 0.8 VDD}}
+} -result {error {error: 8 amplifier decisions below 0.8 VDD}}
 
 test pair-missing-input {an amplifier input that cannot be read stops the share run} -body {
     run_pair [concat $known {"bsbl  sbl " "bsbl  sbl_other "}]

@@ -203,7 +203,7 @@ with the figures of the CI run named in section 3.
 |------|-------|
 | read_energy | missed, 3.22 pJ at typ against 1.5 pJ; control, decoder, replica and chain alone take 1.95 pJ (design notes, section 8.6) |
 | failure budget | access_failure is met at every corner. Each differential comes from a read of the budget's own timing column at the amplifier's input, scaled by the cell's current; the timing cell is one draw, so its own spread enters each sample's figure: the two samples' reads differ by 10 to 16% at every corner in the CI run named in section 3 (design notes, section 10.7) |
-| planted faults | `kill_phase` and the macro's copy of `equalizer_phase` are not caught by function_typ (the macro runs the drawn slice's extraction, which the equalizer patch of the schematic does not change), and `input_pair` is not caught by access_failure, whose weakest differential stays 5.8 to 11 offset sigmas from zero with the smaller pair (fault rerun of the CI run named in section 3; design notes, sections 10.6 and 10.7); the slice's LVS catches the equalizer slip, `read_gate_phase` and `stabilizer_strap` are caught, and `write_select` is caught by the logic bench |
+| planted faults | `kill_phase` and the macro's copy of `equalizer_phase` are not caught by function_typ (the macro runs the drawn slice's extraction, which the equalizer patch of the schematic does not change), and `input_pair` is not caught by access_failure, whose weakest differential stays 5.8 to 11 offset sigmas from zero with the smaller pair (fault rerun of the CI run named in section 3; design notes, sections 10.6 and 10.7); the same patch is caught by offset_sigma (`input_pair_offset`), the slice's LVS catches the equalizer slip, `read_gate_phase` and `stabilizer_strap` are caught, and `write_select` is caught by the logic bench |
 | stretch rows | standby leakage 3.65 uA at fast against 3 uA, and the paired offset ratio 1.01 to 1.03 against 0.7 (section 3) |
 
 ## 7. Files
