@@ -491,7 +491,7 @@ runs its extraction (capacitance only).
 The items below are not met, and stand in ``signoff/pending`` with their reasons.
 
 - Read energy: 3.22 pJ at typ against 1.5 pJ. Control, decoder, replica and chain alone take
-  1.95 pJ (design notes, section 8.6).
+  1.95 pJ (design notes, section 8.6). No attempt aimed at the energy alone is recorded yet.
 - Planted faults not caught: the word-line kill on RWL (``kill_phase``) and the amplifier's
   input equalizer on SAE (``equalizer_phase``, caught by the slice's LVS but not by the macro,
   which runs the drawn slice) cost margin and not function, and the input pair at minimum size

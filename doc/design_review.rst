@@ -257,9 +257,10 @@ now stands.
        whole-macro faults at ``function_typ``, one ``walk`` run each); the whole-macro
        operating point is gone (case V6).
      - The sum of ``cpu_s`` that ``.ci/run`` prints, recorded in the README with its run. With
-       the model (5 runs, 300 s), the failure budget (10 runs, 879 s), the logic benches and the
-       flow (42 s) and two more faults (``write_select`` under 1 s, ``input_pair`` 956 s), the
-       CI run of ba5d3c9 came to 10,380 s.
+       the model (5 runs, 236 s), the failure budget (10 runs, 882 s), the logic benches and the
+       flow (42 s) and three more faults (``write_select`` under 1 s, ``input_pair`` 957 s,
+       ``input_pair_offset`` 1,242 s), the CI run of aff540a came to 10,605 s, with KLU in every
+       transistor deck (design notes, section 10.9).
    * - R16
      - A 1 um2 pair on a 21 fF line keeps at most 0.68 of the differential, so the kickback
        bound alone turns 7 mV at the gates into 10.3 mV at the line.

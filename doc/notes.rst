@@ -1132,3 +1132,11 @@ the 11% scatter of a normal sample, which points to a tail wider than normal for
 that was not looked into further. The unpatched design gives the same offsets as before (section
 10.9). The extra step adds about an eighth to each offset run.
 
+In the CI run of aff540a the fault rerun of ``input_pair_offset`` measured all 200 patched runs,
+with a stabilized sigma of 27.9 mV at sf and 33.6 to 35.0 mV at the other corners, so the row
+failed at every corner, and the fault was caught. The largest offset was -110.7 mV (fast), inside
+the +/-128 mV search. The unpatched offset row gave the figures of the CI run of 1768ef9 to the
+last digit. With KLU, ``rw`` took 3,355 s against 4,045 s in the CI run of ba5d3c9, ``bl_diff``
+1,741 s against 1,889 s and ``model`` 236 s against 300 s; ``offset``, with its ninth step, took
+1,156 s against 1,138 s. The whole run came to 10,605 s with the new fault rerun (1,242 s).
+
