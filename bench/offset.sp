@@ -77,16 +77,17 @@ rsob_probe sob 0 1e12
 * ------------------------------------------------------------------
 
 * Nine steps over +/-128 mV give 0.5 mV, whose rounding (0.14 mV rms)
-* adds under 0.1% to a sigma of 6 mV. The range holds an amplifier whose
-* sigma is four times the design's, as the planted input-pair fault
-* draws: at +/-64 mV 3 of its 40 samples at typ fell outside. Each step decides on the sign of
-* SO - SOB at the end of a 3 ns transient: near the end of the search
-* the input lies within a millivolt of the offset, and at slow such a
-* latch was still short of 0.8 VDD at 2 ns in a scratch run of the
-* extracted slice. A decision short of 0.8 VDD at the end stops the run.
-* The share run starts 40 mV from the offset, so 2 ns serve it. The
-* first run, 110 ps long, only measures how much of a step reaches the
-* line; the offset itself is read back from the lines.
+* adds under 0.1% to a sigma of 6 mV. The range holds an amplifier with
+* four to five times the design's sigma, as the planted input-pair
+* fault draws: at +/-64 mV, 3 of its 40 samples at typ fell outside.
+* Each step decides on the sign of SO - SOB at the end of a 3 ns
+* transient: near the end of the search the input lies within a
+* millivolt of the offset, and at slow such a latch was still short of
+* 0.8 VDD at 2 ns in a scratch run of the extracted slice. A decision
+* short of 0.8 VDD at the end stops the run. The share run starts 40 mV
+* from the offset, so 2 ns serve it. The first run, 110 ps long, only
+* measures how much of a step reaches the line; the offset itself is
+* read back from the lines.
 .options klu
 
 .control

@@ -1126,17 +1126,18 @@ the same 0.5 mV interval, which holds the patched amplifier: the same run then m
 samples, with a sigma of 33.6 mV for the stabilized amplifier and 32.7 mV for the plain twin.
 With seed 7 the sigmas were 25.0 and 24.3 mV. The budget's own offset sigma for the same patch at
 typ, from its lumped lines, was 24.2 and 25.3 mV (fault rerun of the CI run of 1768ef9), and 23.6
-and 25.1 mV with a time step of 2 ps in place of 20 ps, so the budget's lines and step are not
-what sets it apart from seed 1. The two 40-sample sigmas of the offset bench differ by more than
-the 11% scatter of a normal sample, which points to a tail wider than normal for the small pair;
-that was not looked into further. The unpatched design gives the same offsets as before (section
-10.9). The extra step adds about an eighth to each offset run.
+and 25.1 mV with a time step of 2 ps in place of 20 ps. The offset bench with seed 7 agrees with
+the budget, so the larger figure of seed 1 is taken as that draw's. The two 40-sample sigmas of the
+offset bench differ by 1.34 times, more than the 11% scatter of a sample of a normal distribution
+makes likely; the cause was not looked into. The search takes one more 3 ns transient in each
+run.
 
 In the CI run of aff540a the fault rerun of ``input_pair_offset`` measured all 200 patched runs,
 with a stabilized sigma of 27.9 mV at sf and 33.6 to 35.0 mV at the other corners, so the row
 failed at every corner, and the fault was caught. The largest offset was -110.7 mV (fast), inside
-the +/-128 mV search. The unpatched offset row gave the figures of the CI run of 1768ef9 to the
-last digit. With KLU, ``rw`` took 3,355 s against 4,045 s in the CI run of ba5d3c9, ``bl_diff``
+the +/-128 mV search. Unpatched, the 200 offsets of the stabilized amplifier were those of the CI
+run of 1768ef9 to every printed digit, those of the plain twin within 0.00001 mV and the shares
+within 0.0001. With KLU, ``rw`` took 3,355 s against 4,045 s in the CI run of ba5d3c9, ``bl_diff``
 1,741 s against 1,889 s and ``model`` 236 s against 300 s; ``offset``, with its ninth step, took
 1,156 s against 1,138 s. The whole run came to 10,605 s with the new fault rerun (1,242 s).
 
