@@ -10,6 +10,8 @@
 
 .include $ROOT/netlist/column.spice
 
+.options klu
+
 * ------------------------------------------------------------------
 * Supply and sense enable
 * ------------------------------------------------------------------
@@ -77,9 +79,11 @@ rsob_probe sob 0 1e12
 * ------------------------------------------------------------------
 
 * Nine steps over +/-128 mV give 0.5 mV, whose rounding (0.14 mV rms)
-* adds under 0.1% to a sigma of 6 mV. The range holds an amplifier with
-* four to five times the design's sigma, as the planted input-pair
-* fault draws: at +/-64 mV, 3 of its 40 samples at typ fell outside.
+* adds under 0.1% to a sigma of 6 mV. The range holds the planted
+* input-pair fault, whose sigma is 4.7 to 5.5 times the design's and
+* whose largest offset was -110.7 mV (fault rerun of the CI run of
+* aff540a); at +/-64 mV, 3 of its 40 samples at typ fell outside in a
+* scratch run of the patched 1768ef9.
 * Each step decides on the sign of SO - SOB at the end of a 3 ns
 * transient: near the end of the search the input lies within a
 * millivolt of the offset, and at slow such a latch was still short of
@@ -88,8 +92,6 @@ rsob_probe sob 0 1e12
 * from the offset, so 2 ns serve it. The first run, 110 ps long, only
 * measures how much of a step reaches the line; the offset itself is
 * read back from the lines.
-.options klu
-
 .control
 set num_threads=1
 save vdd bl blb so sob apart xslice.sbl xslice.sblb

@@ -407,8 +407,9 @@ is one draw, so each sample's figure carries its spread: the two samples' timing
 to 16% at every corner. The planted fault of an input pair at 0.6/0.13 um (offset sigma 20 to 27 mV)
 is not caught: the smaller pair takes 7 to 8 fF off the line, the differential rises with it, and
 the weakest median stays 5.8 to 11 offset sigmas from zero, for 1.9e-7 at worst (slow; fault rerun
-of the same CI run; design notes, sections 10.6 and 10.7). The offset row catches the same patch
-(design notes, section 10.10).
+of the same CI run; design notes, sections 10.6 and 10.7). The offset row catches the same patch,
+with an offset sigma of 27.9 to 35.0 mV over the corners (fault rerun of the CI run of aff540a;
+design notes, section 10.10).
 
 The offset of the stabilized amplifier and of its plain twin, both extracted from the drawing, is
 shown below for the 40 seeded samples at typ. Its sigma is 5.58 to 7.37 mV over the corners, against
@@ -497,6 +498,6 @@ The items below are not met, and stand in ``signoff/pending`` with their reasons
   which runs the drawn slice) cost margin and not function, and the input pair at minimum size
   (``input_pair``) is not caught by the failure budget, whose weakest differential stays 5.8 to 11
   offset sigmas from zero with the smaller pair. The offset row catches the same patch
-  (``input_pair_offset``).
+  (``input_pair_offset``, 27.9 to 35.0 mV in the fault rerun of the CI run of aff540a).
 - Stretch rows: standby leakage 3.65 uA at fast against 3 uA, and the stabilized-to-plain offset
   ratio 1.009 to 1.027 against 0.7.

@@ -253,9 +253,10 @@ now stands.
      - The bench budgets summed over their own CPU cap, and five faults rerunning their rows
        needed far more than the fault share; 2 cores give 14,400 s in 120 minutes.
      - serious
-     - The cap is 12,000 s. Each fault is aimed at the cheapest row that catches it (all three
-       whole-macro faults at ``function_typ``, one ``walk`` run each); the whole-macro
-       operating point is gone (case V6).
+     - The cap is 12,000 s. The three whole-macro faults are aimed at ``function_typ``, one
+       ``walk`` run each, and the input-pair patch at the rows of the figure it moves,
+       ``access_failure`` (a listed miss) and ``offset_sigma``; the whole-macro operating point
+       is gone (case V6).
      - The sum of ``cpu_s`` that ``.ci/run`` prints, recorded in the README with its run. With
        the model (5 runs, 236 s), the failure budget (10 runs, 882 s), the logic benches and the
        flow (42 s) and three more faults (``write_select`` under 1 s, ``input_pair`` 957 s,

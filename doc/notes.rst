@@ -1114,19 +1114,20 @@ at once.
 -------------------------------------------
 
 The input pair at 0.6/0.13 um is not caught by access_failure (section 10.7), so the same patch
-is now also aimed at the cheapest row that catches it, offset_sigma (fault ``input_pair_offset``).
-The row at typ alone is a stretch row, and a fault cannot name it: a scratch run of
-``signoff run --only faults`` with the fault on offset_stab_typ reported that no item went from
-pass to fail, because the check judged nothing.
+is now also aimed at offset_sigma, the row that measures the figure it moves (fault
+``input_pair_offset``). No cheaper row was tried with it. The row at typ alone is a stretch row,
+and a fault cannot name it: a scratch run of ``signoff run --only faults`` on the sources of
+1768ef9, with the fault on offset_stab_typ, reported that no item went from pass to fail, because
+the check judged nothing.
 
-A scratch run of ``offset`` at typ on the patched copy (40 samples, seed 1) stopped 3 of its 40
-runs at the end of the +/-64 mV search, so the row had no figure. A check that cannot run fails,
+A scratch run of ``offset`` at typ on the patched copy of 1768ef9 (40 samples, seed 1) stopped 3
+of its 40 runs at the end of the +/-64 mV search, so the row had no figure. A check that cannot run fails,
 but a row without a figure is no catch either. The search now spans +/-128 mV in nine steps at
-the same 0.5 mV interval, which holds the patched amplifier: the same run then measured all 40
-samples, with a sigma of 33.6 mV for the stabilized amplifier and 32.7 mV for the plain twin.
+the same 0.5 mV interval, which holds the patched amplifier: the same run on the sources of
+aff540a then measured all 40 samples, with a sigma of 33.6 mV for the stabilized amplifier and 32.7 mV for the plain twin.
 With seed 7 the sigmas were 25.0 and 24.3 mV. The budget's own offset sigma for the same patch at
 typ, from its lumped lines, was 24.2 and 25.3 mV (fault rerun of the CI run of 1768ef9), and 23.6
-and 25.1 mV with a time step of 2 ps in place of 20 ps. The offset bench with seed 7 agrees with
+and 25.1 mV with a time step of 2 ps in place of 20 ps (scratch run, same sources). The offset bench with seed 7 agrees with
 the budget, so the larger figure of seed 1 is taken as that draw's. The two 40-sample sigmas of the
 offset bench differ by 1.34 times, more than the 11% scatter of a sample of a normal distribution
 makes likely; the cause was not looked into. The search takes one more 3 ns transient in each

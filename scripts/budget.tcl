@@ -14,9 +14,10 @@ namespace eval budget {
     variable group_cells 64
     variable groups      4
     # Offset search: plus or minus 128 mV in six halvings, a 4 mV
-    # interval. The input pair at 0.6/0.13 um put an offset at 68.5 mV
-    # (fast, sample 2, fault rerun of the CI run of ba5d3c9), beyond
-    # the plus or minus 64 mV of five steps (design notes, section 10.6)
+    # interval. The input pair at 0.6/0.13 um put an offset at 66.9 mV,
+    # read back between the points 68 and 72 mV (fast, sample 2, fault
+    # rerun of the CI run of ba5d3c9), beyond the plus or minus 64 mV of
+    # five steps (design notes, section 10.6)
     variable steps       6
     variable range       0.128
     # Step on the 2 fF coupling capacitor per volt at the amplifier's
@@ -33,7 +34,7 @@ namespace eval budget {
     # figure (design notes, section 10.7); the bias was not swept.
     variable read_drop   0.06
     # C_BL from a pull of about one cell's read current (29 to 76 uA
-    # over the corners in the model bench)
+    # over the corners in the model bench, CI run of d1cbc69)
     variable test_amps   40e-6
 }
 

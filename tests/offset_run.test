@@ -87,7 +87,7 @@ test pair-pinned-low {an offset below the range of the twin stops the run} -body
     run_pair {@VOS_S@ 0.007 @VOS_P@ -0.2 @SWING@ 1 @SHARE@ 0.6}
 } -result {error {error: the search reached the end of the +/-128 mV range}}
 
-test pair-wide-offsets {offsets of four planted sigmas are measured, each its own} -body {
+test pair-wide-offsets {offsets beyond 64 mV inside the range are measured, each its own} -body {
     run_pair {@VOS_S@ 0.105 @VOS_P@ -0.087 @SWING@ 1 @SHARE@ 0.6}
 } -result {105 0.60 -87 0.60}
 

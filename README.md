@@ -112,7 +112,8 @@ typ, and at ss, 1.08 V and 105 C for the project's own row), `model` 236 s (5 ru
 `standby` 19 s, the logic benches under 1 s, the slice's own bench 2 s, and the six fault reruns
 2,785 s, of which `input_pair_offset` took 1,242 s in 200 offset runs and `input_pair` 957 s in
 ten budget runs (78 to 117 s each). Every transistor deck runs with the KLU solver, which gave the
-same figures as before (design notes, section 10.9).
+figures of the CI run of 1768ef9 to the printed digit in the scratch runs compared, and the same
+spec table in CI (design notes, section 10.9).
 
 For access_failure the spec table's Worst column, copied above, names 1.0417e-60 at typ sample 1,
 while its Greatest column holds 6.9904e-30 at slow sample 2, the figure nearest the limit. The
