@@ -23,7 +23,7 @@ SLICES := sense_slice sense_slice_plain
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists ctrl layout slice rules slice_png decks test read patterns model offset \
-        budget flow datasheet check clean
+        budget energy flow datasheet check clean
 
 all: netlists ctrl
 
@@ -130,6 +130,13 @@ budget: all layout
 
 # The model's block runs, the model in Icarus and a short read of the
 # macro at one corner; each parameter is printed beside its source
+energy: all layout
+	@echo "make energy: walk at typ with every instance of the macro on its own sensed supply,"
+	@echo "slices on their schematics, about 5 minutes of one core. Output in build/energy."
+	signoff sim signoff/outside/energy.toml energy --corner typ --schematic -j 1 \
+	    --out build/energy > build/energy.log 2>&1 || { tail -20 build/energy.log; exit 1; }
+	@cat build/energy/spec/energy/typ/command.log
+
 model: all layout
 	signoff sim signoff/zapsen.toml model --corner $(CORNER) --out build/model.$(CORNER) \
 	    | tee build/model.$(CORNER).log
@@ -147,6 +154,7 @@ offset: all layout
 SIGNOFF_DIR ?= build/signoff/zapsen
 
 datasheet:
+	@tclsh scripts/datasheet_plots.tcl --inputs $(SIGNOFF_DIR)
 	@command -v gnuplot >/dev/null || { apt-get update -qq && \
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; }
 	tclsh scripts/datasheet_plots.tcl $(SIGNOFF_DIR) doc

@@ -6,9 +6,9 @@ source [file join [file dirname [file normalize [info script]]] spice_run.tcl]
 source [file join [file dirname [file normalize [info script]]] cpu_seconds.tcl]
 
 namespace eval budget {
-    # Samples: 256 cells for the read-current spread and 40 amplifiers
-    # for the offset, as the specification's budget asks; a mux group
-    # reads 16 rows by 4 columns, and the macro has four groups
+    # 256 cells for the read-current spread and 40 amplifiers for the
+    # offset. A mux group reads 16 rows by 4 columns, and the macro has
+    # four groups.
     variable cells       256
     variable amplifiers  40
     variable group_cells 64
@@ -25,8 +25,8 @@ namespace eval budget {
     # read back from the lines: the read-back came to 0.83 to 1.19 of
     # the nominal point over the corners (CI run of ba5d3c9)
     variable ratio       0.046
-    # The integral's range in sigmas (plan, section 5) and its Simpson
-    # intervals, held against a finer reference by tests/budget.test
+    # Integral range in sigmas and Simpson intervals, held against a
+    # finer reference by tests/budget.test
     variable span        12.0
     variable intervals   4800
     # Cell currents are taken with the line 60 mV below VDD, near the
@@ -226,7 +226,7 @@ proc budget::log_macro_failure {log_group groups} {
 #
 # Each cell's differential is the timing column's, scaled by the cell's
 # read current against the mean of the read-1 currents: dv = I x dv_fire
-# / mean(I1). The plan's I x T_SE / C_BL, with the current at its static
+# / mean(I1). The estimate I x T_SE / C_BL, with the current at its static
 # bias, leaves out the word line's rise, the fall of the current as the
 # line drops and the mux between line and input; its ratio to dv_fire
 # is printed as line_ratio. The timing cell is one draw of its own, so
@@ -264,6 +264,8 @@ proc budget::evaluate {read1 read0 t_se c_bl dv_fire offsets} {
         i_read0_ua [expr {$current0 * 1e6}] sigma_read0_ua [expr {$spread0 * 1e6}] \
         dv_mean1_mv [expr {[lindex $one 0] * 1e3}] dv_mean0_mv [expr {[lindex $zero 0] * 1e3}] \
         dv_weakest_mv [expr {$weakest * 1e3}] \
+        spread1_pct [expr {100.0 * $spread1 / $current1}] \
+        spread0_pct [expr {100.0 * $spread0 / $current0}] \
         vos_mean_mv [expr {$vos_mean * 1e3}] vos_sigma_mv [expr {$vos_sigma * 1e3}] \
         t_se_ps [expr {$t_se * 1e12}] c_bl_ff [expr {$c_bl * 1e15}] \
         dv_fire_mv [expr {$dv_fire * 1e3}] line_ratio $line_ratio]
@@ -697,7 +699,7 @@ proc budget::report {figures} {
     lappend lines [format "log10_p_fail = %.4f" [dict get $result log10_p_fail]]
     foreach {name digits} {
         i_read1_ua 3 sigma_read1_ua 3 i_read0_ua 3 sigma_read0_ua 3
-        dv_mean1_mv 2 dv_mean0_mv 2 dv_weakest_mv 2
+        dv_mean1_mv 2 dv_mean0_mv 2 dv_weakest_mv 2 spread1_pct 2 spread0_pct 2
         vos_mean_mv 3 vos_sigma_mv 3 t_se_ps 1 c_bl_ff 2 dv_fire_mv 2 line_ratio 3
     } {
         lappend lines [format "%s = %.${digits}f" $name [dict get $result $name]]

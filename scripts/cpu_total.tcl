@@ -12,13 +12,19 @@ proc run_logs {folder} {
     # A command may leave a run.log of its own beside command.log, so
     # command.log is taken first
     foreach point [glob -nocomplain -type d -directory $folder spec/*/*] {
+        set found ""
         foreach name {command.log run.log} {
             set log [file join $point $name]
             if {[file isfile $log]} {
-                lappend logs $log
+                set found $log
                 break
             }
         }
+        # A point without its log was lost, and its CPU with it
+        if {$found eq ""} {
+            error "no run log in $point"
+        }
+        lappend logs $found
     }
     foreach fault [glob -nocomplain -type d -directory $folder faults/*] {
         if {[file isdirectory [file join $fault run]]} {

@@ -174,7 +174,28 @@ plot '$data' u 1:3:xtic(2) axes x1y1 lw 2 t 'bit-line differential, limit 90 mV'
      '' u 1:4 axes x1y2 lw 2 t 'failure probability, limit -6'"
 }
 
+# Every input of the plots, checked before any is drawn, so that a fresh
+# clone stops at once with the command that makes them
+proc plots::inputs {folder} {
+    set missing {}
+    foreach corner {typ slow} {
+        set data [file join $folder spec model $corner read_wave.txt]
+        if {![file isfile $data]} {
+            lappend missing $data
+        }
+    }
+    foreach path [list [file join $folder spec values.csv] [file join $folder spec offset]] {
+        if {![file exists $path]} {
+            lappend missing $path
+        }
+    }
+    if {[llength $missing]} {
+        error "the plots need the runs of a sign-off, and these are missing: [join $missing {, }]. Run 'make check' first (about 45 minutes on 8 cores), or name another folder with SIGNOFF_DIR"
+    }
+}
+
 proc plots::all {folder doc} {
+    inputs $folder
     set work [file join $folder plots]
     file mkdir $work
     read_waves $folder [file join $doc read_waves.png]
@@ -184,10 +205,15 @@ proc plots::all {folder doc} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] != 2} {
-        puts stderr "usage: tclsh datasheet_plots.tcl SIGNOFF_FOLDER DOC_FOLDER"
+        puts stderr "usage: tclsh datasheet_plots.tcl SIGNOFF_FOLDER DOC_FOLDER, or --inputs SIGNOFF_FOLDER"
         exit 2
     }
-    if {[catch {plots::all {*}$::argv} message]} {
+    if {[lindex $::argv 0] eq "--inputs"} {
+        set command [list plots::inputs [lindex $::argv 1]]
+    } else {
+        set command [list plots::all {*}$::argv]
+    }
+    if {[catch $command message]} {
         puts stderr "error: $message"
         exit 1
     }

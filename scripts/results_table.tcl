@@ -81,14 +81,95 @@ proc results::source {status {row ""}} {
     return "not measured"
 }
 
-proc results::table {rows run} {
+# {row where value} of every figure in the run's values.csv, in its
+# order. A line of another width or a value that is not a number fails.
+proc results::parse_values {text} {
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "not a sign-off values file: [lindex $lines 0]"
+    }
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        set cells [split $line ,]
+        if {[llength $cells] != 5} {
+            error "unparsed values line: $line"
+        }
+        lassign $cells row where value
+        if {![string is double -strict $value]} {
+            error "unreadable value: $line"
+        }
+        lappend values [list $row $where $value]
+    }
+    return $values
+}
+
+# The figure nearest the limit and its corner: the greatest for an at-most
+# row, the least for an at-least row. signoff's Worst column takes the
+# first of equal margins, and its margin (limit less value) rounds to the
+# same number for every figure far below the limit, so it can name a
+# figure far from the limit.
+proc results::nearest {limit figures} {
+    if {[string match "at most *" $limit]} {
+        set order -decreasing
+    } elseif {[string match "at least *" $limit]} {
+        set order -increasing
+    } else {
+        error "limit of neither kind: $limit"
+    }
+    if {![llength $figures]} {
+        error "no figures for the limit $limit"
+    }
+    return [lindex [lsort -real $order -index 1 $figures] 0]
+}
+
+# The figures of each table row, {where value} each, taken in order from
+# the values: a row's figures are the next run of lines of one row name,
+# whose least and greatest must be the table's
+proc results::row_figures {rows values} {
+    set result {}
+    set index 0
+    foreach row $rows {
+        lassign $row name limit worst unit where least greatest
+        if {$least eq "" && $greatest eq ""} {
+            lappend result {}
+            continue
+        }
+        if {$index >= [llength $values]} {
+            error "no values for the row $name"
+        }
+        set key [lindex $values $index 0]
+        set figures {}
+        while {$index < [llength $values] && [lindex $values $index 0] eq $key} {
+            lassign [lindex $values $index] -> corner value
+            lappend figures [list $corner $value]
+            incr index
+        }
+        set numbers [lmap figure $figures {lindex $figure 1}]
+        set low [format %.5g [tcl::mathfunc::min {*}$numbers]]
+        set high [format %.5g [tcl::mathfunc::max {*}$numbers]]
+        if {$low ne $least || $high ne $greatest} {
+            error "the values of $key ($low to $high) are not those of the row $name ($least to $greatest)"
+        }
+        lappend result $figures
+    }
+    if {$index != [llength $values]} {
+        error "values left over after the last row"
+    }
+    return $result
+}
+
+proc results::table {rows values run} {
     variable begin
     variable end
     set lines [list $begin "" "Results of $run, as printed by its spec table." ""]
     lappend lines "| Row | Limit | Worst | Unit | Corner | Source | Status |"
     lappend lines "|---|---|---|---|---|---|---|"
-    foreach row $rows {
+    foreach row $rows figures [row_figures $rows $values] {
         lassign $row name limit worst unit where least greatest status
+        if {[llength $figures]} {
+            lassign [nearest $limit $figures] where value
+            set worst [format %.5g $value]
+        }
         lappend lines "| $name | $limit | $worst | $unit | $where | [source $status $name] | $status |"
     }
     lappend lines "" $end
@@ -115,12 +196,19 @@ proc results::read_file {path} {
 
 if {[info script] eq $::argv0} {
     if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh results_table.tcl TABLE.md README.md RUN-NAME"
+        puts stderr "usage: tclsh results_table.tcl SPEC_FOLDER README.md RUN-NAME"
         exit 2
     }
-    lassign $argv table readme run
-    set block [results::table [results::parse [results::read_file $table]] $run]
-    set text [results::replace [results::read_file $readme] $block]
+    lassign $argv folder readme run
+    if {[catch {
+        set rows [results::parse [results::read_file [file join $folder table.md]]]
+        set values [results::parse_values [results::read_file [file join $folder values.csv]]]
+        set block [results::table $rows $values $run]
+        set text [results::replace [results::read_file $readme] $block]
+    } message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
     set channel [open $readme w]
     puts -nonewline $channel $text
     close $channel

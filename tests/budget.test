@@ -178,6 +178,14 @@ test standin-report {figures of the stand-in output} -body {
          [dict get $figures line_ratio]
 } -result {1 30.000 3.006 168.00 0.000 5.064 400.0 50.00 168.00 0.700}
 
+# The same cells spread by 3.006 uA over 30 uA on each side, 10.02% of
+# the mean, and the timing read does not change that
+test standin-spread {the cell spread that the budget takes, both polarities} -body {
+    set figures [report_figures $standin]
+    set twice [report_figures [string map {"dv_fire = 0.168" "dv_fire = 0.336"} $standin]]
+    list [dict get $figures spread1_pct] [dict get $figures spread0_pct] [dict get $twice spread1_pct]
+} -result {10.02 10.02 10.02}
+
 # The differentials follow the timing read, not T_SE / C_BL: twice the
 # read doubles them, and twice T_SE halves only line_ratio
 test standin-dv-fire-factor-2 {a factor of 2 in the timing read} -body {

@@ -66,6 +66,11 @@ test total-twice {a run that printed two cpu_s fails} -body {
     list $failed [string match "error: more than one cpu_s*" $output]
 } -result {1 1}
 
+test total-lost {a point folder that holds no run log fails} -body {
+    lassign [run_total lost] failed output
+    list $failed [string match "error: no run log in *rw/slow\n*" $output]
+} -result {1 1}
+
 test total-no-runs {a sign-off folder without run logs fails} -body {
     lassign [run_total empty] failed output
     list $failed [string match "error: no run logs*" $output]

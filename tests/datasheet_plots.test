@@ -28,6 +28,10 @@ test worst-garbled {an unreadable value fails} -body {
     plots::worst_by_corner [file join $cases garbled.csv] bl_diff min
 } -returnCodes error -match glob -result {unreadable value of bl_diff*}
 
+test inputs-fresh-clone {a folder without the sign-off's runs names the command to run first} -body {
+    plots::inputs [file join $cases absent]
+} -returnCodes error -match glob -result {the plots need the runs of a sign-off, and these are missing: *read_wave.txt*. Run 'make check' first*}
+
 test worst-missing-row {a row with no values fails} -body {
     plots::worst_by_corner [file join $cases values.csv] model_agreement max
 } -returnCodes error -match glob -result {no values of model_agreement in *}

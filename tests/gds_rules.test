@@ -418,6 +418,16 @@ test wide-tm2-outside {TopMetal2 at 5.1 um beside a 6 um line passes} -body {
     wide [layout tm2_51 {top {{rect 134/0 0 0 6 60} {rect 134/0 11.1 0 13.1 60}}}] $tm2
 } -result {0 {5.100 rule 5} {8.550 30.000}}
 
+# The 5 um rule holds over a run above 50 um only: a neighbour at 4.9 um
+# beside 49 um of the line passes, and beside 51 um fails
+test wide-tm2-run-49 {a 49 um run beside a wide TopMetal2 line does not count} -body {
+    wide [layout tm2_run49 {top {{rect 134/0 0 0 6 60} {rect 134/0 10.9 0 12.9 49}}}] $tm2
+} -result {0 {none rule 5 (no neighbour over a run above 50 um)} missing}
+
+test wide-tm2-run-51 {a 51 um run beside a wide TopMetal2 line counts} -body {
+    wide [layout tm2_run51 {top {{rect 134/0 0 0 6 60} {rect 134/0 10.9 0 12.9 51}}}] $tm2
+} -result {1 {4.900 rule 5} {8.450 25.500}}
+
 test wide-tm2-inductor {TopMetal2 inside an inductor is not a wide line} -body {
     wide [layout tm2_ind {top {{rect 134/0 0 0 6 60} {rect 134/0 10.9 0 12.9 60} {rect 27/0 -1 -1 7 61}}}] $tm2
 } -result {0 {none rule 5 (no line wider than 5 um)} missing}
