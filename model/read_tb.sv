@@ -19,7 +19,7 @@ module read_tb;
         .T_DECODE(T_DECODE), .T_REPLICA(T_REPLICA), .T_SE(T_SE), .T_WRITE_TAP(T_WRITE_TAP),
         .I_CELL0_UA(I_CELL0_UA), .I_CELL1_UA(I_CELL1_UA), .C_BL_FF(C_BL_FF),
         .T_RESOLVE_1V(T_RESOLVE_1V), .TAU(TAU), .T_OUTPUT(T_OUTPUT),
-        .VOS_MEAN_MV(0.0), .VOS_SIGMA_MV(0.0)
+        .VOS_MEAN_MV(VOS_MEAN_MV), .VOS_SIGMA_MV(VOS_SIGMA_MV)
     ) macro (.*);
 
     // Reset is asserted after time 0, since an edge at time 0 can be

@@ -18,6 +18,167 @@ namespace eval model {
 }
 
 # ------------------------------------------------------------------
+# Offset sigma from device shifts
+# ------------------------------------------------------------------
+
+namespace eval model {
+    # One device of each mirrored pair of the amplifier that parts the
+    # outputs: input pair, latch NMOS and latch PMOS. The mirror draws
+    # the same sigma with the same sensitivity, and the tail, the
+    # precharge devices and the stabilizers add little.
+    variable offset_devices {XMN1 XMNL1 XMPL1}
+    # Shifts, large enough for the 0.125 mV steps of the bisection and
+    # small enough to stay linear
+    variable vth_shift  0.02
+    variable beta_shift 0.10
+    # Kit mismatch of sg13_lv devices: threshold in V um, current factor
+    # in um, and the width and length terms in um
+    variable avt  {nmos 3.9e-3 pmos 2.2e-3}
+    variable abeta {nmos 0.005 pmos 0.0033}
+    variable sigma_width  0.004
+    variable sigma_length 0.002
+}
+
+# The amplifier's subcircuit in a netlist text
+proc model::amplifier {text} {
+    if {![regexp -nocase -line {^\.subckt sense_amp .*$} $text first]} {
+        error "no subcircuit sense_amp in the netlist"
+    }
+    set start [string first $first $text]
+    set stop [string first "\n.ends" [string tolower $text] $start]
+    if {$stop < 0} {
+        error "the subcircuit sense_amp has no end"
+    }
+    return [string range $text $start $stop]
+}
+
+# The words of one device's line in the amplifier, and its index
+proc model::device_line {lines device} {
+    set index 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] $device]} {
+            return [list $index $words]
+        }
+        incr index
+    }
+    error "no device $device in the amplifier"
+}
+
+# The amplifier as sense_amp_model, with one device's threshold shifted
+# by a source in series with its gate (kind vth, V), or its width scaled
+# (kind beta, relative), or as it is (kind none)
+proc model::shifted_amplifier {block device kind amount} {
+    set lines [split [string trimright $block] \n]
+    set words [regexp -all -inline {\S+} [lindex $lines 0]]
+    lset lines 0 [join [lreplace $words 1 1 sense_amp_model] " "]
+    if {$kind eq "none"} {
+        return "[join $lines \n]\n.ends\n"
+    }
+    lassign [device_line $lines $device] index words
+    switch -- $kind {
+        vth {
+            set gate [lindex $words 2]
+            lset words 2 shifted_gate
+            set text [join $words " "]
+            lset lines $index "vshift shifted_gate $gate $amount\n$text"
+        }
+        beta {
+            set found 0
+            set words [lmap word $words {
+                if {[regexp -nocase {^w=([0-9.e+-]+)u$} $word -> width]} {
+                    set found 1
+                    format "w=%.6gu" [expr {$width * (1.0 + $amount)}]
+                } else {
+                    set word
+                }
+            }]
+            if {!$found} {
+                error "device $device has no width in um"
+            }
+            lset lines $index [join $words " "]
+        }
+        default {
+            error "unknown shift $kind"
+        }
+    }
+    return "[join $lines \n]\n.ends\n"
+}
+
+# Threshold sigma (V) and current-factor sigma (relative) of a device
+# from its drawn size and the kit's mismatch terms
+proc model::device_sigmas {block device} {
+    variable avt
+    variable abeta
+    variable sigma_width
+    variable sigma_length
+    lassign [device_line [split $block \n] $device] index words
+    set kind ""
+    foreach word $words {
+        if {[regexp -nocase {^w=([0-9.e+-]+)u$} $word -> width]} {}
+        if {[regexp -nocase {^l=([0-9.e+-]+)u$} $word -> length]} {}
+        if {[regexp -nocase {^sg13_lv_(nmos|pmos)$} $word -> kind]} {}
+    }
+    if {$kind eq "" || ![info exists width] || ![info exists length]} {
+        error "device $device is not an sg13_lv MOS with w and l in um"
+    }
+    set area [expr {$width * $length}]
+    set sigma_vth [expr {[dict get $avt $kind] / sqrt($area)}]
+    set sigma_beta [expr {sqrt(([dict get $abeta $kind] / sqrt($area)) ** 2
+                               + ($sigma_width / $width) ** 2 + ($sigma_length / $length) ** 2)}]
+    return [list $sigma_vth $sigma_beta]
+}
+
+# Offset sigma (mV) at the line from the nominal offset and the offset
+# of each shift, {device kind amount vos_mv sigma} each: every device
+# and its mirror add (sensitivity x sigma) squared
+proc model::offset_sigma {nominal_mv shifts} {
+    if {![llength $shifts]} {
+        error "no device shifts"
+    }
+    set sum 0.0
+    foreach shift $shifts {
+        lassign $shift device kind amount vos_mv sigma
+        set sensitivity [expr {($vos_mv - $nominal_mv) / $amount}]
+        set sum [expr {$sum + 2.0 * ($sensitivity * $sigma) ** 2}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# Runs the offset deck as it stands and for every shift, and returns
+# {nominal_mv sigma_mv cpu_s}
+proc model::run_offset {folder template header netlist} {
+    variable offset_devices
+    variable vth_shift
+    variable beta_shift
+    set channel [open $netlist]
+    set block [amplifier [read $channel]]
+    close $channel
+    set runs [list [list nominal none 0 0.0]]
+    foreach device $offset_devices {
+        lassign [device_sigmas $block $device] sigma_vth sigma_beta
+        lappend runs [list $device vth $vth_shift $sigma_vth] \
+            [list $device beta $beta_shift $sigma_beta]
+    }
+    set shifts {}
+    set cpu 0.0
+    foreach run $runs {
+        lassign $run device kind amount sigma
+        set text [deck $template $header $netlist]
+        set text "$text\n[shifted_amplifier $block $device $kind $amount]"
+        set name [string tolower "model_offset_${device}_$kind"]
+        set figures [spice_run $folder $name $text {vos_mv cpu_s}]
+        set cpu [expr {$cpu + [dict get $figures cpu_s]}]
+        if {$kind eq "none"} {
+            set nominal [dict get $figures vos_mv]
+        } else {
+            lappend shifts [list $device $kind $amount [dict get $figures vos_mv] $sigma]
+        }
+    }
+    return [list $nominal [offset_sigma $nominal $shifts] $cpu]
+}
+
+# ------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------
 
@@ -97,8 +258,11 @@ proc model::fit_resolution {points} {
 # ------------------------------------------------------------------
 
 # Parameters of the model, each with the block run that gave it
-proc model::parameters {vdd cell path sense} {
+proc model::parameters {vdd cell path sense offset} {
+    variable offset_devices
     lassign [fit_resolution [dict get $sense points]] t_1v tau output
+    lassign $offset nominal sigma
+    set pairs [join $offset_devices ", "]
     return [list \
         VDD_V        $vdd                             "corner supply" \
         T_CLK_WLEN   [dict get $path clk_wlen_ns]     "model_path: CLK to WLEN" \
@@ -112,7 +276,9 @@ proc model::parameters {vdd cell path sense} {
         C_BL_FF      [dict get $sense c_bl_ff]        "model_sense: 50 uA pull on BL" \
         T_RESOLVE_1V $t_1v                            "model_sense: fit of 3 inputs" \
         TAU          $tau                             "model_sense: fit of 3 inputs" \
-        T_OUTPUT     $output                          "model_sense: decision to Q"]
+        T_OUTPUT     $output                          "model_sense: decision to Q" \
+        VOS_MEAN_MV  $nominal                         "model_offset: no device shifted" \
+        VOS_SIGMA_MV $sigma                           "model_offset: threshold and current-factor shifts of $pairs and their mirrors"]
 }
 
 proc model::parameter_file {path parameters} {
@@ -196,8 +362,12 @@ proc model::run {root header netlist folder vdd} {
             dict set results $name [spice_run $folder $name $text [dict get $figures $name]]
         }
     }
+    set channel [open [file join $root bench model_offset.sp]]
+    set template [read $channel]
+    close $channel
+    set offset [run_offset $folder $template $header $netlist]
     set parameters [parameters $vdd [dict get $results model_cell] \
-        [dict get $results model_path] [dict get $results model_sense]]
+        [dict get $results model_path] [dict get $results model_sense] $offset]
     parameter_file [file join $folder model_params.svh] $parameters
     set model_ns [simulate $root $folder]
     set macro_ns [dict get $results model_read macro_access_ns]

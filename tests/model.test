@@ -104,4 +104,65 @@ test start-rows {the model starts from the benches' pattern} -body {
     list [llength [model::start_rows]] [string length $row] $word2 $word0
 } -result {16 16 1111 0000}
 
+# ------------------------------------------------------------------
+# Offset sigma from device shifts
+# ------------------------------------------------------------------
+
+set amplifier_text {* cells
+.subckt sense_amp SBL SBLB SAE PRE_N SO SOB VDD VSS
+XMN1 INT1 SBL TAIL VSS sg13_lv_nmos w=6.0u l=0.4u ng=1 m=1
+XMPL1 O1 O2 VDD VDD sg13_lv_pmos w=3.0u l=0.3u ng=1 m=1
+.ends
+.subckt other A
+.ends}
+
+test amplifier-block {the amplifier's subcircuit is cut from the netlist} -body {
+    set block [model::amplifier $amplifier_text]
+    list [llength [split [string trim $block] \n]] [lindex [split $block \n] 0]
+} -result {3 {.subckt sense_amp SBL SBLB SAE PRE_N SO SOB VDD VSS}}
+
+test amplifier-missing {a netlist without the amplifier fails} -body {
+    model::amplifier ".subckt other A\n.ends"
+} -returnCodes error -result {no subcircuit sense_amp in the netlist}
+
+test shift-vth {a threshold shift is a source in series with the gate} -body {
+    set text [model::shifted_amplifier [model::amplifier $amplifier_text] XMN1 vth 0.02]
+    lrange [split $text \n] 0 2
+} -result {{.subckt sense_amp_model SBL SBLB SAE PRE_N SO SOB VDD VSS} {vshift shifted_gate SBL 0.02} {XMN1 INT1 shifted_gate TAIL VSS sg13_lv_nmos w=6.0u l=0.4u ng=1 m=1}}
+
+test shift-beta {a current-factor shift scales the width} -body {
+    set text [model::shifted_amplifier [model::amplifier $amplifier_text] XMPL1 beta 0.10]
+    lindex [split $text \n] 2
+} -result {XMPL1 O1 O2 VDD VDD sg13_lv_pmos w=3.3u l=0.3u ng=1 m=1}
+
+test shift-unknown-device {a shift of a device that is not there fails} -body {
+    model::shifted_amplifier [model::amplifier $amplifier_text] XMN9 vth 0.02
+} -returnCodes error -result {no device XMN9 in the amplifier}
+
+# 3.9 mV um over sqrt(2.4 um2) is 2.517 mV; the current factor takes
+# 0.5% um over sqrt(2.4), 4 nm over 6 um and 2 nm over 0.4 um, 0.599%
+test device-sigmas {threshold and current-factor sigma of the input device} -body {
+    lmap value [model::device_sigmas [model::amplifier $amplifier_text] XMN1] {format %.4g $value}
+} -result {0.002517 0.005988}
+
+# 2.2 mV um over sqrt(0.9 um2) is 2.319 mV
+test device-sigmas-pmos {a PMOS takes the PMOS terms} -body {
+    format %.4g [lindex [model::device_sigmas [model::amplifier $amplifier_text] XMPL1] 0]
+} -result 0.002319
+
+# 10 mV of offset for 20 mV of threshold, times 2 mV of sigma, is 1 mV;
+# 3 mV for 10% of current factor, times 1%, is 0.3 mV. Each counts
+# twice for the mirror: sqrt(2 (1 + 0.09)) = 1.4765 mV.
+test offset-sigma-known {the sigma of two shifts and their mirrors} -body {
+    format %.4f [model::offset_sigma 0.5 {{XMN1 vth 0.02 10.5 0.002} {XMN1 beta 0.10 3.5 0.01}}]
+} -result 1.4765
+
+test offset-sigma-sign {a shift that lowers the offset counts the same} -body {
+    format %.4f [model::offset_sigma 0.5 {{XMN1 vth 0.02 -9.5 0.002} {XMN1 beta 0.10 -2.5 0.01}}]
+} -result 1.4765
+
+test offset-sigma-none {no shifts fail} -body {
+    model::offset_sigma 0.5 {}
+} -returnCodes error -result {no device shifts}
+
 cleanupTests
