@@ -132,7 +132,7 @@ budget: all layout
 # macro at one corner; each parameter is printed beside its source
 energy: all layout
 	@echo "make energy: walk at typ with every instance of the macro on its own sensed supply,"
-	@echo "slices on their schematics, about 5 minutes of one core. Output in build/energy."
+	@echo "slices on their schematics, to the end of the costliest read: about 3 minutes of one core. Output in build/energy."
 	signoff sim signoff/outside/energy.toml energy --corner typ --schematic -j 1 \
 	    --out build/energy > build/energy.log 2>&1 || { tail -20 build/energy.log; exit 1; }
 	@cat build/energy/spec/energy/typ/command.log

@@ -6,8 +6,12 @@ source [file join [file dirname [info script]] spice_run.tcl]
 
 namespace eval energy {
     # Cells whose insides are not split: kit cells are one driver each,
-    # and a column of bitcells is one block of the array
+    # and a column of bitcells is one block of the array. Leaf cells of
+    # kit devices alone are one driver each too, except the amplifier,
+    # whose output precharge is worth seeing on its own.
     variable whole {^(sg13g2_\w+|bitcell|column)$}
+    variable split_leaves {sense_amp}
+    variable device_cells {^(sg13_\w+|cparasitic|rppd|rsil|rhigh)$}
 }
 
 # ------------------------------------------------------------------
@@ -33,6 +37,8 @@ proc energy::logical_lines {text} {
 # {subcircuit source instance} of each source made.
 proc energy::sense_supplies {text supply} {
     variable whole
+    variable split_leaves
+    set leaves [leaf_cells $text]
     set out {}
     set sources {}
     set inside ""
@@ -41,7 +47,8 @@ proc energy::sense_supplies {text supply} {
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
             set inside [lindex $words 1]
-            if {[regexp $whole $inside]} {
+            if {[regexp $whole $inside] || ([lsearch -exact $leaves $inside] >= 0
+                                            && [lsearch -exact $split_leaves $inside] < 0)} {
                 set inside ""
             }
             lappend out $line
@@ -82,6 +89,38 @@ proc energy::sense_supplies {text supply} {
 # ------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------
+
+# Subcircuits whose instances are kit devices alone
+proc energy::leaf_cells {text} {
+    variable device_cells
+    set leaves {}
+    set inside ""
+    set leaf 1
+    foreach line [logical_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [lindex $words 1]
+            set leaf 1
+        } elseif {$first eq ".ends"} {
+            if {$inside ne "" && $leaf} {
+                lappend leaves $inside
+            }
+            set inside ""
+        } elseif {$inside ne "" && [string match x* $first]} {
+            set cell ""
+            foreach word [lrange $words 1 end] {
+                if {![string match *=* $word]} {
+                    set cell $word
+                }
+            }
+            if {![regexp -nocase $device_cells $cell]} {
+                set leaf 0
+            }
+        }
+    }
+    return $leaves
+}
 
 # Cell of each instance line, for the walk through the hierarchy
 proc energy::instance_cells {text} {
@@ -151,59 +190,82 @@ proc energy::probe_lines {tree} {
     }
     lappend measures "if missing gt 0" \
         "  echo \"error: \$&missing supply integrals failed\"" "  quit 1" "end" \
-        "echo \"supply_charge_pc = \$&supply_charge\"" \
+        "echo \"supply_charge_c = \$&supply_charge\"" \
         "echo \"vdd_v = \$&vdd_level\""
     return [list $saves $measures]
 }
 
-# The walk deck with its netlists rewritten and the integrals of every
-# sensed source over the costliest read's cycle
+# The walk deck's circuit and stimulus with its netlists rewritten, run
+# to the end of the costliest read's cycle, and a control section of its
+# own that integrates every sensed source over that cycle. The cycle's
+# place comes from the walk's vector files, and nothing after it is run.
 proc energy::deck {template header netlist folder root} {
     set all_sources {}
     set all_text ""
     set lines {}
     foreach line [split $template "\n"] {
+        if {$line eq ".control"} {
+            break
+        }
         if {[regexp {^\.include \$ROOT/(\S+\.spice)$} $line -> relative]} {
             set text [read_text [file join $root $relative]]
             lassign [sense_supplies $text VDD] text sources
-            set local [file join $folder [file tail $relative]]
-            write_text $local $text
+            write_text [file join $folder [file tail $relative]] $text
             append all_text $text "\n"
             lappend all_sources {*}$sources
             lappend lines ".include [file tail $relative]"
-        } else {
+        } elseif {[regexp {^\.options } $line]} {
+            # KLU took ten times as long with the sensing sources in
+            # (8 ns of walk at typ: 21.8 s without it, over 200 s with it)
+            lappend lines [regsub { klu\M} $line ""]
+        } elseif {[regexp {^\.tran (\S+) \S+ (.*)$} $line -> step rest]} {
+            lassign [read_window $root] from to
+            lappend lines [format ".tran %s %.4gn %s" $step [expr {($to + 0.1e-9) * 1e9}] $rest]
+        } elseif {$line ne ".end"} {
             lappend lines $line
         }
     }
+    if {![llength [lsearch -all -regexp $lines {^\.tran }]]} {
+        error "the walk deck has no .tran line"
+    }
     lassign [sense_supplies [read_text $netlist] VDD] text sources
-    write_text [file join $folder cells.spice] $text
+    write_text [file join $folder cells_sensed.spice] $text
     append all_text $text "\n"
     lappend all_sources {*}$sources
-    set lines [linsert $lines 1 ".include $header" ".include cells.spice"]
+    set lines [linsert $lines 1 ".include $header" ".include cells_sensed.spice"]
 
     set top [top_instance $template]
     set tree [sensed_tree $all_sources [instance_cells $all_text] {*}$top]
     if {[llength $tree] == 0} {
         error "no supply of the macro was sensed"
     }
-
     lassign [probe_lines $tree] saves measures
+    lassign [read_window $root] from to
+    lappend lines ".control" "set num_threads=1" "save v(vdd) i(vdd)" {*}$saves "run" \
+        "let missing = 0" "let from = $from" "let to = $to" \
+        "let supply_charge = -99" \
+        "meas tran supply_charge integ i(vdd) from=\$&from to=\$&to" \
+        "let missing = missing + (supply_charge eq -99)" \
+        "let vdd_level = v(vdd)\[length(v(vdd)) - 1\]" \
+        {*}$measures \
+        "shell tclsh \$ROOT/scripts/cpu_seconds.tcl" ".endc" ".end"
+    return [join $lines "\n"]
+}
 
-    set out {}
-    set in_control 0
-    foreach line $lines {
-        if {$line eq ".control"} {
-            set in_control 1
+# Start and end of the costliest read's cycle, from its clock edge to the
+# next, as the walk's read energy takes it
+proc energy::read_window {root} {
+    set text "[read_text [file join $root bench include start.vec]]\n"
+    append text [read_text [file join $root bench include walk.vec]]
+    foreach name {first_edge period costliest_cycle} {
+        if {![regexp -line "^let $name += (\\S+)$" $text -> value]
+                || ![string is double -strict $value]} {
+            error "no $name in the walk's vector files"
         }
-        if {$in_control && $line eq "run"} {
-            lappend out {*}$saves
-        }
-        if {[string match "shell tclsh*cpu_seconds.tcl" $line]} {
-            lappend out "let vdd_level = v(vdd)\[length(v(vdd)) - 1\]" {*}$measures
-        }
-        lappend out $line
+        set $name $value
     }
-    return [join $out "\n"]
+    set from [expr {$first_edge + $costliest_cycle * $period}]
+    return [list [format %.6g $from] [format %.6g [expr {$from + $period}]]]
 }
 
 # The macro's instance in the deck: {instance cell}
@@ -250,7 +312,7 @@ proc energy::read_supplies {output} {
                 error "unreadable supply line: $line"
             }
             lappend supplies [list $path $value]
-        } elseif {[regexp {^supply_charge_pc = (\S+)$} $line -> value]} {
+        } elseif {[regexp {^supply_charge_c = (\S+)$} $line -> value]} {
             set total $value
         } elseif {[regexp {^vdd_v = (\S+)$} $line -> value]} {
             set vdd $value
@@ -259,7 +321,7 @@ proc energy::read_supplies {output} {
     if {[llength $supplies] == 0} {
         error "no supply lines in the run"
     }
-    foreach {name value} [list supply_charge_pc $total vdd_v $vdd] {
+    foreach {name value} [list supply_charge_c $total vdd_v $vdd] {
         if {![string is double -strict $value]} {
             error "no $name in the run"
         }
@@ -357,11 +419,10 @@ proc energy::run {root header netlist folder} {
         error "ngspice on energy.sp: [lindex $failures 0]"
     }
     set figures [spice_figures [join [lsearch -all -inline -not [split $output \n] "supply *"] \n] \
-                     {bits_correct e_read_pj cpu_s}]
+                     {cpu_s}]
     lassign [read_supplies $output] supplies total vdd
     set lines [report $supplies $total $vdd 0.005]
-    lappend lines "bits_correct = [dict get $figures bits_correct]" \
-        "cpu_s = [dict get $figures cpu_s]"
+    lappend lines "cpu_s = [dict get $figures cpu_s]"
     return $lines
 }
 
@@ -381,6 +442,6 @@ if {[info script] eq $::argv0} {
     }
     set commit [string trim [exec git -C $root rev-parse --short HEAD]]
     set dirty [expr {[exec git -C $root status --porcelain --untracked-files=no] ne "" ? " with changes" : ""}]
-    puts "run: walk at the sign-off corner, sources of $commit$dirty"
+    puts "run: the walk deck's circuit and stimulus to the end of its costliest read, sources of $commit$dirty"
     puts [join $lines "\n"]
 }

@@ -33,6 +33,16 @@ test rewrite-untouched {no VDD and kit cells are left as they are} -body {
     list [lsearch -inline [split $text \n] {xb *}] [lsearch -inline [split $text \n] {xm *}]
 } -result {{xb mid OUT VSS VSS cap_only} {xm Y A VDD VDD sg13_lv_pmos w=1u}}
 
+test rewrite-leaves {a leaf of kit devices is one driver, the amplifier is split} -body {
+    set text {.subckt inverter Y A VDD VSS
+xp Y A VDD VDD sg13_lv_pmos w=1u
+.ends inverter
+.subckt sense_amp O VDD
+xpo O O VDD VDD sg13_lv_pmos w=1u
+.ends sense_amp}
+    lindex [energy::sense_supplies $text VDD] 1
+} -result {{sense_amp v_s_xpo xpo}}
+
 test tree-paths {sources are named down the hierarchy} -body {
     set text {.subckt outer VDD
 xin VDD inner
@@ -102,20 +112,67 @@ test known-split-order {the same split with the loads in the other order} -body 
 } -result {2.29 2.29 xone 1.43 xtwo 0.72 xcap 0.14}
 
 # ------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------
+
+proc fake_root {walk_vec} {
+    set root [file join [::tcltest::temporaryDirectory] energy_root_[pid]_[incr ::energy_count]]
+    file mkdir [file join $root bench include] [file join $root netlist]
+    foreach {name text} [list start.vec "let first_edge = 5e-9" walk.vec $walk_vec] {
+        set channel [open [file join $root bench include $name] w]
+        puts $channel $text
+        close $channel
+    }
+    set channel [open [file join $root netlist macro.spice] w]
+    puts $channel ".subckt zapsen A VDD VSS\nxinv A B VDD VSS sg13g2_inv_1\n.ends zapsen"
+    close $channel
+    set channel [open [file join $root cells.spice] w]
+    puts $channel "* cells"
+    close $channel
+    return $root
+}
+
+# Cycle 9 of 5 ns after the first edge at 5 ns: 50 to 55 ns
+test read-window {the costliest read's cycle from the vector files} -body {
+    set root [fake_root "let period       = 5e-9\nlet costliest_cycle = 9"]
+    set window [energy::read_window $root]
+    file delete -force $root
+    set window
+} -result {5e-08 5.5e-08}
+
+test read-window-missing {vector files without the costliest cycle fail} -body {
+    set root [fake_root "let period       = 5e-9"]
+    catch {energy::read_window $root} message
+    file delete -force $root
+    set message
+} -result {no costliest_cycle in the walk's vector files}
+
+test deck-cut {the deck runs to the end of the cycle and integrates each driver} -body {
+    set root [fake_root "let period       = 5e-9\nlet costliest_cycle = 9"]
+    set template "* walk\n.include \$ROOT/netlist/macro.spice\nxdut a vdd 0 zapsen\n.options method=gear klu\n.tran 10p 110n 0 50p\n.control\nrun\n.endc\n.end"
+    set text [energy::deck $template header.spice [file join $root cells.spice] $root $root]
+    file delete -force $root
+    set lines [split $text \n]
+    list [lsearch -inline $lines ".tran *"] [lsearch -inline $lines "save i(*"] \
+        [lsearch -inline $lines "let from = *"] [lsearch -inline $lines "let to = *"] \
+        [lsearch -inline $lines ".options *"]
+} -result {{.tran 10p 55.1n 0 50p} {save i(v.xdut.v_s_xinv)} {let from = 5e-08} {let to = 5.5e-08} {.options method=gear}}
+
+# ------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------
 
 test no-supplies {a run without supply lines fails} -body {
-    energy::read_supplies "supply_charge_pc = -1e-12\nvdd_v = 1.2"
+    energy::read_supplies "supply_charge_c = -1e-12\nvdd_v = 1.2"
 } -returnCodes error -result {no supply lines in the run}
 
 test garbled-supply {a supply line that is not a number fails} -body {
-    energy::read_supplies "supply xdut.xa = 1.2e-1x\nsupply_charge_pc = -1e-12\nvdd_v = 1.2"
+    energy::read_supplies "supply xdut.xa = 1.2e-1x\nsupply_charge_c = -1e-12\nvdd_v = 1.2"
 } -returnCodes error -result {unreadable supply line: supply xdut.xa = 1.2e-1x}
 
 test no-total {a run without the supply's charge fails} -body {
     energy::read_supplies "supply xdut.xa = 1e-12\nvdd_v = 1.2"
-} -returnCodes error -result {no supply_charge_pc in the run}
+} -returnCodes error -result {no supply_charge_c in the run}
 
 test short-sum {sensed supplies that miss part of the supply fail} -body {
     energy::report {{xdut.xa 1e-12} {xdut.xb 0.5e-12}} -2e-12 1.0 0.0
