@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 source [file join [file dirname [info script]] spice_run.tcl]
+source [file join [file dirname [info script]] cpu_seconds.tcl]
 
 namespace eval energy {
     # Cells whose insides are not split: kit cells are one driver each,
@@ -247,8 +248,7 @@ proc energy::deck {template header netlist folder root} {
         "meas tran supply_charge integ i(vdd) from=\$&from to=\$&to" \
         "let missing = missing + (supply_charge eq -99)" \
         "let vdd_level = v(vdd)\[length(v(vdd)) - 1\]" \
-        {*}$measures \
-        "shell tclsh \$ROOT/scripts/cpu_seconds.tcl" ".endc" ".end"
+        {*}$measures ".endc" ".end"
     return [join $lines "\n"]
 }
 
@@ -418,11 +418,11 @@ proc energy::run {root header netlist folder} {
     if {[llength $failures] > 0} {
         error "ngspice on energy.sp: [lindex $failures 0]"
     }
-    set figures [spice_figures [join [lsearch -all -inline -not [split $output \n] "supply *"] \n] \
-                     {cpu_s}]
     lassign [read_supplies $output] supplies total vdd
     set lines [report $supplies $total $vdd 0.005]
-    lappend lines "cpu_s = [dict get $figures cpu_s]"
+    # ngspice's own lines and a child's can interleave in its log, so the
+    # CPU is this script's and its children's
+    lappend lines [format "cpu_s = %.2f" [process_cpu_seconds /proc [pid] [exec getconf CLK_TCK]]]
     return $lines
 }
 
