@@ -222,21 +222,24 @@ proc budget::log_macro_failure {log_group groups} {
 
 # Figures of the budget from the cell currents (A), T_SE (s), C_BL (F),
 # the differential at the amplifier's input when the timing column's
-# amplifier fires on a stored 1 (V), and the offsets (V).
+# amplifier fires on a stored 1 (V), the timing cell's own read current
+# at the cells' bias (A), and the offsets (V).
 #
-# Each cell's differential is the timing column's, scaled by the cell's
-# read current against the mean of the read-1 currents: dv = I x dv_fire
-# / mean(I1). The estimate I x T_SE / C_BL, with the current at its static
-# bias, leaves out the word line's rise, the fall of the current as the
-# line drops and the mux between line and input; its ratio to dv_fire
-# is printed as line_ratio. The timing cell is one draw of its own, so
-# dv_fire carries that cell's own spread: the read-1 currents spread by
-# 6.4 to 6.9% of their mean at sf, and the two samples' dv_fire differ
-# by 10 to 16% at every corner (CI run of ba5d3c9). Read-0 cells take
-# the same scale: bl_diff reads 149 to 201 mV for a stored 0 against
-# 145 to 170 mV for a stored 1 at sf (scratch run, 8 samples, on the
-# sources of 6898a97), so their differentials are taken on the low side.
-proc budget::evaluate {read1 read0 t_se c_bl dv_fire offsets} {
+# Each cell's differential is the timing read's, scaled by the cell's
+# read current against the timing cell's: dv = I x dv_fire / I_timing.
+# The timing cell is one mismatch draw, and scaling by its own current
+# takes its draw out of every differential, so that the spread comes
+# from the 256 cells and the 40 amplifiers alone. Scaled by the mean
+# current instead, the two samples' dv_fire differed by 10 to 16% at
+# every corner (CI run of ba5d3c9). The estimate I x T_SE / C_BL, with
+# the current at its static bias, leaves out the word line's rise, the
+# fall of the current as the line drops and the mux between line and
+# input; its ratio to dv_fire is printed as line_ratio. Read-0 cells
+# take the same scale: bl_diff reads 149 to 201 mV for a stored 0
+# against 145 to 170 mV for a stored 1 at sf (scratch run, 8 samples,
+# on the sources of 6898a97), so their differentials are taken on the
+# low side.
+proc budget::evaluate {read1 read0 t_se c_bl dv_fire i_timing offsets} {
     variable group_cells
     variable groups
     if {!($t_se > 0) || !($c_bl > 0)} {
@@ -245,10 +248,13 @@ proc budget::evaluate {read1 read0 t_se c_bl dv_fire offsets} {
     if {!($dv_fire > 0)} {
         error "the timing read of a stored 1 gave $dv_fire V at the amplifier's input, not a positive differential"
     }
+    if {!($i_timing > 0)} {
+        error "the timing cell's read current is $i_timing A, not positive"
+    }
     lassign [fit $read1] current1 spread1
     lassign [fit $read0] current0 spread0
-    set scale [expr {$dv_fire / $current1}]
-    set line_ratio [expr {$dv_fire / ($current1 * $t_se / $c_bl)}]
+    set scale [expr {$dv_fire / $i_timing}]
+    set line_ratio [expr {$dv_fire / ($i_timing * $t_se / $c_bl)}]
     lassign [fit $offsets] vos_mean vos_sigma
     set one [list [expr {$current1 * $scale}] [expr {$spread1 * $scale}]]
     set zero [list [expr {$current0 * $scale}] [expr {$spread0 * $scale}]]
@@ -268,6 +274,7 @@ proc budget::evaluate {read1 read0 t_se c_bl dv_fire offsets} {
         spread0_pct [expr {100.0 * $spread0 / $current0}] \
         vos_mean_mv [expr {$vos_mean * 1e3}] vos_sigma_mv [expr {$vos_sigma * 1e3}] \
         t_se_ps [expr {$t_se * 1e12}] c_bl_ff [expr {$c_bl * 1e15}] \
+        i_timing_ua [expr {$i_timing * 1e6}] \
         dv_fire_mv [expr {$dv_fire * 1e3}] line_ratio $line_ratio]
 }
 
@@ -410,7 +417,7 @@ proc budget::amplifier_lines {} {
     for {set i 0} {$i < $amplifiers} {incr i} {
         lappend terms "u(abs(v(so$i) - v(sob$i)) - {0.8*vdd})"
     }
-    lappend lines "bdecided decided 0 v = [join $terms " + "] + u(v(sae_rd) - {0.5*vdd})"
+    lappend lines "bdecided decided 0 v = [join $terms " + "]"
     return [join $lines "\n"]
 }
 
@@ -448,24 +455,67 @@ proc budget::checkerboard_ic {column} {
 }
 
 # ------------------------------------------------------------------
-# Control: one op and transient per bisection step
+# Controls
 # ------------------------------------------------------------------
 
-proc budget::saves {} {
+proc budget::read_saves {} {
     variable cells
-    variable amplifiers
-    set names {vdd active rwl sae_rd sbl sblb csbl csblb decided}
+    set names {vdd active rwl sae_rd sbl sblb csbl csblb}
     for {set k 0} {$k < $cells} {incr k} {
         lappend names vread$k#branch vreadb$k#branch
     }
+    return "save [join $names]"
+}
+
+proc budget::offset_saves {} {
+    variable amplifiers
+    set names {vdd decided}
     for {set i 0} {$i < $amplifiers} {incr i} {
         lappend names so$i sob$i abl$i ablb$i
     }
     return "save [join $names]"
 }
 
-# Figures of the first step: T_SE, C_BL and the cell currents. A failed
-# measure keeps -1 and stops the run.
+# The read deck's one transient: T_SE, C_BL and the cell currents. A
+# failed measure keeps -1 and stops the run.
+proc budget::read_control {} {
+    return [join [list ".control" "set num_threads=1" [read_saves] "tran 20p 3n 0 50p" \
+        {*}[first_step_lines] ".endc"] "\n"]
+}
+
+# The probe deck holds the timing column's lines at the cells' read bias
+# and word line 5 high, and reads the timing cell's current on BLB, where
+# the cells' read-1 currents are read
+proc budget::probe_control {} {
+    return [join [list ".control" "set num_threads=1" "save vprobe_blb#branch" \
+        "tran 20p 1.5n 0 50p" "let i_before = -99" "let i_after = -99" \
+        "meas tran i_before find i(vprobe_blb) at=750p" \
+        "meas tran i_after find i(vprobe_blb) at=1.4n" \
+        "if (i_before eq -99) or (i_after eq -99)" \
+        "  echo \"error: the timing cell's current was not read\"" "  quit 1" "end" \
+        "let i_timing = i_after - i_before" \
+        "echo \"i_timing = \$&i_timing\"" ".endc"] "\n"]
+}
+
+# ACTIVE stays low, so the decoder, replica and chain stay at rest and
+# the precharge stays on. The probe's sources take the lines to the
+# cells' read bias at 300 ps and word line 5 high at 800 ps, against the
+# word-line driver, and the timing cell's current is the rise of the
+# current that holds BLB, since the precharge draws the same before and
+# after at the same line voltage. Holding PRE_N high against its driver
+# instead took 7,300 iterations for 1.5 ns, against 500 (scratch runs of
+# the budget at typ).
+proc budget::probe_lines {} {
+    variable read_drop
+    return [join [list \
+        "vbias_bl  bias_bl  0 pwl(0 0 100p {vdd} 300p {vdd} 400p {vdd - $read_drop})" \
+        "vbias_blb bias_blb 0 pwl(0 0 100p {vdd} 300p {vdd} 400p {vdd - $read_drop})" \
+        "vprobe_bl  bias_bl  bl  0" \
+        "vprobe_blb bias_blb blb 0" \
+        "vprobe_wl  wl5 0 pwl(0 0 800p 0 900p {vdd})"] "\n"]
+}
+
+# Figures of the read deck: T_SE, C_BL and the cell currents
 proc budget::first_step_lines {} {
     variable cells
     variable test_amps
@@ -500,19 +550,17 @@ proc budget::first_step_lines {} {
         lappend lines "let x = vread$k#branch\[k0\]" "let y = vreadb$k#branch\[k1\]"
         lappend lines "echo \"cell $k \$&x \$&y\""
     }
-    foreach source {vddt vwlc vrb vrbb vact vhigh vcpre itest} {
-        lappend lines "alter @$source\[pwl\] = \[ 0 0 1n 0 \]"
-    }
     return $lines
 }
 
-proc budget::control {} {
+# The offset deck: one transient a bisection step for all 40 amplifiers
+proc budget::offset_control {} {
     variable amplifiers
     variable steps
     variable range
     variable ratio
     set lines {}
-    lappend lines ".control" "set num_threads=1" [saves]
+    lappend lines ".control" "set num_threads=1" [offset_saves]
     for {set i 0} {$i < $amplifiers} {incr i} {
         lappend lines "set low$i = -$range" "set high$i = $range"
         lappend lines "set seen_low$i = 0" "set seen_high$i = 0"
@@ -528,10 +576,8 @@ proc budget::control {} {
         lappend lines "alter @vk$i\[pwl\] = \[ 0 0 40p 0 60p \$&drop \]"
         lappend lines "alter @vkb$i\[pwl\] = \[ 0 0 40p 0 60p \$&dropb \]"
     }
-    lappend lines "if step eq 0" "  stop when v(decided) > [expr {$amplifiers + 0.5}]"
-    lappend lines "else" "  stop when v(decided) > [expr {$amplifiers - 0.5}]" "end"
+    lappend lines "stop when v(decided) > [expr {$amplifiers - 0.5}]"
     lappend lines "tran 20p 3n 0 50p" "delete all"
-    lappend lines "if step eq 0" {*}[first_step_lines] "end"
 
     # Decisions on the sign of SO - SOB at the last point
     lappend lines "let last = length(time) - 1"
@@ -558,8 +604,19 @@ proc budget::control {} {
     return [join $lines "\n"]
 }
 
-# Hand-written slice levels only where the cells file leaves them out
-proc budget::deck {header netlist root} {
+# ------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------
+
+# The budget runs three decks on the sample's seed. The read deck holds
+# the timing column of bench/bl_diff.sp, the C_BL column and the 256
+# cells, and the probe deck the same devices in the same order, so that
+# each draws the same mismatch; the probe reads the timing cell's own
+# current at the cells' bias. The offset deck holds the 40 amplifiers.
+# Apart, the offset steps no longer carry the cells and the timing
+# column, which took about half the devices of the one deck before.
+
+proc budget::includes {header netlist root} {
     set cells [read_text $netlist]
     set includes [list ".include $header" ".include $netlist" \
         ".include [file join $root netlist column.spice]" \
@@ -567,16 +624,58 @@ proc budget::deck {header netlist root} {
     if {![regexp -line {^\.subckt sense_slice } $cells]} {
         lappend includes ".include [file join $root netlist sense_slice.spice]"
     }
+    return $includes
+}
+
+proc budget::read_circuit {root} {
+    set bl_diff [read_text [file join $root bench bl_diff.sp]]
+    return [list ".options method=gear klu noopiter gminfactor=1000" \
+        "vdd  vdd  0 {vdd}" "vddt vddt 0 pwl(0 0 100p {vdd})" \
+        [timing_part $bl_diff] [timing_ic $bl_diff] [capacitance_lines] [cell_lines]]
+}
+
+proc budget::read_deck {header netlist root} {
+    return [join [list "* budget read" {*}[includes $header $netlist $root] \
+        {*}[read_circuit $root] [read_control] ".end"] "\n"]
+}
+
+proc budget::probe_deck {header netlist root} {
+    set circuit [read_circuit $root]
+    set timing [lindex $circuit 3]
+    foreach node {bl blb wl5} {
+        if {![regexp "\\s$node\\s" $timing]} {
+            error "the timing part has no node $node to hold"
+        }
+    }
+    set rest [string map {"vact act_src 0 pwl(0 0 1250p 0 1300p {vdd})" "vact act_src 0 0"} $timing]
+    if {$rest eq $timing} {
+        error "the timing part has no ACTIVE source to hold low"
+    }
+    lset circuit 3 $rest
+    return [join [list "* budget probe" {*}[includes $header $netlist $root] \
+        {*}$circuit [probe_lines] [probe_control] ".end"] "\n"]
+}
+
+# The amplifiers draw on the sample's seed plus 7919, so that they do not
+# repeat the mismatch that the read deck's first devices draw. The
+# header is copied in with its seed changed: a second .option seed after
+# it left the draws as they were (scratch runs of the budget at typ).
+proc budget::offset_deck {header netlist root} {
+    set cells [read_text $netlist]
     set amplifiers [amplifier_lines]
     if {![string match "*xamp_int1*" $cells]} {
         # the schematic slice names the amplifier's nodes one level down
         set amplifiers [string map {.xamp_ .xamp.} $amplifiers]
     }
-    set bl_diff [read_text [file join $root bench bl_diff.sp]]
-    return [join [list "* budget" {*}$includes \
-        ".options method=gear klu noopiter gminfactor=1000" \
-        "vdd  vdd  0 {vdd}" "vddt vddt 0 pwl(0 0 100p {vdd})" \
-        [timing_part $bl_diff] [timing_ic $bl_diff] [capacitance_lines] [cell_lines] $amplifiers [control] ".end"] "\n"]
+    set header_text [read_text $header]
+    if {[regexp -line {^\.option seed=(\d+)} $header_text -> value]} {
+        set header_text [regsub -line {^\.option seed=\d+.*$} $header_text \
+                             ".option seed=[expr {$value + 7919}]"]
+    }
+    set includes [lrange [includes $header $netlist $root] 1 end]
+    return [join [list "* budget offsets" [string trimright $header_text] {*}$includes \
+        ".options method=gear klu noopiter gminfactor=1000" "vdd vdd 0 {vdd}" \
+        $amplifiers [offset_control] ".end"] "\n"]
 }
 
 # ------------------------------------------------------------------
@@ -629,7 +728,7 @@ proc budget::parse {output} {
                 error "amplifier $index: the lines read $seen_low and $seen_high across its decision"
             }
             lappend offsets [expr {($seen_low + $seen_high) / 2.0}]
-        } elseif {[regexp {^(t_se|c_bl|dv_fire|undecided) = (\S+)$} $line -> name value]} {
+        } elseif {[regexp {^(t_se|c_bl|dv_fire|i_timing|undecided) = (\S+)$} $line -> name value]} {
             if {![string is double -strict $value]} {
                 error "unreadable $name: $value"
             }
@@ -642,7 +741,7 @@ proc budget::parse {output} {
     if {[llength $offsets] != $amplifiers} {
         error "[llength $offsets] of $amplifiers offsets in the output"
     }
-    foreach name {t_se c_bl dv_fire undecided} {
+    foreach name {t_se c_bl dv_fire i_timing undecided} {
         if {![dict exists $figures $name]} {
             error "no $name in the output"
         }
@@ -661,16 +760,16 @@ proc budget::cpu_seconds {} {
     return [process_cpu_seconds /proc [pid] [exec getconf CLK_TCK]]
 }
 
-proc budget::run {header netlist root folder} {
-    set deck [file join $folder budget.sp]
+# One deck run in the folder; its notes on stderr go to a file of their
+# own, since they can land inside a printed line
+proc budget::run_deck {folder name text} {
+    set deck [file join $folder $name.sp]
     set channel [open $deck w]
-    puts $channel [deck $header $netlist $root]
+    puts $channel $text
     close $channel
-    # Notes on stderr can land inside a printed line, so they go to a
-    # file of their own
-    set errors [file join $folder budget.err]
+    set errors [file join $folder $name.err]
     set failed [catch {exec stdbuf -oL ngspice -b $deck 2> $errors} output]
-    set channel [open [file join $folder budget.log] w]
+    set channel [open [file join $folder $name.log] w]
     puts $channel $output
     close $channel
     if {$failed} {
@@ -678,14 +777,22 @@ proc budget::run {header netlist root folder} {
         if {$said ne ""} {
             error $said
         }
-        error "ngspice failed on budget.sp: [lrange [split $output "\n"] end-4 end]"
+        error "ngspice failed on $name.sp: [lrange [split $output "\n"] end-4 end]"
     }
     # A bisection step whose transient fails leaves its decisions to
     # what the plot holds, and the run goes on, so ngspice's notes are
     # read for a failed analysis
     set failures [spice_analysis_failures [read_text $errors]]
     if {[llength $failures] > 0} {
-        error "ngspice on budget.sp: [lindex $failures 0]"
+        error "ngspice on $name.sp: [lindex $failures 0]"
+    }
+    return $output
+}
+
+proc budget::run {header netlist root folder} {
+    set output ""
+    foreach name {read probe offset} {
+        append output [run_deck $folder budget_$name [${name}_deck $header $netlist $root]] "\n"
     }
     return [parse $output]
 }
@@ -693,14 +800,14 @@ proc budget::run {header netlist root folder} {
 proc budget::report {figures} {
     set result [evaluate [dict get $figures read1] [dict get $figures read0] \
         [dict get $figures t_se] [dict get $figures c_bl] [dict get $figures dv_fire] \
-        [dict get $figures offsets]]
+        [dict get $figures i_timing] [dict get $figures offsets]]
     set lines {}
     lappend lines "p_fail = [p_fail_text [dict get $result log10_p_fail]]"
     lappend lines [format "log10_p_fail = %.4f" [dict get $result log10_p_fail]]
     foreach {name digits} {
         i_read1_ua 3 sigma_read1_ua 3 i_read0_ua 3 sigma_read0_ua 3
         dv_mean1_mv 2 dv_mean0_mv 2 dv_weakest_mv 2 spread1_pct 2 spread0_pct 2
-        vos_mean_mv 3 vos_sigma_mv 3 t_se_ps 1 c_bl_ff 2 dv_fire_mv 2 line_ratio 3
+        vos_mean_mv 3 vos_sigma_mv 3 t_se_ps 1 c_bl_ff 2 dv_fire_mv 2 i_timing_ua 3 line_ratio 3
     } {
         lappend lines [format "%s = %.${digits}f" $name [dict get $result $name]]
     }

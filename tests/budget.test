@@ -128,8 +128,8 @@ test polarity-mirror {swapping the polarities and the offset sign} -body {
 
 # The timing read is scaled by the read-1 mean, 8 mV per uA in both
 test weakest-both-orders {the weakest median picks the lower polarity} -body {
-    set first [budget::evaluate {3e-5 3.2e-5 2.8e-5} {2e-5 2.1e-5 1.9e-5} 4e-10 5e-14 0.24 {0.001 -0.001 0.003}]
-    set second [budget::evaluate {2e-5 2.1e-5 1.9e-5} {3e-5 3.2e-5 2.8e-5} 4e-10 5e-14 0.16 {0.001 -0.001 0.003}]
+    set first [budget::evaluate {3e-5 3.2e-5 2.8e-5} {2e-5 2.1e-5 1.9e-5} 4e-10 5e-14 0.24 3e-5 {0.001 -0.001 0.003}]
+    set second [budget::evaluate {2e-5 2.1e-5 1.9e-5} {3e-5 3.2e-5 2.8e-5} 4e-10 5e-14 0.16 2e-5 {0.001 -0.001 0.003}]
     list [format %.2f [dict get $first dv_weakest_mv]] [format %.2f [dict get $second dv_weakest_mv]]
 } -result {141.61 141.61}
 
@@ -194,6 +194,22 @@ test standin-dv-fire-factor-2 {a factor of 2 in the timing read} -body {
     list [dict get $twice dv_mean1_mv] [dict get $twice line_ratio] \
          [dict get $slow dv_mean1_mv] [dict get $slow line_ratio]
 } -result {336.00 1.400 168.00 0.350}
+
+# The timing cell at half the mean current doubles every differential:
+# its own draw is taken out of the figure
+test standin-timing-cell-factor-2 {a timing cell of half the mean current} -body {
+    set weak [report_figures [string map {"i_timing = 3e-05" "i_timing = 1.5e-05"} $standin]]
+    list [dict get $weak dv_mean1_mv] [dict get $weak dv_mean0_mv] [dict get $weak line_ratio] \
+         [dict get $weak i_timing_ua]
+} -result {336.00 336.00 1.400 15.000}
+
+test standin-no-timing-cell {a missing timing cell current fails} -body {
+    budget::parse [string map {"i_timing = 3e-05\n" ""} $standin]
+} -returnCodes error -result {no i_timing in the output}
+
+test standin-timing-cell-sign {a timing cell current that is not positive fails} -body {
+    budget::report [budget::parse [string map {"i_timing = 3e-05" "i_timing = -3e-05"} $standin]]
+} -returnCodes error -result {the timing cell's read current is -3e-05 A, not positive}
 
 test standin-no-dv-fire {a missing timing read fails} -body {
     budget::parse [string map {"dv_fire = 0.168\n" ""} $standin]
@@ -320,17 +336,52 @@ test timing-part-cut {a bl_diff text without its sources fails} -body {
     budget::timing_part [regsub -line {^vhigh .*$} $bl_diff ""]
 } -returnCodes error -result {bl_diff.sp lacks one of its sources vdd, vhigh and vact}
 
-test deck-instances {one deck: 256 cells, 40 slices, no reset} -body {
+proc deck_texts {} {
+    global root
     set netlist [file join [temporaryDirectory] budget_cells_[pid].spice]
     set channel [open $netlist w]
     puts $channel ".subckt sense_slice a b\n.ends"
     close $channel
-    set text [budget::deck header.spice $netlist $root]
-    file delete $netlist
-    list [regexp -all -line {^xcell\d+ .* bitcell$} $text] \
-         [regexp -all -line {^xamp\d+ .* sense_slice$} $text] \
-         [regexp -all -line {^reset} $text] [regexp -all -line {^alter @vk\d+\[pwl\]} $text] \
-         [regexp -all -line {^\.include .*sense_slice\.spice$} $text]
-} -result {256 40 0 40 0}
+    set header [file join [temporaryDirectory] budget_header_[pid].spice]
+    set channel [open $header w]
+    puts $channel ".option seed=12 \n.param vdd=1.2"
+    close $channel
+    set texts {}
+    foreach name {read probe offset} {
+        lappend texts [budget::${name}_deck $header $netlist $root]
+    }
+    file delete $netlist $header
+    return $texts
+}
+
+test deck-instances {the read deck holds the cells, the offset deck the 40 slices} -body {
+    lassign [deck_texts] read probe offset
+    list [regexp -all -line {^xcell\d+ .* bitcell$} $read] \
+         [regexp -all -line {^xamp\d+ .* sense_slice$} $read] \
+         [regexp -all -line {^xcell\d+ .* bitcell$} $offset] \
+         [regexp -all -line {^xamp\d+ .* sense_slice$} $offset] \
+         [regexp -all -line {^reset} "$read$offset"] [regexp -all -line {^alter @vk\d+\[pwl\]} $offset] \
+         [regexp -all -line {^\.include .*sense_slice\.spice$} "$read$offset"]
+} -result {256 0 0 40 0 40 0}
+
+# The probe must draw the read deck's mismatch device by device, so its
+# devices are the read deck's in the same order; only sources differ
+test deck-probe-same-devices {the probe deck's devices are the read deck's, in order} -body {
+    lassign [deck_texts] read probe offset
+    set devices {}
+    foreach text [list $read $probe] {
+        lappend devices [lsearch -all -inline -regexp [split $text \n] {^x}]
+    }
+    list [expr {[lindex $devices 0] eq [lindex $devices 1]}] [llength [lindex $devices 0]] \
+         [regexp -all -line {^vprobe_} $probe] [regexp -all -line {^vprobe_} $read] \
+         [regexp -line {^vact act_src 0 0$} $probe]
+} -result {1 313 3 0 1}
+
+test deck-offset-seed {the amplifiers draw on another seed than the cells} -body {
+    lassign [deck_texts] read probe offset
+    list [regexp -all -line {^\.option seed=7931$} $offset] [regexp -all -line {^\.option seed} $offset] \
+         [regexp -all -line {^\.param vdd=1.2$} $offset] [regexp -all -line {^\.include .*budget_header} $offset] \
+         [regexp -all -line {^\.option seed} $read]
+} -result {1 1 1 0 0}
 
 cleanupTests
