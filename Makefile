@@ -10,7 +10,7 @@ CORNER ?= typ
 TEMP   ?=
 JOBS   ?= 2
 
-LEAVES := bitcell predec wldrv wlkill wl_replica sae_chain precharge colmux wdriver \
+LEAVES := bitcell predec wldrv wlon_driver wl_replica sae_chain precharge colmux wdriver \
           sense_amp sense_amp_plain dout_latch
 
 PATTERNS := checkerboard inverse address

@@ -18,19 +18,16 @@
 .options method=gear reltol=1e-4 rshunt=1e12 noopiter klu
 
 * supply and stimulus
-* The source stands for the control's active, and the gates below are
-* those of the control netlist that lie between it and the decoder,
-* replica, precharge, mux and chain.
+* The source stands for the control's access flag. The NAND and inverter
+* make ACTIVE as the control's driver does, and the gates below are those
+* of the control netlist between ACTIVE and the precharge and mux.
 vdd  vdd 0 {vdd}
 vact act_src 0 pwl(0 0 100p 0 150p {vdd})
 vlow low    0 0
 vhigh high  0 {vdd}
 xact_gate  active_n act_src high vdd 0 sg13g2_nand2_1
 xact_drv   active   active_n vdd 0 sg13g2_inv_4
-
-* word-line enable, ended by SAE_RD on a read
-xwlen      wlen  active_n sae_rd vdd 0 sg13g2_nor2_2
-xbuf_rwlen rwlen active vdd 0 sg13g2_buf_2
+xwire_act  active   0 cparasitic C=3f
 
 * precharge held off until the replica word line falls
 xpre_gate pre_on active rwl vdd 0 sg13g2_nor2_2
@@ -56,8 +53,8 @@ xbuf_ra2 ra2 high vdd 0 sg13g2_buf_1
 xbuf_ra3 ra3 low  vdd 0 sg13g2_buf_1
 
 * row decoder
-xrowdec ra0 ra1 ra2 ra3 wlen sae rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
-+ wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
+xrowdec ra0 ra1 ra2 ra3 active rd sae_early_n write_tap_n wlon wl0 wl1 wl2 wl3 wl4
++ wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
 
 * selected column
 xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
@@ -112,8 +109,8 @@ xrow_pull rowq vdd 0    0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xrow_held vdd  wl5 vdd  0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=15
 
 * replica and sense timing
-xreplica rwlen rwl vdd 0 wl_replica
-xchain rwl sae_rd rd sae wdone vdd 0 sae_chain
+xreplica wlon rwl vdd 0 wl_replica
+xchain rwl active rd sae_early_n sae sae_rd write_tap_n wdone vdd 0 sae_chain
 
 * the control's done multiplexer on SAE_RD and WDONE
 xload_done done sae_rd wdone low vdd 0 sg13g2_mux2_1

@@ -43,15 +43,25 @@ xbuf_d3  D3    0    vddb 0 sg13g2_buf_1
 * Control, decoder, replica and chain
 * ------------------------------------------------------------------
 
+* The control of the first cut gives ACTIVE on its RWLEN, as in the macro
 xctrl CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 SAE_RD WDONE RWL
-+ RA0 RA1 RA2 RA3 WLEN RWLEN PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3
++ RA0 RA1 RA2 RA3 WLEN_OPEN ACTIVE PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3
 + WSEL0 WSEL1 WSEL2 WSEL3 WDATA0 WDATA1 WDATA2 WDATA3 RD vdd 0 ctrl
 
-xrowdec RA0 RA1 RA2 RA3 WLEN SAE RD wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
-+ wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
+xrowdec RA0 RA1 RA2 RA3 ACTIVE RD SAE_EARLY_N WRITE_TAP_N WLON wl0 wl1 wl2 wl3 wl4
++ wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
 
-xreplica RWLEN RWL vdd 0 wl_replica
-xchain RWL SAE_RD RD SAE WDONE vdd 0 sae_chain
+xreplica WLON RWL vdd 0 wl_replica
+xchain RWL ACTIVE RD SAE_EARLY_N SAE SAE_RD WRITE_TAP_N WDONE vdd 0 sae_chain
+
+* The write tap is still on a read, so a replica and chain held in write
+* mode on the same WLON give the write tap's delay from the same edge
+xreplica_write WLON rwl_write vdd 0 wl_replica
+xchain_write rwl_write ACTIVE 0 early_write sae_write sae_rd_write tap_write WDONE_WRITE
++ vdd 0 sae_chain
+xw_early_write early_write 0 cparasitic C=3f
+xw_tap_write   tap_write   0 cparasitic C=3f
+xw_wdone_write WDONE_WRITE 0 cparasitic C=5f
 
 * ------------------------------------------------------------------
 * Selected column, slice and output
@@ -106,6 +116,7 @@ xw_ra1    RA1     0 cparasitic C=2.5f
 xw_ra2    RA2     0 cparasitic C=2.5f
 xw_ra3    RA3     0 cparasitic C=2.5f
 xw_wdone  WDONE   0 cparasitic C=5f
+xw_active ACTIVE  0 cparasitic C=3f
 xw_rd     RD      0 cparasitic C=5f
 xw_so     so      0 cparasitic C=1f
 xw_sob    sob     0 cparasitic C=1f
@@ -138,7 +149,7 @@ xw_sob    sob     0 cparasitic C=1f
 
 .control
 set num_threads=1
-save CLK RWLEN WLEN wl5 RWL SAE_RD WDONE so sob q bl blb vdd
+save CLK ACTIVE WLON wl5 RWL rwl_write SAE_RD WDONE_WRITE so sob q bl blb vdd
 run
 
 * Every edge is taken after the clock edge at 5 ns. One that is not
@@ -151,19 +162,22 @@ let t_wl = -1
 let t_rwl = -1
 let t_fire = -1
 let t_wdone = -1
+let t_rwl_write = -1
 let t_q = -1
 meas tran t_clk   when v(CLK)=$&half rise=1 td=4.5n
-meas tran t_rwlen when v(RWLEN)=$&half rise=1 td=4.5n
-meas tran t_wlen  when v(WLEN)=$&half rise=1 td=4.5n
+meas tran t_rwlen when v(ACTIVE)=$&half rise=1 td=4.5n
+meas tran t_wlen  when v(WLON)=$&half rise=1 td=4.5n
 meas tran t_wl    when v(wl5)=$&half rise=1 td=4.5n
 meas tran t_rwl   when v(RWL)=$&half rise=1 td=4.5n
 meas tran t_fire  when v(SAE_RD)=$&half rise=1 td=4.5n
-meas tran t_wdone when v(WDONE)=$&half rise=1 td=4.5n
+meas tran t_wdone when v(WDONE_WRITE)=$&half rise=1 td=4.5n
+meas tran t_rwl_write when v(rwl_write)=$&half rise=1 td=4.5n
 meas tran t_q     when v(q)=$&half rise=1 td=4.5n
 let missing = (t_clk lt 0) + (t_rwlen lt 0) + (t_wlen lt 0) + (t_wl lt 0)
 let missing = missing + (t_rwl lt 0) + (t_fire lt 0) + (t_wdone lt 0) + (t_q lt 0)
+let missing = missing + (t_rwl_write lt 0)
 if missing gt 0
-  echo "error: $&missing of the eight edges of the read were not found"
+  echo "error: $&missing of the nine edges of the read were not found"
   quit 1
 end
 
@@ -183,12 +197,13 @@ if dv_fire eq -99
   quit 1
 end
 
+* The model keeps its names: RWLEN is now ACTIVE and WLEN is WLON
 let clk_rwlen_ns  = (t_rwlen - t_clk)*1e9
 let clk_wlen_ns   = (t_wlen - t_clk)*1e9
 let decode_ns     = (t_wl - t_wlen)*1e9
 let replica_ns    = (t_rwl - t_rwlen)*1e9
 let t_se_ns       = (t_fire - t_rwl)*1e9
-let write_tap_ns  = (t_wdone - t_rwl)*1e9
+let write_tap_ns  = (t_wdone - t_rwl_write)*1e9
 let resolve_ns    = (t_decide - t_fire)*1e9
 let output_ns     = (t_q - t_decide)*1e9
 let path_access_ns = (t_q - t_clk)*1e9

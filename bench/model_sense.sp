@@ -20,9 +20,18 @@
 vdd  vdd  0 {vdd}
 vrd  rd   0 {vdd}
 vfire fire_source 0 pwl(0 0 0.3n 0 0.35n {vdd})
-xbuf_fire rwlen fire_source vdd 0 sg13g2_buf_2
-xreplica rwlen rwl vdd 0 wl_replica
-xchain rwl sae_rd rd sae wdone vdd 0 sae_chain
+xbuf_fire active fire_source vdd 0 sg13g2_buf_2
+xwlon active rd sae_early_n write_tap_n wlon vdd 0 wlon_driver
+xreplica wlon rwl vdd 0 wl_replica
+xchain rwl active rd sae_early_n sae sae_rd write_tap_n wdone vdd 0 sae_chain
+
+* WLON's line: the inputs of the sixteen word-line drivers as gates, and
+* 51 um of Metal2. The chain's taps run 15 um to the WLON driver.
+xwlon_p  vdd wlon vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=16
+xwlon_n  0   wlon 0   0   sg13_lv_nmos w=0.4u l=0.13u ng=1 m=16
+xw_wlon  wlon        0 cparasitic C=10f
+xw_early sae_early_n 0 cparasitic C=3f
+xw_tap   write_tap_n 0 cparasitic C=3f
 
 * The differential is a step through 2 fF at the cell end of BLB, as in
 * the offset bench, and C_BL is found from a 50 uA pull on BL, about

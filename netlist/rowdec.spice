@@ -2,15 +2,15 @@
 * rowdec.spice  row decoder, two predecoders and sixteen drivers
 * ------------------------------------------------------------------
 
-.subckt rowdec RA0 RA1 RA2 RA3 WLEN SAE RD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
-+ WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+.subckt rowdec RA0 RA1 RA2 RA3 ACTIVE RD SAE_EARLY_N WRITE_TAP_N WLON WL0 WL1 WL2 WL3
++ WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 
 * predecoders
-xpre_low  RA0 RA1 WLEN low0  low1  low2  low3  VDD VSS predec
-xpre_high RA2 RA3 WLEN high0 high1 high2 high3 VDD VSS predec
+xpre_low  RA0 RA1 low0  low1  low2  low3  VDD VSS predec
+xpre_high RA2 RA3 high0 high1 high2 high3 VDD VSS predec
 
-* word-line end on a read
-xkill SAE RD WLON VDD VSS wlkill
+* word-line enable
+xwlon ACTIVE RD SAE_EARLY_N WRITE_TAP_N WLON VDD VSS wlon_driver
 
 * drivers, row r = 4 x high + low
 xwl0  low0 high0 WL0  VDD VSS WLON wldrv
@@ -30,15 +30,15 @@ xwl13 low1 high3 WL13 VDD VSS WLON wldrv
 xwl14 low2 high3 WL14 VDD VSS WLON wldrv
 xwl15 low3 high3 WL15 VDD VSS WLON wldrv
 
-* enable wire
-* About 15 um of Metal2 from the control to both predecoders, at 0.2 fF/um.
-xwire_wlen WLEN VSS cparasitic C=3f
-
-* kill line along the drivers, 51 um of Metal2 at 0.2 fF/um, and the
-* routes of SAE and RD from the chain, about 15 um each
-xwire_wlon WLON VSS cparasitic C=10f
-xwire_sae  SAE  VSS cparasitic C=3f
-xwire_rd   RD   VSS cparasitic C=3f
+* enable wires
+* ACTIVE comes about 15 um from the control, and SAE_EARLY_N, WRITE_TAP_N
+* and RD about 15 um from the chain, each at 0.2 fF/um. WLON runs 51 um of
+* Metal2 along the drivers, with the replica's driver at its far end.
+xwire_active  ACTIVE      VSS cparasitic C=3f
+xwire_early   SAE_EARLY_N VSS cparasitic C=3f
+xwire_tap     WRITE_TAP_N VSS cparasitic C=3f
+xwire_rd      RD          VSS cparasitic C=3f
+xwire_wlon    WLON        VSS cparasitic C=10f
 
 * predecoded lines
 * Each runs the height of the decoder, 16 rows at 3.2 um (51 um of Metal2),

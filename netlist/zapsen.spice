@@ -8,16 +8,18 @@
 * Control
 * ------------------------------------------------------------------
 
+* The control of the first cut stands in until its own ACTIVE exists. Its
+* RWLEN is taken as ACTIVE and its WLEN is left open.
 xctrl CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 SAE_RD WDONE RWL
-+ RA0 RA1 RA2 RA3 WLEN RWLEN PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3
++ RA0 RA1 RA2 RA3 WLEN_OPEN ACTIVE PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3
 + WSEL0 WSEL1 WSEL2 WSEL3 WDATA0 WDATA1 WDATA2 WDATA3 RD VDD VSS ctrl
 
 * ------------------------------------------------------------------
 * Row decoder and array
 * ------------------------------------------------------------------
 
-xrowdec RA0 RA1 RA2 RA3 WLEN SAE RD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
-+ WL12 WL13 WL14 WL15 VDD VSS rowdec
+xrowdec RA0 RA1 RA2 RA3 ACTIVE RD SAE_EARLY_N WRITE_TAP_N WLON WL0 WL1 WL2 WL3 WL4 WL5
++ WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS rowdec
 
 xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
 + BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15
@@ -27,8 +29,8 @@ xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
 * Replica word line and sense-enable chain
 * ------------------------------------------------------------------
 
-xreplica RWLEN RWL VDD VSS wl_replica
-xchain RWL SAE_RD RD SAE WDONE VDD VSS sae_chain
+xreplica WLON RWL VDD VSS wl_replica
+xchain RWL ACTIVE RD SAE_EARLY_N SAE SAE_RD WRITE_TAP_N WDONE VDD VSS sae_chain
 
 * ------------------------------------------------------------------
 * Sense slices, write drivers and output latches
@@ -72,11 +74,13 @@ xw_wsel3   WSEL3   VSS cparasitic C=3f
 xw_sae_rd  SAE_RD  VSS cparasitic C=3f
 
 * Row address from the control, about 15 um each at 0.15 fF/um. The
-* 15 um of WLEN and RWLEN are inside rowdec and wl_replica.
+* wires of ACTIVE, RD and the chain's taps to the WLON driver are inside
+* rowdec, and ACTIVE's 15 um to the chain's hold is here.
 xw_ra0  RA0  VSS cparasitic C=2.5f
 xw_ra1  RA1  VSS cparasitic C=2.5f
 xw_ra2  RA2  VSS cparasitic C=2.5f
 xw_ra3  RA3  VSS cparasitic C=2.5f
+xw_active ACTIVE VSS cparasitic C=3f
 
 * SAE_RD and WDONE return 25 um to the control at 0.2 fF/um, and RD
 * comes the same way to the chain

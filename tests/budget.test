@@ -264,7 +264,7 @@ set bl_diff [budget::read_text [file join $root bench bl_diff.sp]]
 
 test timing-part {bl_diff's circuit on VDDT, its word line from 1.25 ns} -body {
     set text [budget::timing_part $bl_diff]
-    list [regexp -line {^vdd\s} $text] [regexp -line {^xchain rwl sae_rd rd sae wdone vddt 0 sae_chain$} $text] \
+    list [regexp -line {^vdd\s} $text] [regexp -line {^xchain rwl active rd sae_early_n sae sae_rd write_tap_n wdone vddt 0 sae_chain$} $text] \
          [regexp {vact act_src 0 pwl\(0 0 1250p 0 1300p \{vdd\}\)} $text] [regexp {\.nodeset|\.ic } $text]
 } -result {0 1 1 0}
 
