@@ -28,7 +28,7 @@ xchain rwl active rd sae_early_n sae sae_rd write_tap_n wdone vdd 0 sae_chain
 * WLON's line: the inputs of the sixteen word-line drivers as gates, and
 * 51 um of Metal2. The chain's taps run 15 um to the WLON driver.
 xwlon_p  vdd wlon vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=16
-xwlon_n  0   wlon 0   0   sg13_lv_nmos w=0.4u l=0.13u ng=1 m=16
+xwlon_n  0   wlon 0   0   sg13_lv_nmos w=0.6u l=0.13u ng=1 m=16
 xw_wlon  wlon        0 cparasitic C=10f
 xw_early sae_early_n 0 cparasitic C=3f
 xw_tap   write_tap_n 0 cparasitic C=3f

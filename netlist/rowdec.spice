@@ -31,9 +31,10 @@ xwl14 low2 high3 WL14 VDD VSS WLON wldrv
 xwl15 low3 high3 WL15 VDD VSS WLON wldrv
 
 * enable wires
-* ACTIVE comes about 15 um from the control, and SAE_EARLY_N, WRITE_TAP_N
-* and RD about 15 um from the chain, each at 0.2 fF/um. WLON runs 51 um of
-* Metal2 along the drivers, with the replica's driver at its far end.
+* ACTIVE and RD come about 15 um from the control, and SAE_EARLY_N and
+* WRITE_TAP_N about 15 um from the chain, each at 0.2 fF/um. WLON runs
+* 51 um of Metal2 along the drivers, with the replica's driver at its far
+* end.
 xwire_active  ACTIVE      VSS cparasitic C=3f
 xwire_early   SAE_EARLY_N VSS cparasitic C=3f
 xwire_tap     WRITE_TAP_N VSS cparasitic C=3f
