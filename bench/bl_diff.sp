@@ -144,9 +144,9 @@ xwire_rd    rd     0 cparasitic C=5f
 .ic v(xcol.xcell14.q)={(1-stored)*vdd}  v(xcol.xcell14.qb)={stored*vdd}
 .ic v(xcol.xcell15.q)={(1-stored)*vdd}  v(xcol.xcell15.qb)={stored*vdd}
 
-* SAE_RD crossed half VDD at 1.29 ns and the word line fell below a
-* tenth of VDD at 1.51 ns at the latest, of all corners and samples, in
-* the CI run of cb71325
+* SAE_RD crossed half VDD at 1.15 ns and the word line fell below a
+* tenth of VDD at 1.31 ns at the latest, at slow, in scratch runs of
+* fa3f99e with 64 samples at each corner
 .tran 10p 2n 0 50p
 
 .control

@@ -13,8 +13,8 @@ wire, so it follows the cell current.
 First stage 1.1 down into 6 drains,
 3 fF, the SAE driver, the WDONE gate
 and the WLON driver's read end sets T_SE
-at sf with the extracted slice's wire
-loads. Pull-up 1.2 in series with the
+for a weakest 123 mV of 64 at sf with the
+extracted slice's wire loads. Pull-up 1.2 in series with the
 hold PMOS 1.2 on ACTIVE, so that SAE
 stays high once fired until ACTIVE
 falls, whatever RWL does} 80 -760 0 0 0.2 0.2 {}
@@ -211,3 +211,4 @@ C {lab_pin.sym} 3820 -590 0 1 {name=l3001 lab=VDD}
 C {lab_pin.sym} 3780 -560 0 0 {name=l3002 lab=write}
 C {lab_pin.sym} 3820 -530 0 1 {name=l3003 lab=tap_mid}
 C {lab_pin.sym} 3820 -560 0 1 {name=l3004 lab=VDD}
+T {write level from RD 0.4/0.3} 3380 -700 0 0 0.2 0.2 {}
