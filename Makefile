@@ -11,7 +11,8 @@ TEMP   ?=
 JOBS   ?= 2
 
 LEAVES := bitcell predec wldrv wlkill wl_replica sae_chain precharge colmux wdriver \
-          sense_amp sense_amp_plain dout_latch
+          sense_amp sense_amp_plain dout_latch addr_latch latch_open active_driver \
+          precharge_driver select_driver read_driver
 
 PATTERNS := checkerboard inverse address
 PATTERN_JOBS ?= 3

@@ -4,13 +4,14 @@
 * ------------------------------------------------------------------
 
 * scripts/model.tcl runs this deck and prints the stage delays that the
-* real-number model sums. The control is the synthesised netlist; the
+* real-number model sums. The control is the macro's own level; the
 * decoder, replica, chain, selected column and drawn slice are as in the
 * macro. The other three slices load PRE_N, RSEL_N and SAE_RD as gates.
 
 .include $ROOT/netlist/column.spice
 .include $ROOT/netlist/rowdec.spice
 .include $ROOT/build/ctrl/ctrl.spice
+.include $ROOT/netlist/control.spice
 
 .options method=gear reltol=1e-4 rshunt=1e12 klu
 
@@ -43,14 +44,16 @@ xbuf_d3  D3    0    vddb 0 sg13g2_buf_1
 * Control, decoder, replica and chain
 * ------------------------------------------------------------------
 
-xctrl CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 SAE_RD WDONE RWL
-+ RA0 RA1 RA2 RA3 WLEN RWLEN PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3
-+ WSEL0 WSEL1 WSEL2 WSEL3 WDATA0 WDATA1 WDATA2 WDATA3 RD vdd 0 ctrl
+xcontrol CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 SAE SAE_RD WDONE RWL
++ RA0 RA1 RA2 RA3 ACTIVE RD PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3
++ WSEL0 WSEL1 WSEL2 WSEL3 WDATA0 WDATA1 WDATA2 WDATA3 vdd 0 control
 
-xrowdec RA0 RA1 RA2 RA3 WLEN SAE RD wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
+* ACTIVE on the present decoder's and replica's enables, as in the macro,
+* so the model's clock-to-WLEN and clock-to-RWLEN are both taken at ACTIVE
+xrowdec RA0 RA1 RA2 RA3 ACTIVE SAE RD wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
 + wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
 
-xreplica RWLEN RWL vdd 0 wl_replica
+xreplica ACTIVE RWL vdd 0 wl_replica
 xchain RWL SAE_RD RD SAE WDONE vdd 0 sae_chain
 
 * ------------------------------------------------------------------
@@ -106,6 +109,7 @@ xw_ra1    RA1     0 cparasitic C=2.5f
 xw_ra2    RA2     0 cparasitic C=2.5f
 xw_ra3    RA3     0 cparasitic C=2.5f
 xw_wdone  WDONE   0 cparasitic C=5f
+xw_sae    SAE     0 cparasitic C=5f
 xw_rd     RD      0 cparasitic C=5f
 xw_so     so      0 cparasitic C=1f
 xw_sob    sob     0 cparasitic C=1f
@@ -138,7 +142,7 @@ xw_sob    sob     0 cparasitic C=1f
 
 .control
 set num_threads=1
-save CLK RWLEN WLEN wl5 RWL SAE_RD WDONE so sob q bl blb vdd
+save CLK ACTIVE wl5 RWL SAE_RD WDONE so sob q bl blb vdd
 run
 
 * Every edge is taken after the clock edge at 5 ns. One that is not
@@ -153,8 +157,8 @@ let t_fire = -1
 let t_wdone = -1
 let t_q = -1
 meas tran t_clk   when v(CLK)=$&half rise=1 td=4.5n
-meas tran t_rwlen when v(RWLEN)=$&half rise=1 td=4.5n
-meas tran t_wlen  when v(WLEN)=$&half rise=1 td=4.5n
+meas tran t_rwlen when v(ACTIVE)=$&half rise=1 td=4.5n
+meas tran t_wlen  when v(ACTIVE)=$&half rise=1 td=4.5n
 meas tran t_wl    when v(wl5)=$&half rise=1 td=4.5n
 meas tran t_rwl   when v(RWL)=$&half rise=1 td=4.5n
 meas tran t_fire  when v(SAE_RD)=$&half rise=1 td=4.5n

@@ -12,6 +12,7 @@
 .include $ROOT/netlist/array.spice
 .include $ROOT/netlist/rowdec.spice
 .include $ROOT/build/ctrl/ctrl.spice
+.include $ROOT/netlist/control.spice
 .include $ROOT/netlist/zapsen.spice
 
 .options method=gear klu

@@ -9,6 +9,7 @@
 * sense_slice is a cell of the configuration: signoff puts the extraction
 * of its drawn layout in the cells file
 .include $ROOT/build/ctrl/ctrl.spice
+.include $ROOT/netlist/control.spice
 .include $ROOT/netlist/zapsen.spice
 
 * Both supplies rise from 0 V, so the operating point is all zeros and

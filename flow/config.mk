@@ -28,8 +28,8 @@ export NUM_CORES        = 1
 
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep.tcl
 
-# Timing-driven placement starts by removing every buffer, which would take
-# out RWLEN's driver, one of the kept cells left free
+# Timing-driven placement starts by removing every buffer, the kept write
+# data drivers among them
 export GPL_TIMING_DRIVEN = 0
 
 # The ports meet the decoder, precharge and mux over short wires, not pads

@@ -2,9 +2,9 @@
 # keep.tcl  protect the hand-placed kit cells
 # ------------------------------------------------------------------
 
-# The flow removes buffers and resizes gates. The delay cell, the clock gate
-# and the drivers that ctrl.sv places by hand are sized for the transistor
-# benches, so they are marked dont-touch here.
+# The flow removes buffers and resizes gates. The clock gate and the
+# drivers that ctrl.sv places by hand are sized for the transistor benches,
+# so they are marked dont-touch here.
 source [file join [file dirname [info script]] kept.tcl]
 
 set block [ord::get_db_block]
@@ -22,22 +22,12 @@ if {[llength $missing] > 0} {
     error "kept cells missing after synthesis: $missing"
 }
 
-# The gates on active_delayed stay free. Its 11 loads exceed the Liberty
-# fanout limit of 8, and the resizer stops with an error when it cannot
-# move a dont-touch load behind a new buffer.
-set loads {}
-foreach iterm [[$block findNet active_delayed] getITerms] {
-    if {[$iterm isInputSignal]} {
-        lappend loads [[$iterm getInst] getName]
-    }
-}
-
-# The clock gate stays free as well, since the tree builder connects it. The
+# The clock gate stays free, since the tree builder connects it. The
 # kit has it in one size only.
 set names [lmap pair $kept {lindex $pair 0}]
 set count 0
 foreach inst [$block getInsts] {
-    if {[string map {\\ ""} [$inst getName]] ni $names || [$inst getName] in $loads} {
+    if {[string map {\\ ""} [$inst getName]] ni $names} {
         continue
     }
     if {[[$inst getMaster] findMTerm CLK] eq "NULL"} {

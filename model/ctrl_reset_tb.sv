@@ -6,7 +6,7 @@
 
 module ctrl_reset_tb;
 
-    localparam int WIDTH = 20;
+    localparam int WIDTH = 14;
 
     logic CLK = 1'b0;
     logic RST_N;
@@ -20,17 +20,18 @@ module ctrl_reset_tb;
     logic [WIDTH-1:0] outputs [2];
 
     for (genvar level = 0; level < 2; level++) begin : controls
-        logic [3:0] RA, RSEL_N, WSEL, WDATA;
-        logic       WLEN, RWLEN, PRE_N, RD;
+        logic [3:0] READ_COLUMN, WSEL, WDATA;
+        logic       ACCESS, WRITE;
 
+        // The flag returns as ACTIVE, as through its driver in the macro
         ctrl control (
             .CLK, .RST_N,
-            .CE(1'(level)), .WE(1'(level)), .A({6{1'(level)}}), .D({4{1'(level)}}),
-            .SAE_RD(1'(level)), .WDONE(1'(level)), .RWL(1'(level)),
-            .RA, .WLEN, .RWLEN, .PRE_N, .RSEL_N, .WSEL, .WDATA, .RD
+            .CE(1'(level)), .WE(1'(level)), .COLUMN({2{1'(level)}}), .D({4{1'(level)}}),
+            .SAE_RD(1'(level)), .WDONE(1'(level)), .ACTIVE(ACCESS),
+            .ACCESS, .WRITE, .READ_COLUMN, .WSEL, .WDATA
         );
 
-        assign outputs[level] = {RA, WLEN, RWLEN, PRE_N, RSEL_N, WSEL, WDATA, RD};
+        assign outputs[level] = {ACCESS, WRITE, READ_COLUMN, WSEL, WDATA};
     end
 
     // ------------------------------------------------------------------

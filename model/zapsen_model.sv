@@ -9,7 +9,7 @@
 module zapsen_model #(
     parameter real VDD_V          = 1.2,
 
-    // control, clock pin to its outputs at half supply
+    // control, clock pin to ACTIVE at the decoder and at the replica
     parameter real T_CLK_WLEN     = 0.567,
     parameter real T_CLK_RWLEN    = 0.597,
 
@@ -47,29 +47,41 @@ module zapsen_model #(
     // Control
     // ------------------------------------------------------------------
 
-    logic [3:0] ra, rsel_n, wsel, wdata;
-    logic       wlen, rwlen, pre_n, rd;
-    logic       sae_rd, wdone, rwl;
+    logic [5:0] address;
+    logic [3:0] ra, read_column, rsel_n, wsel, wdata;
+    logic       access, write, active, rd;
+    logic       sae, sae_rd, wdone;
+
+    // The address latches open only while CLK is low and no access runs
+    always_latch
+        if (!CLK && !active && !sae) address = A;
+
+    assign ra = address[5:2];
 
     ctrl control (
-        .CLK, .CE, .WE, .RST_N, .A, .D,
-        .SAE_RD(sae_rd), .WDONE(wdone), .RWL(rwl),
-        .RA(ra), .WLEN(wlen), .RWLEN(rwlen), .PRE_N(pre_n),
-        .RSEL_N(rsel_n), .WSEL(wsel), .WDATA(wdata), .RD(rd)
+        .CLK, .CE, .WE, .RST_N, .COLUMN(address[1:0]), .D,
+        .SAE_RD(sae_rd), .WDONE(wdone), .ACTIVE(active),
+        .ACCESS(access), .WRITE(write), .READ_COLUMN(read_column),
+        .WSEL(wsel), .WDATA(wdata)
     );
 
     // The kit cells switch in zero time in this simulation, so the
-    // control's clock-to-output delays are put on its two enables.
-    // Transport delays keep both edges.
+    // control's clock-to-output delays are put on the flag's driver, once
+    // as the decoder's enable and once as the replica's. Transport delays
+    // keep both edges.
     logic wlen_out, rwlen_out;
-    always @(wlen)  wlen_out  <= #(T_CLK_WLEN)  wlen;
-    always @(rwlen) rwlen_out <= #(T_CLK_RWLEN) rwlen;
+    always @(access) active    <= #(T_CLK_WLEN)  access;
+    always @(access) rwlen_out <= #(T_CLK_RWLEN) access;
+    assign wlen_out = active;
+
+    assign rd     = ~write;
+    assign rsel_n = ~({4{active}} & read_column);
 
     // ------------------------------------------------------------------
     // Replica word line and chain
     // ------------------------------------------------------------------
 
-    logic sae, write_done;
+    logic rwl, write_done;
     always @(rwlen_out) rwl <= #(T_REPLICA) rwlen_out;
     always @(rwl) sae <= #(T_SE) rwl;
     always @(rwl) write_done <= #(T_WRITE_TAP) rwl;

@@ -8,15 +8,18 @@
 * Control
 * ------------------------------------------------------------------
 
-xctrl CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 SAE_RD WDONE RWL
-+ RA0 RA1 RA2 RA3 WLEN RWLEN PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3
-+ WSEL0 WSEL1 WSEL2 WSEL3 WDATA0 WDATA1 WDATA2 WDATA3 RD VDD VSS ctrl
+xcontrol CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 SAE SAE_RD WDONE RWL
++ RA0 RA1 RA2 RA3 ACTIVE RD PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3
++ WSEL0 WSEL1 WSEL2 WSEL3 WDATA0 WDATA1 WDATA2 WDATA3 VDD VSS control
 
 * ------------------------------------------------------------------
 * Row decoder and array
 * ------------------------------------------------------------------
 
-xrowdec RA0 RA1 RA2 RA3 WLEN SAE RD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
+* The present decoder and replica take ACTIVE on their old enables, WLEN
+* of both predecoders and the replica's RWLEN, until the decoder with WLON
+* as its one enable replaces them.
+xrowdec RA0 RA1 RA2 RA3 ACTIVE SAE RD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 VDD VSS rowdec
 
 xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
@@ -27,7 +30,7 @@ xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
 * Replica word line and sense-enable chain
 * ------------------------------------------------------------------
 
-xreplica RWLEN RWL VDD VSS wl_replica
+xreplica ACTIVE RWL VDD VSS wl_replica
 xchain RWL SAE_RD RD SAE WDONE VDD VSS sae_chain
 
 * ------------------------------------------------------------------
@@ -72,15 +75,17 @@ xw_wsel3   WSEL3   VSS cparasitic C=3f
 xw_sae_rd  SAE_RD  VSS cparasitic C=3f
 
 * Row address from the control, about 15 um each at 0.15 fF/um. The
-* 15 um of WLEN and RWLEN are inside rowdec and wl_replica.
+* 15 um of ACTIVE to the decoder and to the replica are inside rowdec and
+* wl_replica.
 xw_ra0  RA0  VSS cparasitic C=2.5f
 xw_ra1  RA1  VSS cparasitic C=2.5f
 xw_ra2  RA2  VSS cparasitic C=2.5f
 xw_ra3  RA3  VSS cparasitic C=2.5f
 
-* SAE_RD and WDONE return 25 um to the control at 0.2 fF/um, and RD
+* SAE_RD, SAE and WDONE return 25 um to the control at 0.2 fF/um, and RD
 * comes the same way to the chain
 xw_sae_rd_ret SAE_RD VSS cparasitic C=5f
+xw_sae_ret    SAE    VSS cparasitic C=5f
 xw_wdone      WDONE  VSS cparasitic C=5f
 xw_rd         RD     VSS cparasitic C=5f
 

@@ -50,7 +50,7 @@ test counts-error {an error line fails} -body {
 # Icarus runs
 # ------------------------------------------------------------------
 
-# RD of both stand-in controls is undriven at each of the 13 checks
+# WRITE of both stand-in controls is undriven at each of the 13 checks
 test reset-known {the reset test counts an undriven output} -setup {
     set folder [makeDirectory reset_stub]
 } -body {
@@ -60,7 +60,7 @@ test reset-known {the reset test counts an undriven output} -setup {
     list [dict get $figures unknown_outputs] [dict get $figures checks]
 } -cleanup {
     removeDirectory reset_stub
-} -result {26 520}
+} -result {26 364}
 
 test reset-real {the control itself leaves no output unknown} -setup {
     set folder [makeDirectory reset_real]
