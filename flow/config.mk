@@ -18,7 +18,10 @@ export CTRL_SDC = $(FLOW_DIR)/constraint.sdc
 # Same front end as the benches' netlist (scripts/synth_ctrl.tcl)
 export SYNTH_HDL_FRONTEND = slang
 
-export CORE_UTILIZATION = 30
+# The platform's TopMetal1 straps need a core about 54 um wide (13.6 um of
+# offset and 40 um of straps), which the control's 530 um2 of cells fill
+# at 15%
+export CORE_UTILIZATION = 15
 export PLACE_DENSITY    = 0.60
 export NUM_CORES        = 1
 

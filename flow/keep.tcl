@@ -22,12 +22,28 @@ if {[llength $missing] > 0} {
     error "kept cells missing after synthesis: $missing"
 }
 
-# The clock gate stays free, since the tree builder connects it. The
-# kit has it in one size only.
+# The loads of a net with more than the Liberty fanout limit of 8 stay
+# free (WRITE has 11), since the resizer stops with an error when it
+# cannot move a dont-touch load behind a new buffer.
+set loads {}
+foreach net [$block getNets] {
+    set inputs {}
+    foreach iterm [$net getITerms] {
+        if {[$iterm isInputSignal]} {
+            lappend inputs [[$iterm getInst] getName]
+        }
+    }
+    if {[llength $inputs] > 8} {
+        lappend loads {*}$inputs
+    }
+}
+
+# The clock gate stays free as well, since the tree builder connects it.
+# The kit has it in one size only.
 set names [lmap pair $kept {lindex $pair 0}]
 set count 0
 foreach inst [$block getInsts] {
-    if {[string map {\\ ""} [$inst getName]] ni $names} {
+    if {[string map {\\ ""} [$inst getName]] ni $names || [$inst getName] in $loads} {
         continue
     }
     if {[[$inst getMaster] findMTerm CLK] eq "NULL"} {

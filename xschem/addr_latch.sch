@@ -13,9 +13,10 @@ while CLK is low and no
 access runs} 60 -420 0 0 0.2 0.2 {}
 T {storage inverter, minimum
 load on the pass gate} 360 -420 0 0 0.2 0.2 {}
-T {keeper 0.3/0.5 long, so the
-pass gate overrides it; it
-holds x while closed} 660 -420 0 0 0.2 0.2 {}
+T {keeper 0.3, cut while open. A
+plain weak keeper of 0.3/0.5
+held x at 0.37 V against the pass
+gate at slow} 660 -440 0 0 0.2 0.2 {}
 T {output 1.2/0.6 into one
 predecoder address input
 (about 11 fF) and 15 um
@@ -47,23 +48,33 @@ C {lab_pin.sym} 420 -130 0 1 {name=l13 lab=xb}
 C {lab_pin.sym} 380 -100 0 0 {name=l14 lab=x}
 C {lab_pin.sym} 420 -70 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 420 -100 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -260 0 0 {name=MPK l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -290 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 680 -260 0 0 {name=l18 lab=xb}
-C {lab_pin.sym} 720 -230 0 1 {name=l19 lab=x}
-C {lab_pin.sym} 720 -260 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=MNK l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -130 0 1 {name=l21 lab=x}
-C {lab_pin.sym} 680 -100 0 0 {name=l22 lab=xb}
-C {lab_pin.sym} 720 -70 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 720 -100 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MPK l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -330 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 680 -300 0 0 {name=l18 lab=xb}
+C {lab_pin.sym} 720 -270 0 1 {name=l19 lab=keep_p}
+C {lab_pin.sym} 720 -300 0 1 {name=l20 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -180 0 0 {name=MPC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -210 0 1 {name=l21 lab=keep_p}
+C {lab_pin.sym} 680 -180 0 0 {name=l22 lab=OPEN}
+C {lab_pin.sym} 720 -150 0 1 {name=l23 lab=x}
+C {lab_pin.sym} 720 -180 0 1 {name=l24 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -60 0 0 {name=MNC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -90 0 1 {name=l25 lab=x}
+C {lab_pin.sym} 680 -60 0 0 {name=l26 lab=OPEN_N}
+C {lab_pin.sym} 720 -30 0 1 {name=l27 lab=keep_n}
+C {lab_pin.sym} 720 -60 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=MNK l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 30 0 1 {name=l29 lab=keep_n}
+C {lab_pin.sym} 680 60 0 0 {name=l30 lab=xb}
+C {lab_pin.sym} 720 90 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 720 60 0 1 {name=l32 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -260 0 0 {name=MPO l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -290 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 980 -260 0 0 {name=l26 lab=xb}
-C {lab_pin.sym} 1020 -230 0 1 {name=l27 lab=Q}
-C {lab_pin.sym} 1020 -260 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 1020 -290 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 980 -260 0 0 {name=l34 lab=xb}
+C {lab_pin.sym} 1020 -230 0 1 {name=l35 lab=Q}
+C {lab_pin.sym} 1020 -260 0 1 {name=l36 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MNO l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -130 0 1 {name=l29 lab=Q}
-C {lab_pin.sym} 980 -100 0 0 {name=l30 lab=xb}
-C {lab_pin.sym} 1020 -70 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 1020 -100 0 1 {name=l32 lab=VSS}
+C {lab_pin.sym} 1020 -130 0 1 {name=l37 lab=Q}
+C {lab_pin.sym} 980 -100 0 0 {name=l38 lab=xb}
+C {lab_pin.sym} 1020 -70 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 1020 -100 0 1 {name=l40 lab=VSS}

@@ -13,12 +13,14 @@ the low phase, so it may be slow.
 CLK sits next to OPEN} 200 -420 0 0 0.2 0.2 {}
 T {CLK pull-down 0.8 closes the
 latches at the rising edge
-(six pass NMOS and the
-inverter, about 6 fF)} 380 120 0 0 0.2 0.2 {}
+(six pass NMOS, six keeper
+PMOS and the inverter,
+about 8 fF)} 380 120 0 0 0.2 0.2 {}
 T {ACTIVE and SAE 0.4,
 only hold OPEN low} 620 120 0 0 0.2 0.2 {}
 T {inverter 1.0/0.5 into six
-pass PMOS, about 5 fF} 1060 -420 0 0 0.2 0.2 {}
+pass PMOS and six keeper
+NMOS, about 7 fF} 1060 -420 0 0 0.2 0.2 {}
 C {ipin.sym} 40 -480 0 0 {name=p1 lab=CLK}
 C {ipin.sym} 40 -450 0 0 {name=p2 lab=ACTIVE}
 C {ipin.sym} 40 -420 0 0 {name=p3 lab=SAE}
