@@ -4,13 +4,14 @@
 * ------------------------------------------------------------------
 
 * scripts/model.tcl runs this deck and prints the stage delays that the
-* real-number model sums. The control is the synthesised netlist; the
+* real-number model sums. The control is the macro's own level; the
 * decoder, replica, chain, selected column and drawn slice are as in the
 * macro. The other three slices load PRE_N, RSEL_N and SAE_RD as gates.
 
 .include $ROOT/netlist/column.spice
 .include $ROOT/netlist/rowdec.spice
 .include $ROOT/build/ctrl/ctrl.spice
+.include $ROOT/netlist/control.spice
 
 .options method=gear reltol=1e-4 rshunt=1e12 klu
 
@@ -43,10 +44,9 @@ xbuf_d3  D3    0    vddb 0 sg13g2_buf_1
 * Control, decoder, replica and chain
 * ------------------------------------------------------------------
 
-* The control of the first cut gives ACTIVE on its RWLEN, as in the macro
-xctrl CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 SAE_RD WDONE RWL
-+ RA0 RA1 RA2 RA3 WLEN_OPEN ACTIVE PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3
-+ WSEL0 WSEL1 WSEL2 WSEL3 WDATA0 WDATA1 WDATA2 WDATA3 RD vdd 0 ctrl
+xcontrol CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 SAE SAE_RD WDONE RWL
++ RA0 RA1 RA2 RA3 ACTIVE RD PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3
++ WSEL0 WSEL1 WSEL2 WSEL3 WDATA0 WDATA1 WDATA2 WDATA3 vdd 0 control
 
 xrowdec RA0 RA1 RA2 RA3 ACTIVE RD SAE_EARLY_N WRITE_TAP_N WLON wl0 wl1 wl2 wl3 wl4
 + wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
@@ -117,6 +117,7 @@ xw_ra2    RA2     0 cparasitic C=2.5f
 xw_ra3    RA3     0 cparasitic C=2.5f
 xw_wdone  WDONE   0 cparasitic C=5f
 xw_active ACTIVE  0 cparasitic C=3f
+xw_sae    SAE     0 cparasitic C=5f
 xw_rd     RD      0 cparasitic C=5f
 xw_so     so      0 cparasitic C=1f
 xw_sob    sob     0 cparasitic C=1f

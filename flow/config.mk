@@ -18,7 +18,10 @@ export CTRL_SDC = $(FLOW_DIR)/constraint.sdc
 # Same front end as the benches' netlist (scripts/synth_ctrl.tcl)
 export SYNTH_HDL_FRONTEND = slang
 
-export CORE_UTILIZATION = 30
+# The platform's TopMetal1 straps need a core about 54 um wide (13.6 um of
+# offset and 40 um of straps), which the control's 530 um2 of cells fill
+# at 15%
+export CORE_UTILIZATION = 15
 export PLACE_DENSITY    = 0.60
 export NUM_CORES        = 1
 
@@ -28,8 +31,8 @@ export NUM_CORES        = 1
 
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep.tcl
 
-# Timing-driven placement starts by removing every buffer, which would take
-# out RWLEN's driver, one of the kept cells left free
+# Timing-driven placement starts by removing every buffer, the kept write
+# data drivers among them
 export GPL_TIMING_DRIVEN = 0
 
 # The ports meet the decoder, precharge and mux over short wires, not pads

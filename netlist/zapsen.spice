@@ -8,11 +8,9 @@
 * Control
 * ------------------------------------------------------------------
 
-* The control of the first cut stands in until its own ACTIVE exists. Its
-* RWLEN is taken as ACTIVE and its WLEN is left open.
-xctrl CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 SAE_RD WDONE RWL
-+ RA0 RA1 RA2 RA3 WLEN_OPEN ACTIVE PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3
-+ WSEL0 WSEL1 WSEL2 WSEL3 WDATA0 WDATA1 WDATA2 WDATA3 RD VDD VSS ctrl
+xcontrol CLK CE WE RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 SAE SAE_RD WDONE RWL
++ RA0 RA1 RA2 RA3 ACTIVE RD PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3
++ WSEL0 WSEL1 WSEL2 WSEL3 WDATA0 WDATA1 WDATA2 WDATA3 VDD VSS control
 
 * ------------------------------------------------------------------
 * Row decoder and array
@@ -82,9 +80,10 @@ xw_ra2  RA2  VSS cparasitic C=2.5f
 xw_ra3  RA3  VSS cparasitic C=2.5f
 xw_active ACTIVE VSS cparasitic C=3f
 
-* SAE_RD and WDONE return 25 um to the control at 0.2 fF/um, and RD
+* SAE_RD, SAE and WDONE return 25 um to the control at 0.2 fF/um, and RD
 * comes the same way to the chain
 xw_sae_rd_ret SAE_RD VSS cparasitic C=5f
+xw_sae_ret    SAE    VSS cparasitic C=5f
 xw_wdone      WDONE  VSS cparasitic C=5f
 xw_rd         RD     VSS cparasitic C=5f
 

@@ -265,10 +265,10 @@ proc model::parameters {vdd cell path sense offset} {
     set pairs [join $offset_devices ", "]
     return [list \
         VDD_V        $vdd                             "corner supply" \
-        T_CLK_WLEN   [dict get $path clk_wlen_ns]     "model_path: CLK to WLEN" \
-        T_CLK_RWLEN  [dict get $path clk_rwlen_ns]    "model_path: CLK to RWLEN" \
-        T_DECODE     [dict get $path decode_ns]       "model_path: WLEN to word line" \
-        T_REPLICA    [dict get $path replica_ns]      "model_path: RWLEN to RWL" \
+        T_CLK_WLEN   [dict get $path clk_wlen_ns]     "model_path: CLK to WLON" \
+        T_CLK_RWLEN  [dict get $path clk_rwlen_ns]    "model_path: CLK to ACTIVE" \
+        T_DECODE     [dict get $path decode_ns]       "model_path: WLON to word line" \
+        T_REPLICA    [dict get $path replica_ns]      "model_path: ACTIVE to RWL" \
         T_SE         [dict get $path t_se_ns]         "model_path: RWL to SAE_RD" \
         T_WRITE_TAP  [dict get $path write_tap_ns]    "model_path: RWL to WDONE" \
         I_CELL0_UA   [dict get $cell i_cell0_ua]      "model_cell: cell holding 0" \
