@@ -664,6 +664,16 @@ jackknife scatter over the pairs. In the scratch runs of the extracted slices th
 comparison resolves about 1%, and the stabilizers change the offset by under 3%: they carry
 leakage, not the offset.
 
+The twins do not differ only in what the stabilizers conduct. In the stabilized slice each
+stabilizer's gate sits on one line and its source on the other, so its gate and junction
+capacitances couple the two lines, while in the twin the gates sit on VDD. That coupling, not the
+leakage, is the likely cause of ratios above 1. A scratch deck of one 1.0/0.13 um stabilizer at
+tt and 27 C, source at 1.2 V and drain at 0.75 V (``op`` with the kit's typ corner, on the
+sources of 09885b0), gave 22.8 pA at Vsg = 0, 0.287 nA at 100 mV and 1.04 nA at 150 mV. The same
+deck put 150 mV between the gates of two 6.0/0.4 um input devices with their sources at 0 V and
+their drains at 0.6 V, as in a fired amplifier, and they differed by 381 uA. The stabilizer's
+current is thus about 3e-6 of the pair's difference at the same input.
+
 8.5 Resolution and the losing output
 ------------------------------------
 

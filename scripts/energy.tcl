@@ -149,9 +149,17 @@ proc energy::instance_cells {text} {
 
 # Every sensed source below the instance top of cell top_cell
 proc energy::sensed_tree {sources cells top_instance top_cell} {
+    # A subcircuit defined twice keeps its first definition, as in
+    # ngspice, so its sources are taken once
     set by_cell [dict create]
+    set seen [dict create]
     foreach entry $sources {
         lassign $entry cell source instance
+        set key [string tolower "$cell $instance"]
+        if {[dict exists $seen $key]} {
+            continue
+        }
+        dict set seen $key 1
         dict lappend by_cell [string tolower $cell] [list $source [string tolower $instance]]
     }
     set found {}

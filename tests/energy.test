@@ -54,6 +54,20 @@ xdev VDD load
     energy::sensed_tree $sources [energy::instance_cells $rewritten] xdut outer
 } -result {{xdut.xin v.xdut.v_s_xin} {xdut.xin.xdev v.xdut.xin.v_s_xdev}}
 
+test tree-twice {a subcircuit defined twice is sensed once} -body {
+    set text {.subckt outer VDD
+xin VDD inner
+.ends outer
+.subckt inner VDD
+xdev VDD load
+.ends inner
+.subckt inner VDD
+xdev VDD load
+.ends inner}
+    lassign [energy::sense_supplies $text VDD] rewritten sources
+    energy::sensed_tree $sources [energy::instance_cells $rewritten] xdut outer
+} -result {{xdut.xin v.xdut.v_s_xin} {xdut.xin.xdev v.xdut.xin.v_s_xdev}}
+
 # ------------------------------------------------------------------
 # Known answer in ngspice
 # ------------------------------------------------------------------
