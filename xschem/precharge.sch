@@ -7,19 +7,22 @@ E {}
 T {------------------------------------------------------------------
 precharge.sch  bit-line precharge and equalizer
 ------------------------------------------------------------------} 0 -460 0 0 0.3 0.3 {}
-T {precharge 1.0/0.13
-12-21 fF full swing
-back within 0.5 ns at slow} 40 -140 0 0 0.2 0.2 {}
-T {equalizer 0.5/0.13
+T {precharge 0.4/0.13
+a write's full swing is back
+within 5 mV 1.7 ns after PRE_N
+at slow, before the next read;
+1.0 um did it in 1.1 ns} 40 -140 0 0 0.2 0.2 {}
+T {equalizer 0.4/0.13
 evens out what the
-two precharge leave} 440 -140 0 0 0.2 0.2 {}
+two precharge leave;
+0.3 crowds its contacts' Metal1} 440 -140 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -380 0 0 {name=p1 lab=BL}
 C {iopin.sym} 40 -350 0 0 {name=p2 lab=BLB}
 C {ipin.sym} 40 -320 0 0 {name=p3 lab=PRE_N}
 C {iopin.sym} 40 -290 0 0 {name=p4 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPBL
 l=0.13u
-w=1.0u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -31,7 +34,7 @@ C {lab_pin.sym} 80 -200 0 0 {name=l3 sig_type=std_logic lab=PRE_N}
 C {lab_pin.sym} 120 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MPBLB
 l=0.13u
-w=1.0u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -43,7 +46,7 @@ C {lab_pin.sym} 280 -200 0 0 {name=l7 sig_type=std_logic lab=PRE_N}
 C {lab_pin.sym} 320 -200 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MPEQ
 l=0.13u
-w=0.5u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos
