@@ -31,9 +31,9 @@ C {lab_pin.sym} 880 -200 0 0 {name=l997 lab=SAE}
 C {lab_pin.sym} 920 -170 0 1 {name=l998 lab=O2}
 C {lab_pin.sym} 920 -200 0 1 {name=l999 lab=VDD}
 T {latch PMOS 3.0/0.3, NMOS 4.0/0.5.
-NMOS 6.0 took a third more charge
-each read; 2.0 raised the offset
-sigma by half at fast} 460 -280 0 0 0.2 0.2 {}
+NMOS 6.0 cost about 15% more energy
+a read; 2.0 raised the offset sigma
+by a third at fast} 460 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MPL1 l=0.3u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 1 {name=l1000 lab=VDD}
 C {lab_pin.sym} 480 -200 0 0 {name=l1001 lab=O2}
