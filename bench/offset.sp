@@ -94,7 +94,7 @@ rsob_probe sob 0 1e12
 * read back from the lines.
 .control
 set num_threads=1
-save vdd bl blb so sob apart xslice.xamp_g1 xslice.xamp_g2
+save vdd bl blb so sob apart xslice.sbl xslice.sblb
 
 * coupling ratio
 alter @vkb[pwl] = [ 0 0 40p 0 60p -0.2 ]
@@ -175,9 +175,7 @@ set vos = "$&vos_mv"
 
 * 40 mV beyond the offset, away from zero, so that the input is never
 * small. The share is the input difference when the outputs are a tenth
-* of VDD apart over the difference before SAE rises. It is read at the
-* pair's gates (xamp_g1, xamp_g2) behind the input switches, which lag
-* the lines, so it can exceed 1.
+* of VDD apart over the difference before SAE rises.
 let beyond = $vos/1000 + 0.04*((($vos) ge 0) - (($vos) lt 0))
 let height = beyond/$ratio
 let step_bl = (height lt 0)*height
@@ -195,7 +193,7 @@ if t_decide lt 0
   echo "error: the outputs did not part in the share run"
   quit 1
 end
-let input = v(xslice.xamp_g1) - v(xslice.xamp_g2)
+let input = v(xslice.sbl) - v(xslice.sblb)
 let kept = -99
 meas tran kept find input at=t_decide
 if kept eq -99

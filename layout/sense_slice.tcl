@@ -12,8 +12,6 @@ set size(read_w)        1.0
 set size(write_w)       1.5
 set size(column_l)      0.13
 
-set size(switch_w)           1.0
-set size(switch_l)           0.13
 set size(input_precharge_w)  0.5
 set size(input_precharge_l)  0.13
 set size(stabilizer_w)       1.0
@@ -55,8 +53,6 @@ set riser_x(SAE_LEFT)    1.0
 set riser_x(PRE_N)       2.6
 set riser_x(SBL)         2.0
 set riser_x(INT1)        2.9
-set riser_x(SO)          3.5
-set riser_x(SOB)         6.9
 set riser_x(INT2)        7.5
 set riser_x(SBLB)        8.4
 set riser_x(VDD_LINK)    7.8
@@ -453,7 +449,7 @@ proc lay_tracks {channel} {
 }
 
 proc draw_amplifier {plain} {
-    global size width y riser_x pad_offset bl_x
+    global size width y riser_x pad_offset
     set x0 [expr {$width / 2.0}]
     foreach channel {c1 c2 c5 c6} {
         global tracks_$channel spans_$channel
@@ -467,53 +463,12 @@ proc draw_amplifier {plain} {
     via1 $riser_x(VDD_LINK) $y(vdd_top)
     stub $riser_x(VDD_LINK) $y(vdd_top) $v1
     via1 $riser_x(VDD_LINK) $v1
-    stack $riser_x(VDD) $v1 v
-
-    # input switches, SO and SOB in series on each side
-    # The mux-side contacts sit under the mux drains of columns 0 and 3,
-    # so that their stubs continue those of the mux. The SO gates take
-    # their pads below the strips and the SOB gates above, which keeps
-    # each gate's via clear of the mux stub beside it.
-    set l $size(switch_l)
-    set w $size(switch_w)
-    set top [expr {$v1 - 0.9}]
-    set bottom [expr {$top - $w}]
-    set mid [expr {($top + $bottom) / 2.0}]
-    set y_sob [expr {$top + $pad_offset}]
-    set y_so  [expr {$bottom - $pad_offset}]
-    set mux_left  [expr {$bl_x + 0.51}]
-    set mux_right [expr {$width - $mux_left}]
-    lassign [strip p [expr {$mux_left - 0.15}] $bottom $w $l {SBL g MID1 g G1}] \
-        - so_left - sob_left amp_left
-    lassign [strip p [expr {$mux_right - 1.17}] $bottom $w $l {G2 g MID2 g SBLB}] \
-        amp_right sob_right - so_right -
-    foreach x [list $so_left $so_right] {
-        gate_to $x $l $bottom $y_so
-        poly_contact $x $y_so
-        gate_via $x $y_so
-    }
-    foreach x [list $sob_left $sob_right] {
-        gate_to $x $l $top $y_sob
-        poly_contact $x $y_sob
-        gate_via $x $y_sob
-    }
-    track $y_so $so_left $so_right
-    track $y_sob $sob_left $sob_right
-    via3 $riser_x(SO) $y_so
-    via3 $riser_x(SOB) $y_sob
-    foreach x [list $mux_left $mux_right] net {sbl sblb} {
-        via1 $x $mid
-        stub $x $mid $y($net)
-    }
-    foreach x [list $amp_left $amp_right] { stack $x $mid v }
-    set y(amp_input) $mid
-    set y(so) $y_so
-    set y(sob) $y_sob
+    stack $riser_x(VDD) $v1
 
     # input precharge
     set l $size(input_precharge_l)
     set nets {VDD g SBL g SBLB g VDD}
-    set top [expr {$y_so - 0.55}]
+    set top [expr {$v1 - 0.55}]
     set bottom [expr {$top - $size(input_precharge_w)}]
     set mid [expr {($top + $bottom) / 2.0}]
     set c [strip p [expr {$x0 - [island_width $l $nets] / 2.0}] $bottom $size(input_precharge_w) $l $nets]
@@ -714,16 +669,6 @@ proc draw_amplifier {plain} {
     poly_contact $sob_gate $y_o1
     port_label SOB m1 $sob $y_o2
 
-    # SO and SOB up to the input switches
-    foreach x [list $so $sob] net {SO SOB} {
-        via1 $x $y_o2
-        via2 $x $y_o2
-        rect m2 [expr {$x - 0.1}] [expr {$y_o2 - 0.36}] [expr {$x + 0.1}] [expr {$y_o2 + 0.36}]
-        track $y_o2 $x $riser_x($net)
-        via3 $riser_x($net) $y_o2
-        riser $riser_x($net) $y([string tolower $net]) $y_o2
-    }
-
     # gate rows: each pad to the nearest drain of the other side
     rect m1 [expr {$so_gate - 0.15}] [expr {$y_o1 - 0.1}] [expr {$gate_o1($b1) + 0.15}] [expr {$y_o1 + 0.1}]
     rect m1 [expr {$gate_o2($a1) - 0.15}] [expr {$y_o2 - 0.1}] [expr {$o2_left + 0.08}] [expr {$y_o2 + 0.1}]
@@ -896,10 +841,10 @@ proc draw_amplifier {plain} {
     # risers between channels
     # The SBL riser runs on to the level of the SBLB track below the pair,
     # so that both see the same length of the SAE risers beside them.
-    riser $riser_x(SBL)  $y(amp_input) $tracks_c6(SBLB)
-    riser $riser_x(SBLB) $y(amp_input) $tracks_c6(SBLB)
-    foreach level [list $tracks_c1(SBL) $tracks_c2(SBL)] { via3 $riser_x(SBL) $level }
-    foreach level [list $tracks_c1(SBLB) $tracks_c2(SBLB) $tracks_c6(SBLB)] { via3 $riser_x(SBLB) $level }
+    riser $riser_x(SBL)  $y(sbl)  $tracks_c6(SBLB)
+    riser $riser_x(SBLB) $y(sblb) $tracks_c6(SBLB)
+    foreach level [list $y(sbl) $tracks_c1(SBL) $tracks_c2(SBL)] { via3 $riser_x(SBL) $level }
+    foreach level [list $y(sblb) $tracks_c1(SBLB) $tracks_c2(SBLB) $tracks_c6(SBLB)] { via3 $riser_x(SBLB) $level }
     foreach net {INT1 INT2} {
         riser $riser_x($net) $tracks_c2($net) $tracks_c5($net)
         via3 $riser_x($net) $tracks_c2($net)

@@ -102,7 +102,7 @@ test pair-missing-output {an output that is not in the circuit stops the run} -b
 } -result {error {error: 8 amplifier decisions below 0.8 VDD}}
 
 test pair-missing-input {an amplifier input that cannot be read stops the share run} -body {
-    run_pair [concat $known {"bsbl  xamp_g1 " "bsbl  xamp_g1_other "}]
+    run_pair [concat $known {"bsbl  sbl " "bsbl  sbl_other "}]
 } -result {error {error: the input difference was not read in the share run}}
 
 # ------------------------------------------------------------------

@@ -58,12 +58,12 @@ T {input pair 6.0/0.4 = 2.4 um2,
 sigma Vt 2.5 mV each} 460 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MN1 l=0.4u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l924 lab=INT1}
-C {lab_pin.sym} 480 100 0 0 {name=l925 lab=G1}
+C {lab_pin.sym} 480 100 0 0 {name=l925 lab=SBL}
 C {lab_pin.sym} 520 130 0 1 {name=l926 lab=TAIL}
 C {lab_pin.sym} 520 100 0 1 {name=l927 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MN2 l=0.4u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l928 lab=INT2}
-C {lab_pin.sym} 680 100 0 0 {name=l929 lab=G2}
+C {lab_pin.sym} 680 100 0 0 {name=l929 lab=SBLB}
 C {lab_pin.sym} 720 130 0 1 {name=l930 lab=TAIL}
 C {lab_pin.sym} 720 100 0 1 {name=l931 lab=VSS}
 T {split tail: 0.3/0.13 on SAE turns the pair
@@ -112,13 +112,13 @@ subthreshold current, width
 kept small so INT1/INT2
 stay light} 160 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 50 0 0 {name=MPS1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 20 0 1 {name=l956 lab=G2}
-C {lab_pin.sym} 280 50 0 0 {name=l957 lab=G1}
+C {lab_pin.sym} 320 20 0 1 {name=l956 lab=SBLB}
+C {lab_pin.sym} 280 50 0 0 {name=l957 lab=SBL}
 C {lab_pin.sym} 320 80 0 1 {name=l958 lab=INT1}
 C {lab_pin.sym} 320 50 0 1 {name=l959 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 50 0 0 {name=MPS2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 20 0 1 {name=l960 lab=G1}
-C {lab_pin.sym} 880 50 0 0 {name=l961 lab=G2}
+C {lab_pin.sym} 920 20 0 1 {name=l960 lab=SBL}
+C {lab_pin.sym} 880 50 0 0 {name=l961 lab=SBLB}
 C {lab_pin.sym} 920 80 0 1 {name=l962 lab=INT2}
 C {lab_pin.sym} 920 50 0 1 {name=l963 lab=VDD}
 T {input precharge 0.5/0.13
@@ -165,28 +165,3 @@ C {lab_pin.sym} 1920 120 0 1 {name=l988 lab=SOB}
 C {lab_pin.sym} 1880 150 0 0 {name=l989 lab=O2}
 C {lab_pin.sym} 1920 180 0 1 {name=l990 lab=VSS}
 C {lab_pin.sym} 1920 150 0 1 {name=l991 lab=VSS}
-T {input switches 1.0/0.13, SO and SOB
-in series: the pass closes once either
-output rises, after the decision, and
-opens again as SAE falls. 3.0 um cost
-more offset than 1.0} 1060 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -450 0 0 {name=MPC1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -480 0 1 {name=l2001 lab=SBL}
-C {lab_pin.sym} 1080 -450 0 0 {name=l2002 lab=SO}
-C {lab_pin.sym} 1120 -420 0 1 {name=l2003 lab=CL1}
-C {lab_pin.sym} 1120 -450 0 1 {name=l2004 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -450 0 0 {name=MPC2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -480 0 1 {name=l2005 lab=CL1}
-C {lab_pin.sym} 1280 -450 0 0 {name=l2006 lab=SOB}
-C {lab_pin.sym} 1320 -420 0 1 {name=l2007 lab=G1}
-C {lab_pin.sym} 1320 -450 0 1 {name=l2008 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -450 0 0 {name=MPC3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -480 0 1 {name=l2009 lab=SBLB}
-C {lab_pin.sym} 1480 -450 0 0 {name=l2010 lab=SO}
-C {lab_pin.sym} 1520 -420 0 1 {name=l2011 lab=CL2}
-C {lab_pin.sym} 1520 -450 0 1 {name=l2012 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -450 0 0 {name=MPC4 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -480 0 1 {name=l2013 lab=CL2}
-C {lab_pin.sym} 1680 -450 0 0 {name=l2014 lab=SOB}
-C {lab_pin.sym} 1720 -420 0 1 {name=l2015 lab=G2}
-C {lab_pin.sym} 1720 -450 0 1 {name=l2016 lab=VDD}

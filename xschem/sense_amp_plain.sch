@@ -58,12 +58,12 @@ T {input pair 6.0/0.4 = 2.4 um2,
 sigma Vt 2.5 mV each} 460 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MN1 l=0.4u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l1016 lab=INT1}
-C {lab_pin.sym} 480 100 0 0 {name=l1017 lab=G1}
+C {lab_pin.sym} 480 100 0 0 {name=l1017 lab=SBL}
 C {lab_pin.sym} 520 130 0 1 {name=l1018 lab=TAIL}
 C {lab_pin.sym} 520 100 0 1 {name=l1019 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MN2 l=0.4u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l1020 lab=INT2}
-C {lab_pin.sym} 680 100 0 0 {name=l1021 lab=G2}
+C {lab_pin.sym} 680 100 0 0 {name=l1021 lab=SBLB}
 C {lab_pin.sym} 720 130 0 1 {name=l1022 lab=TAIL}
 C {lab_pin.sym} 720 100 0 1 {name=l1023 lab=VSS}
 T {split tail: 0.3/0.13 on SAE turns the pair
@@ -111,12 +111,12 @@ their gates on VDD, so that they never
 conduct and the sense nodes keep their
 junctions and overlap} 160 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 50 0 0 {name=MPS1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 20 0 1 {name=l1048 lab=G2}
+C {lab_pin.sym} 320 20 0 1 {name=l1048 lab=SBLB}
 C {lab_pin.sym} 280 50 0 0 {name=l1049 lab=VDD}
 C {lab_pin.sym} 320 80 0 1 {name=l1050 lab=INT1}
 C {lab_pin.sym} 320 50 0 1 {name=l1051 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 50 0 0 {name=MPS2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 20 0 1 {name=l1052 lab=G1}
+C {lab_pin.sym} 920 20 0 1 {name=l1052 lab=SBL}
 C {lab_pin.sym} 880 50 0 0 {name=l1053 lab=VDD}
 C {lab_pin.sym} 920 80 0 1 {name=l1054 lab=INT2}
 C {lab_pin.sym} 920 50 0 1 {name=l1055 lab=VDD}
@@ -164,28 +164,3 @@ C {lab_pin.sym} 1920 120 0 1 {name=l1080 lab=SOB}
 C {lab_pin.sym} 1880 150 0 0 {name=l1081 lab=O2}
 C {lab_pin.sym} 1920 180 0 1 {name=l1082 lab=VSS}
 C {lab_pin.sym} 1920 150 0 1 {name=l1083 lab=VSS}
-T {input switches 1.0/0.13, SO and SOB
-in series: the pass closes once either
-output rises, after the decision, and
-opens again as SAE falls. 3.0 um cost
-more offset than 1.0} 1060 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -450 0 0 {name=MPC1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -480 0 1 {name=l2101 lab=SBL}
-C {lab_pin.sym} 1080 -450 0 0 {name=l2102 lab=SO}
-C {lab_pin.sym} 1120 -420 0 1 {name=l2103 lab=CL1}
-C {lab_pin.sym} 1120 -450 0 1 {name=l2104 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -450 0 0 {name=MPC2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -480 0 1 {name=l2105 lab=CL1}
-C {lab_pin.sym} 1280 -450 0 0 {name=l2106 lab=SOB}
-C {lab_pin.sym} 1320 -420 0 1 {name=l2107 lab=G1}
-C {lab_pin.sym} 1320 -450 0 1 {name=l2108 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -450 0 0 {name=MPC3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -480 0 1 {name=l2109 lab=SBLB}
-C {lab_pin.sym} 1480 -450 0 0 {name=l2110 lab=SO}
-C {lab_pin.sym} 1520 -420 0 1 {name=l2111 lab=CL2}
-C {lab_pin.sym} 1520 -450 0 1 {name=l2112 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -450 0 0 {name=MPC4 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -480 0 1 {name=l2113 lab=CL2}
-C {lab_pin.sym} 1680 -450 0 0 {name=l2114 lab=SOB}
-C {lab_pin.sym} 1720 -420 0 1 {name=l2115 lab=G2}
-C {lab_pin.sym} 1720 -450 0 1 {name=l2116 lab=VDD}

@@ -2,9 +2,9 @@
 * Each slice is an ideal comparator on BL0 - BLB0: SO goes to @SWING@ of
 * VDD 50 ps after SAE when the difference exceeds the slice's offset
 * (@VOS_S@ V for sense_slice, @VOS_P@ V for sense_slice_plain), and SOB
-* otherwise. After SAE the difference at the amplifier inputs (xamp_g1,
-* xamp_g2) is @SHARE@ of that at the lines. The lines see only 1 Tohm to
-* VDD from the slice, so that the operating point has a solution.
+* otherwise. After SAE the difference at SBL/SBLB is @SHARE@ of that at
+* the lines. The lines see only 1 Tohm to VDD from the slice, so that
+* the operating point has a solution.
 
 .subckt cparasitic plus minus C=1f
 c1 plus minus {C}
@@ -33,8 +33,8 @@ rq q vss 1g
 + rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 sae so sob vdd vss
 rline0  bl0  vdd 1e12
 rline1  blb0 vdd 1e12
-bsbl  xamp_g1 vss v = v(vdd) + ((v(sae) < 0.5*v(vdd)) ? 1 : @SHARE@)*(v(bl0) - v(vdd))
-bsblb xamp_g2 vss v = v(vdd) + ((v(sae) < 0.5*v(vdd)) ? 1 : @SHARE@)*(v(blb0) - v(vdd))
+bsbl  sbl  vss v = v(vdd) + ((v(sae) < 0.5*v(vdd)) ? 1 : @SHARE@)*(v(bl0) - v(vdd))
+bsblb sblb vss v = v(vdd) + ((v(sae) < 0.5*v(vdd)) ? 1 : @SHARE@)*(v(blb0) - v(vdd))
 bso   so   vss v = (time > 200p && v(bl0) - v(blb0) > @VOS_S@) ? @SWING@*v(vdd) : 0
 bsob  sob  vss v = (time > 200p && v(bl0) - v(blb0) <= @VOS_S@) ? @SWING@*v(vdd) : 0
 .ends sense_slice
@@ -43,8 +43,8 @@ bsob  sob  vss v = (time > 200p && v(bl0) - v(blb0) <= @VOS_S@) ? @SWING@*v(vdd)
 + rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 sae so sob vdd vss
 rline0  bl0  vdd 1e12
 rline1  blb0 vdd 1e12
-bsbl  xamp_g1 vss v = v(vdd) + ((v(sae) < 0.5*v(vdd)) ? 1 : @SHARE@)*(v(bl0) - v(vdd))
-bsblb xamp_g2 vss v = v(vdd) + ((v(sae) < 0.5*v(vdd)) ? 1 : @SHARE@)*(v(blb0) - v(vdd))
+bsbl  sbl  vss v = v(vdd) + ((v(sae) < 0.5*v(vdd)) ? 1 : @SHARE@)*(v(bl0) - v(vdd))
+bsblb sblb vss v = v(vdd) + ((v(sae) < 0.5*v(vdd)) ? 1 : @SHARE@)*(v(blb0) - v(vdd))
 bso   so   vss v = (time > 200p && v(bl0) - v(blb0) > @VOS_P@) ? @SWING@*v(vdd) : 0
 bsob  sob  vss v = (time > 200p && v(bl0) - v(blb0) <= @VOS_P@) ? @SWING@*v(vdd) : 0
 .ends sense_slice_plain
