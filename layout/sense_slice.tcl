@@ -6,8 +6,8 @@
 # Device sizes (um)
 # ------------------------------------------------------------------
 
-set size(precharge_w)   1.0
-set size(equalizer_w)   0.5
+set size(precharge_w)   0.4
+set size(equalizer_w)   0.4
 set size(read_w)        1.0
 set size(write_w)       1.5
 set size(column_l)      0.13
@@ -18,9 +18,9 @@ set size(stabilizer_w)       1.0
 set size(stabilizer_l)       0.13
 set size(latch_p_w)          3.0
 set size(latch_p_l)          0.3
-set size(latch_n_w)          6.0
+set size(latch_n_w)          4.0
 set size(latch_n_l)          0.5
-set size(output_precharge_w) 1.0  ;# also recharges INT and the tail; 0.5 was too slow at ss 105 C
+set size(output_precharge_w) 0.8  ;# also recharges INT and the tail; 0.5 was too slow at ss 105 C
 set size(output_precharge_l) 0.13
 set size(inverter_p_w)       0.4
 set size(inverter_n_w)       1.0
@@ -611,7 +611,9 @@ proc draw_amplifier {plain} {
     lassign $drains(O2) o2_left o2_right
     # The two halves of each drain meet on Metal2 over the NMOS fingers,
     # where both lines cross the same sources and gates.
-    foreach net {O1 O2} level [list [expr {$n_top - 0.9}] [expr {$n_top - 1.5}]] {
+    # On narrow fingers the lower line rises to clear the INT drops.
+    set lower [expr {max($n_top - 1.5, $n_bottom + 0.8)}]
+    foreach net {O1 O2} level [list [expr {$lower + 0.6}] $lower] {
         lassign $drains($net) first second
         via1 $first $level
         via1 $second $level

@@ -15,24 +15,25 @@ C {opin.sym} 40 -360 0 0 {name=p5 lab=SO}
 C {opin.sym} 40 -330 0 0 {name=p6 lab=SOB}
 C {iopin.sym} 40 -300 0 0 {name=p7 lab=VDD}
 C {iopin.sym} 40 -270 0 0 {name=p8 lab=VSS}
-T {O1/O2 precharge 1.0/0.13: it also
+T {O1/O2 precharge 0.8/0.13: it also
 recharges INT and the tail through the
-latch, and 0.5 left the losing output
-0.11 V low at the next firing at ss 105 C} 160 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MPO1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+latch. 0.5 beside the 6.0 um latch NMOS
+left the losing output 0.11 V low at the
+next firing at ss 105 C} 160 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MPO1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l992 lab=VDD}
 C {lab_pin.sym} 280 -200 0 0 {name=l993 lab=SAE}
 C {lab_pin.sym} 320 -170 0 1 {name=l994 lab=O1}
 C {lab_pin.sym} 320 -200 0 1 {name=l995 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPO2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPO2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=l996 lab=VDD}
 C {lab_pin.sym} 880 -200 0 0 {name=l997 lab=SAE}
 C {lab_pin.sym} 920 -170 0 1 {name=l998 lab=O2}
 C {lab_pin.sym} 920 -200 0 1 {name=l999 lab=VDD}
-T {latch PMOS 3.0/0.3, NMOS 6.0/0.5.
-At 1.0/0.2 and 2.0/0.3 the latch carried
-more offset than the input pair; the
-larger areas cost resolution time} 460 -280 0 0 0.2 0.2 {}
+T {latch PMOS 3.0/0.3, NMOS 4.0/0.5.
+NMOS 6.0 cost about 15% more energy
+a read; 2.0 raised the offset sigma
+by a third at fast} 460 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MPL1 l=0.3u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 1 {name=l1000 lab=VDD}
 C {lab_pin.sym} 480 -200 0 0 {name=l1001 lab=O2}
@@ -43,12 +44,12 @@ C {lab_pin.sym} 720 -230 0 1 {name=l1004 lab=VDD}
 C {lab_pin.sym} 680 -200 0 0 {name=l1005 lab=O1}
 C {lab_pin.sym} 720 -170 0 1 {name=l1006 lab=O2}
 C {lab_pin.sym} 720 -200 0 1 {name=l1007 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -50 0 0 {name=MNL1 l=0.5u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -50 0 0 {name=MNL1 l=0.5u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -80 0 1 {name=l1008 lab=O1}
 C {lab_pin.sym} 480 -50 0 0 {name=l1009 lab=O2}
 C {lab_pin.sym} 520 -20 0 1 {name=l1010 lab=INT1}
 C {lab_pin.sym} 520 -50 0 1 {name=l1011 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -50 0 0 {name=MNL2 l=0.5u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -50 0 0 {name=MNL2 l=0.5u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -80 0 1 {name=l1012 lab=O2}
 C {lab_pin.sym} 680 -50 0 0 {name=l1013 lab=O1}
 C {lab_pin.sym} 720 -20 0 1 {name=l1014 lab=INT2}
