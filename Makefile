@@ -115,11 +115,11 @@ read: all layout
 	@grep -E '(bits_correct|t_access_ns)' build/read.$(CORNER).log
 
 # The failure budget at one corner, on the two seeded samples that CI
-# draws first (signoff sim takes 0 or 2 and more): about 65 s of CPU
-# each, one core each
+# draws first (signoff sim takes 0 or 2 and more)
 budget: all layout
-	@echo "make budget: 256 cells, 40 amplifiers, T_SE and C_BL in one deck at corner $(CORNER),"
-	@echo "samples 1 and 2. Output in build/budget.$(CORNER)."
+	@echo "make budget: 256 cells, T_SE, C_BL and the timing cell in two decks, 40 amplifiers in"
+	@echo "a third, at corner $(CORNER), samples 1 and 2: about a minute of CPU each, one core each."
+	@echo "Output in build/budget.$(CORNER)."
 	signoff sim signoff/zapsen.toml budget --corner $(CORNER) --samples 2 -j 2 \
 	    --out build/budget.$(CORNER) > build/budget.$(CORNER).log
 	@for sample in 1 2; do \

@@ -294,3 +294,159 @@ now stands.
      - ``sense_amp_plain`` keeps MPS1 and MPS2 with their gates on VDD, and the slice's drawing
        straps those gates in the plain twin only.
      - The stretch rows; the slice's LVS of both twins.
+
+5. Cases of the second cut
+==========================
+
+The second cut was read again against its energy split, its benches and its scripts before the
+third. The cases below were found there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V7
+     - The read pass stayed open after firing until ACTIVE cleared, 0.74 ns after SAE_RD at typ.
+     - moderate
+     - Closing it after the decision was built with series switches on SO and SOB, which raised
+       the offset sigma to 11.6 mV at fast and saved almost nothing, since the amplifier draws no
+       current from the lines after the decision. The switches were taken out and the pass stays
+       open (design notes, section 11.5).
+     - ``offset`` at the five corners; ``read_energy``; ``make energy``.
+   * - V8
+     - The bit-line swing was sized for a weakest differential of 125 mV at sf, but the word line
+       stayed on 137 to 152 ps after firing at typ, so the selected line swung 390 to 508 mV.
+     - serious
+     - WLON ends the word line from the chain's stage before SAE, so the word line falls as the
+       amplifiers fire (design notes, sections 11.2 and 11.4).
+     - ``bl_diff`` (``t_wl_off_ps`` and the weakest differential at every corner); ``walk``
+       (``bl_swing_mv``).
+   * - V9
+     - The kill gate drove a 110 to 130 fF WLON line, WLEN enabled both predecoders, and the
+       replica's enable carried a 40 fF dummy: three nets switched fully on every read.
+     - serious
+     - WLON is the one enable, the predecoders are static, and the replica is a word-line driver
+       on WLON without a dummy (design notes, section 11.4).
+     - ``read_energy`` and ``make energy``.
+   * - V10
+     - The model read with an offset sigma of 0: ``scripts/model.tcl`` wrote none and
+       ``model/read_tb.sv`` set it to 0.
+     - moderate
+     - The model bench takes the sigma from threshold and current-factor shifts of the
+       amplifier's devices at its corner (design notes, section 11.8), and ``read_tb.sv`` passes
+       it to the model.
+     - ``model_agreement``; ``make model`` prints the parameter beside its source;
+       ``tests/model.test``.
+   * - V11
+     - ``scripts/cpu_total.tcl`` counted a run folder without its log as nothing, so a lost run
+       lowered the CPU sum.
+     - moderate
+     - A point folder without a run log fails the sum.
+     - ``tests/cpu_total.test`` (case ``lost``).
+
+6. Review of the energy and mode revision
+========================================
+
+The plan's sections 3, 5, 6, 9 and 11 were revised for the read energy and the modes, and its
+two reviews ("Review of the energy and mode revision" and "Review of the fixes for R20 to R26",
+findings R20 to R31) were worked through against the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The energy table did not close: nine kit registers and their clock, and amplifiers of
+       about 70 fF, project the five changes to 1.7 to 2.3 pJ.
+     - serious
+     - The address is captured by transistor latches and the line drivers are transistor cells;
+       the three attempts are recorded with their splits, and the row stays pending with its
+       best figure (design notes, sections 11.3 to 11.6).
+     - ``read_energy``; ``make energy``.
+   * - R21
+     - Closing the read pass after the small tail, before the decision, costs 15 to 17 mV of
+       offset.
+     - serious
+     - The pass was closed only after SO or SOB rose; even so the series switches cost offset,
+       and they were taken out (case V7).
+     - ``offset`` at the five corners; ``read_energy``.
+   * - R22
+     - A weakest cell 2.3 sigma below a mean of 0.6 times typical implies a 23% spread, which
+       fails the budget.
+     - serious
+     - The budget prints the spread it takes at every corner (``spread1_pct``,
+       ``spread0_pct``), and a test reproduces the four failure figures of the plan.
+     - ``access_failure``; ``tests/budget.test`` (case ``plan-case``).
+   * - R23
+     - Without the dummy, the replica word line runs further ahead of the word line and shortens
+       the cells' discharge.
+     - serious
+     - The replica is a copy of the word-line driver on WLON; its lead fell to 3 to 5 ps on
+       average (design notes, section 11.4).
+     - ``bl_diff`` at every corner (``t_wl_rwl_ps``, weakest differential) and at the
+       crossings.
+   * - R24
+     - Ending the word line beside the predecoders takes five stages from SAE, about 0.3 ns at
+       slow.
+     - serious
+     - The word line starts and ends at its own driver's NAND3 through WLON; the predecoders
+       have no enable.
+     - ``bl_diff`` (``t_wl_off_ps``); ``read_energy``.
+   * - R25
+     - The fault reruns and the modes take the CPU sum to about 10,900 s, near the 12,000 s cap
+       with machine noise.
+     - moderate
+     - The budget runs in three decks, and the whole-macro decks' truncation error tolerance is
+       relaxed where their figures were shown to hold (design notes, section 11.9).
+     - The CPU sum that ``.ci/run`` prints, recorded in the README with its run.
+   * - R26
+     - Latches that open when CLK falls pass the next address to the decoder while a write at
+       slow still runs.
+     - serious
+     - The address latches open only while CLK, ACTIVE and SAE are all low.
+     - ``rw`` at every corner, whose end-of-run check of all 256 cells sees a row written by
+       mistake.
+   * - R27
+     - A replica on WLON falls with the word line, resets the chain and ends the read before
+       the latch decides; WLON would rise again.
+     - serious
+     - The chain holds SAE once fired, by a PMOS on ACTIVE in series with its first pull-up,
+       until ACTIVE clears.
+     - ``rw`` and ``walk`` (bits read at every corner).
+   * - R28
+     - A write at slow still runs when the address latches open at 2.5 ns.
+     - serious
+     - Same fix as R26; a write ends one gate after the chain's write tap at WLON.
+     - ``rw`` at every corner, with its check of all 256 cells at the end.
+   * - R29
+     - A WE latch raises RD while SAE is still high after a write, and the amplifiers fire in
+       the write.
+     - serious
+     - WE stays in a kit flip-flop, so RD changes only at the rising edge.
+     - ``rw`` and ``walk`` (changes of Q during writes).
+   * - R30
+     - The energy table lay below its own floors: kit latches and flops leave 0.56 pJ of
+       control, the bit-lines return 11 to 12 fC a column, and 70 fF amplifiers take 0.40 pJ.
+     - serious
+     - The capture and the drivers became transistor cells, the word line falls as the
+       amplifiers fire, and the amplifiers were shrunk as far as the offset allows; the
+       bit-lines were found to return 16 to 19 fC a column before the change (design notes,
+       section 11.2).
+     - ``read_energy``; ``make energy``.
+   * - R31
+     - A 40 fF WLON cannot end the word line within 0.2 ns at slow, since its third-input PMOS
+       alone lifts the driver's gate.
+     - moderate
+     - The third-input PMOS keeps 1.2 um, the NMOS is 0.6 um, and the word line's end is taken
+       from the chain's stage before SAE.
+     - ``bl_diff`` (``t_wl_off_ps`` at every corner).

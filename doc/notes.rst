@@ -1152,3 +1152,206 @@ within 0.0001. With KLU, ``rw`` took 3,355 s against 4,045 s in the CI run of ba
 1,741 s against 1,889 s and ``model`` 236 s against 300 s; ``offset``, with its ninth step, took
 1,156 s against 1,138 s. The whole run came to 10,605 s with the new fault rerun (1,242 s).
 
+
+11. Read energy, third cut
+==========================
+
+11.1 Split by driver
+--------------------
+
+``make energy`` runs the circuit and stimulus of ``walk`` at typ through
+``signoff/outside/energy.toml``, with the slices on their schematics, and gives every instance
+of the macro's hand-written levels, and every device of the amplifier, its own 0 V source from
+VDD (``scripts/energy.tcl``). Kit cells and the other leaf cells are one driver each. The deck
+stops at the end of the costliest read's cycle (50 to 55 ns) and integrates each source over
+that cycle, and the script fails unless the sources sum to the supply's own charge within 2%.
+A driver's energy is its own and that of the nets it charges.
+
+The first deck ran with KLU, as every transistor deck does, and was ten times slower than
+``walk``: 8 ns of it took over 200 s against 21 s without the sources. Without KLU the same 8 ns
+took 21.8 s, so the energy deck drops KLU and runs in about two minutes. On the sources of
+8b7a6c9 it gave 3.105 pJ, the same as ``walk --schematic`` at typ (3.10541 pJ), with the
+control at 1.082 pJ, the decoder 0.471, the chain 0.280, the replica 0.155, each slice 0.263
+(its amplifier 0.184) and the output latches 0.065 pJ, as in section 8.6.
+
+11.2 Bit-line charge
+--------------------
+
+In that split the precharge of the selected column took 0.0223 pJ in each slice and that of each
+idle column 0.0188 pJ, 0.315 pJ for the sixteen, so each column returned 18.6 and 15.7 fC at
+1.2 V. The plan's 11 to 12 fC a column counted 199 mV on the selected line at firing and 4 to 5
+fC while the word line falls. Three other sources were looked for. The window holds no recovery
+of the write before it: the written column of that write (mux position 3) took the same 0.0188
+pJ as the two columns that were not written. The amplifier's input precharge and equalizer are on
+the amplifier's own supply, so its draw on SBL and SBLB is not in the column's figure. What is
+left is the line itself: ``walk --schematic`` at typ read 508 mV between BL0 and BLB0 when WL0
+fell, which on the selected line's 35 fF is 17.8 fC, the column's own figure. The word line of
+that cut stayed on 137 to 152 ps after firing while the cells went on drawing, so the line swung
+two and a half times the differential at firing. The estimate of 11 to 12 fC was low, and the
+remedy is the one of section 11.4, the word line falling as the amplifiers fire.
+
+11.3 First attempt: capture and drivers as transistor-level cells
+-----------------------------------------------------------------
+
+The control took 1.08 pJ of the read in section 8.6, in its flip-flops, its kit drivers and the
+0.37 ns delay cell. The address now sits in six ``addr_latch`` cells (a pass gate, a storage
+inverter, a keeper cut while the latch is open, and an output inverter) that close on the rising
+edge and open again only while CLK, ACTIVE and SAE are all low (``latch_open``). WE stays in a
+kit flip-flop, so RD changes only at the rising edge. ACTIVE, PRE_N, RD and the four read
+selects have transistor-level drivers, and the delay cell is gone, since the decode settles
+while CLK is low. ``ctrl.sv`` keeps the reset, CE, the access flag and its clear, the WE flop,
+the write-select decode and the write data. With the old decoder and replica on ACTIVE, ``walk``
+at typ read 32 of 32 bits at 2.757 pJ against 3.224 pJ, the control alone took 0.735 pJ (one
+0 V source on the control, same run), and ``rw`` at slow read 128 of 128 at 2.404 ns (scratch
+runs on the sources of 718c522). Four failures were met on the way:
+
+- The first ``walk`` at typ read 0 of 32 bits with 26 cell errors. ``ctrl.sv`` had an internal
+  one-hot ``column`` beside the ports ``COLUMN0`` and ``COLUMN1``, and ngspice ignores case, so
+  the latches' outputs were shorted to the decode gates (the latched bits stood at 0.95 and 0.15
+  V). No internal signal now repeats a port's name.
+- The first latch held its node with a plain weak keeper (0.3/0.5 um). ``rw`` at slow read 26 of
+  128 bits: the storage node rose only to 0.37 V while the latch was open, so RA never followed
+  A. The keeper is now cut by OPEN while the latch is open, which removes the ratio at every
+  corner.
+- With fewer cells the flow's 30% utilisation gave a 42.7 um core, narrower than the platform's
+  TopMetal1 straps need (PDN-0185). Utilisation is 15%.
+- The resizer stopped (RSZ-3006) on WRITE, which drives 10 gates against the Liberty fanout limit
+  of 8, four of them kept cells. ``flow/keep.tcl`` now leaves free the loads of every net with
+  more than 8 loads.
+
+11.4 Second attempt: the word line at its own driver
+----------------------------------------------------
+
+WLON is now the one enable of the word line (``wlon_driver`` in place of ``wlkill``). It rises
+with ACTIVE and is pulled low from the chain's stage before SAE on a read (SAE_EARLY_N) and
+from the write tap on a write (WRITE_TAP_N), so the word line is falling as the amplifiers fire.
+The predecoders are static NAND2 gates without an enable. The replica word line is driven by a
+copy of ``wldrv`` on WLON with its address inputs tied high, without the 40 fF dummy. The chain
+holds SAE once it has fired, by a 1.2 um PMOS on ACTIVE in series with its first pull-up, so
+the replica's fall with WLON cannot end the read and WLON cannot rise again. The write tap's
+first stage is a NAND with the write level, so it is still on reads. With the old control,
+``walk`` at typ read 32 of 32 bits at 2.90 pJ with 313 mV of bit-line swing at word line off,
+and ``rw`` at slow 128 of 128 at 2.856 ns (scratch runs on the sources of fa3f99e). ``bl_diff``
+on the same sources (64 samples each) is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Weakest (mV)
+     - Mean, sigma (mV)
+     - Word line below 10% after firing (ps)
+     - Replica lead, mean and sigma (ps)
+   * - sf
+     - 123.4
+     - 146.9, 10.8
+     - 114 to 132
+     - 3.3, 8.0
+   * - slow
+     - 125.4
+     - 148.4, 10.9
+     - 148 to 168
+     - 3.5, 9.9
+   * - typ
+     - 161.0
+     - 183.1, 9.7
+     - 94 to 109
+     - 3.6, 4.6
+   * - fast
+     - 184.5
+     - 205.7, 9.0
+     - 66 to 80
+     - 3.6, 3.0
+   * - fs
+     - 152.3
+     - 173.9, 9.4
+     - 118 to 137
+     - 4.9, 6.0
+
+The word line now falls below a tenth of VDD within 0.2 ns of firing at every corner, against
+207 to 238 ps at slow before, and the replica leads it by 3 to 5 ps on average, against 10 to
+64 ps. Three failures were met on the way:
+
+- The first WLON driver (1.5 um NMOS stack, 3.0 um read-end PMOS pair, 4.0/3.0 um output) and
+  the word-line driver's 1.2 um NMOS left the word line above a tenth of VDD 207 to 215 ps after
+  firing at sf (4 samples): the read-end gate switched only when the chain's slow first node was
+  near the bottom, and the 1.2 um NMOS took 90 ps to pull the line down. The read-end PMOS is
+  7.0 um, the output 6.0/5.0 um and the driver's NMOS 3.0 um (the replica's too), and the
+  chain's first-stage wire went from 22 to 3 fF to keep T_SE.
+- With the WLON NMOS at 0.4 um in both the word-line driver and the replica's copy, that one
+  slow device moved the word line against the replica by 13 ps (sigma) at sf, half of the
+  differential's spread, and the weakest of 64 fell to 113 mV. At 0.6 um the lead's sigma is 8
+  ps and the weakest 123 mV, for about 6 fF more on WLON.
+- One sample in 64 at sf failed every operating-point method and started from a transient with
+  its read cell in the wrong state (-147 mV). The node between the write tap's two series
+  devices floated on reads. A 0.3 um PMOS on the write level holds it at VDD.
+
+ACTIVE to word line at slow is 434 to 474 ps, over the plan's 0.40 ns, with the access time
+still 2.86 ns against 3.5 ns.
+
+11.5 Third attempt: the amplifier and the column precharge
+----------------------------------------------------------
+
+Each amplifier took 0.17 to 0.18 pJ of the read, of which its output precharge MPO1 restored O1,
+INT1, INT2 and the tail after the decision (0.159 pJ in the split of section 11.1 on the merged
+sources). The attempt shrank the latch NMOS from 6.0 to 4.0/0.5 um and the output precharge
+from 1.0 to 0.8 um, and the column precharge and equalizer from 1.0 and 0.5 um to 0.4 um, which
+still restores a write's full swing within 5 mV 1.66 ns after PRE_N at ss, 1.08 V and -40 C
+(1.05 ns with the old devices; scratch deck, extracted slice). PRE_N lost about 18 fF over the
+four slices. The pair (6.0/0.4 um) and the latch PMOS (3.0/0.3 um) stayed: at fast, on the
+schematic with 16 samples against 8.77 mV for the old sizes, the latch NMOS at 2.0 um gave 11.8
+mV, the pair at 3.0 um 11.7 mV, the latch PMOS at 1.5 um 9.50 mV and the latch NMOS at 4.0 um
+9.52 mV.
+
+The read pass was first closed after the decision by two series PMOS on each side, gated by SO
+and SOB, between the mux node and the pair's gates. Any series device there costs offset, since
+the gates take their kickback charge through it: on the schematic at typ (16 paired samples)
+the sigma was 7.65 mV without the switches, 8.56 mV with them and 8.64 mV with them held on, and
+extracted it rose to 9.04 mV at typ and 11.59 mV at fast and 11.49 mV at fs (40 samples, on the
+sources of ce3d514), against the 9.5 mV target and 7.37 mV at fast before. The gates' wiring
+also moved behind the switches (8.2 to 8.8 fF). The closing itself saves almost nothing: after
+the decision the amplifier draws no current from the lines, and the input precharge restores
+SBL and SBLB in any case. The switches were taken out again, and the read pass stays open until
+ACTIVE clears, as before.
+
+11.7 The failure budget's timing cell
+-------------------------------------
+
+The budget scaled every cell's differential by the timing read of one cell of its own timing
+column, against the mean current of its 256 cells, so the timing cell's own draw entered every
+sample's figure: the two samples' differentials differed by 10 to 16% at every corner (CI run of
+ba5d3c9), so the verdict of a row near its limit could follow the seed. Each differential is now the timing read scaled by the cell's current against the timing cell's
+own current, read at the cells' bias (line 60 mV below VDD, word line high) by a probe deck that
+holds the read deck's devices in the same order, so that every device draws the same mismatch.
+The probe's sources hold BL and BLB at the bias and word line 5 high against its driver, with
+ACTIVE low, and the timing cell's current is the rise of the BLB source's current when the word
+line rises, since the precharge, still on, draws the same before and after at the same line
+voltage. A first probe that held PRE_N high against its driver took 7,300 iterations for 1.5
+ns, against 500, and one that raised ACTIVE stopped on a time step too small when the chain
+fired against the held word line. At typ the two samples' mean differentials now differ by 2%
+(185.6 and 189.1 mV) where their timing reads differ by 12% (178.7 and 201.2 mV), and the
+timing cells carried 51.3 and 56.6 uA against a mean of 53.2 uA (scratch run on the merged
+sources).
+
+The budget is now three decks. The read deck holds the timing column, the C_BL column and the
+256 cells in one 3 ns transient, the probe deck the same devices, and the offset deck the 40
+amplifiers and the six bisection steps. In one deck the cells and the timing column, about half
+the devices, rode along through every bisection step. The offset deck copies signoff's header
+with the sample's seed plus 7919, so that the amplifiers do not draw what the read deck's first
+devices draw: a second ``.option seed`` after the header left every offset as it was (ngspice
+warned of two seeds and kept the first draws), while the changed header moved them. A run at typ
+took 56 to 61 s of CPU against 80 to 85 s (scratch runs on the sources of 4b4101e and of the
+merged sources). The budget prints the cell spread it takes (``spread1_pct``, ``spread0_pct``)
+and the timing cell's current (``i_timing_ua``).
+
+11.8 The model's offset sigma
+-----------------------------
+
+The model's offset sigma was left at 0. The model bench has no mismatch samples, so it takes the
+sigma from device shifts instead (``bench/model_offset.sp``): the amplifier's schematic behind a
+real column and mux, bisected as in ``offset``, once as it stands and once with each of the
+input device N1, the latch NMOS and the latch PMOS shifted in threshold (20 mV, a source in
+series with the gate) or in current factor (10%, the width), each sensitivity times the kit's
+sigma for that device, counted twice for the mirror device. On the sources of 3aa256a at typ it
+gave 6.51 mV against 6.38 mV from the 40 extracted samples of ``offset`` (CI run of aff540a),
+with a mean of -0.06 mV, and the model bench took 67 s of CPU against about 47 s.

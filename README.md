@@ -145,6 +145,15 @@ as data over all 64 words), with the slowest read at 1.779 ns (design notes, sec
 
 ## 4. Commands
 
+The build uses the machine's tools (section 5) and the IHP SG13G2 PDK under `PDK_ROOT`
+(`/opt/pdk` by default). `make test` runs the tcltest suite in `tests/` (the measurement
+scripts, the budget, the model's parameters, the rule measurements and the bench generator, on
+stand-in inputs) in well under a minute. `make read CORNER=typ` then builds the netlists and the
+drawn slice and writes and reads the whole macro on transistors at one corner, about 10 minutes
+of one core. Both are the place to start.
+
+The commands are listed below.
+
 | Command | What it does |
 |---------|--------------|
 | `make read CORNER=typ` | builds the netlists and the slice and runs `rw` at one corner (also `CORNER=slow TEMP=-40`), printing bits and access time; it says first what it runs and about how long it takes |
@@ -153,6 +162,7 @@ as data over all 64 words), with the slowest read at 1.779 ns (design notes, sec
 | `make layout` | draws the sense slice and its plain twin (`layout/sense_slice.tcl`) into `build/slice/` |
 | `make slice` | draws the slice, signs it off (`signoff/sense_slice.toml`), writes its extraction to `build/extracted/`, and prints DRC, LVS and the wiring capacitance of its sensing nets |
 | `make offset CORNER=typ` | runs the 40 seeded offset samples of the stabilized slice and its plain twin at one corner (outside CI, `JOBS=2` cores by default) and prints each pair, the means, the sigmas and the paired ratio with its scatter |
+| `make energy` | runs the circuit and stimulus of `walk` at typ to the end of its costliest read, with every instance of the macro on its own sensed supply and the slices on their schematics (outside CI, `signoff/outside/energy.toml`, about 2 minutes of one core), and prints the read's energy by block and by driver with the sources it ran on |
 | `make model CORNER=typ` | runs the model bench at one corner (block runs, the model in Icarus, two reads of the whole macro, about a minute) and prints each model parameter beside the run that gave it, and the difference in access time |
 | `make budget CORNER=slow` | runs the failure budget at one corner and prints the macro's access-failure probability, its log10 and the fitted parameters |
 | `make datasheet` | draws the datasheet's plots into `doc/` from a sign-off folder (`SIGNOFF_DIR`, by default `build/signoff/zapsen` of the last `make check`), installing gnuplot-nox if it is missing |
