@@ -1314,6 +1314,61 @@ the decision the amplifier draws no current from the lines, and the input precha
 SBL and SBLB in any case. The switches were taken out again, and the read pass stays open until
 ACTIVE clears, as before.
 
+11.6 The three together, and where the floor lies
+--------------------------------------------------
+
+With the three attempts merged, ``walk`` at typ read 32 of 32 bits at 2.181 pJ against 3.224 pJ,
+with 318 mV of bit-line swing at word line off, and 2.219 pJ at typ and 105 C (scratch run on
+the sources of 45184a5, extracted slice). ``make energy`` on the same sources (slices on their
+schematics, 2.052 pJ) splits the read as below, beside the plan's budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Budget (pJ)
+     - Third cut (pJ)
+     - Largest drivers
+   * - control
+     - 0.45
+     - 0.546
+     - kit cells 0.242 (access flop 0.078, WE flop 0.036), ACTIVE driver 0.106, PRE_N driver
+       0.091, latch opening 0.035, RD driver 0.029, each address latch 0.028 or less
+   * - 16 bit-line pairs and their precharge
+     - 0.15
+     - 0.28
+     - 0.021 for the selected column of each slice, 0.016 for each idle one
+   * - four amplifiers
+     - 0.30
+     - 0.67
+     - 0.167 each, of which the output precharge MPO1 0.138
+   * - decoder and word line
+     - 0.25
+     - 0.246
+     - WLON driver 0.168, the selected word-line driver 0.068
+   * - replica word line and chain
+     - 0.20
+     - 0.248
+     - chain 0.174 (with SAE_RD into the four tails), replica 0.074
+   * - output latches
+     - 0.05
+     - 0.065
+     -
+   * - total
+     - 1.40
+     - 2.05
+     -
+
+The amplifiers are the floor. Each one's output precharge restores O1, INT1 and the tail after
+every decision, about 96 fF at 1.2 V, set by the latch NMOS and the input pair, and both are
+sized by the offset: the latch NMOS at 4.0 um left 9.12 mV of sigma at fast against the 9.5 mV
+target (section 11.5), and at 2.0 um, or the pair at 3.0 um, the schematic gave 11.7 to 11.8 mV
+at fast against the 12 mV limit. Even with the other parts at their budgets the read would be
+near 1.8 pJ with the amplifiers as they stand. The row stays pending with 2.18 pJ, three
+recorded attempts at its causes and this split. Any further cut needs an amplifier that does not
+restore its internal nodes from VDD after each decision, which is a change of the amplifier
+itself, not of its sizes.
+
 11.7 The failure budget's timing cell
 -------------------------------------
 
@@ -1355,3 +1410,25 @@ series with the gate) or in current factor (10%, the width), each sensitivity ti
 sigma for that device, counted twice for the mirror device. On the sources of 3aa256a at typ it
 gave 6.51 mV against 6.38 mV from the 40 extracted samples of ``offset`` (CI run of aff540a),
 with a mean of -0.06 mV, and the model bench took 67 s of CPU against about 47 s.
+
+11.9 CPU of the sign-off
+------------------------
+
+The CI run of aff540a took 10,605 s of CPU, and the plan asks for 9,500 s or less before the
+modes are added. The failure budget in three decks (section 11.7) saves about 25 s a run, about
+500 s over its ten runs and the ten of its fault rerun, and the new control's fewer devices took
+``rw`` at slow from 702 to 639 s (scratch runs on the sources of 8b7a6c9 and 45184a5). Four
+other ways were tried on scratch copies and dropped:
+
+- A truncation error tolerance of 14 in place of 7 in the whole-macro decks: ``rw`` at slow took
+  625 s against 639 s, with the access time at 2.444 against 2.436 ns, and ``walk`` at typ 195.6
+  s against 197.7 s.
+- A maximum step of 100 ps in place of 50 ps: ``rw`` at slow took 670 s, more than before.
+- The default relative tolerance (1e-3) in ``bl_diff`` in place of 1e-4: a quarter less CPU,
+  but every differential of 8 samples at sf rose by 1.6 to 2.3 mV, which flatters the row.
+- The share run of ``offset``: a run without it took no less CPU (2.79 s and 3.11 s for one
+  twin at typ).
+
+Each ``bl_diff`` run spends about half its CPU outside its two analyses (3.3 s of 6.8 s at sf),
+in parsing and setting up the mismatch models twice, since the stored 0 is read after a reset.
+The figure that CI prints is recorded in the README with its run.

@@ -9,13 +9,14 @@
 module zapsen_model #(
     parameter real VDD_V          = 1.2,
 
-    // control, clock pin to ACTIVE at the decoder and at the replica
+    // control, clock pin to WLON and to ACTIVE. The names are those of the
+    // first cut's enables, WLEN and RWLEN.
     parameter real T_CLK_WLEN     = 0.567,
     parameter real T_CLK_RWLEN    = 0.597,
 
     // decoder, replica word line and chain
-    parameter real T_DECODE       = 0.208, // WLEN to word line
-    parameter real T_REPLICA      = 0.186, // RWLEN to RWL
+    parameter real T_DECODE       = 0.208, // WLON to word line
+    parameter real T_REPLICA      = 0.186, // ACTIVE to RWL
     parameter real T_SE           = 0.260, // RWL to SAE_RD
     parameter real T_WRITE_TAP    = 0.571, // RWL to WDONE
 

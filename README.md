@@ -8,35 +8,36 @@ Robust Sense-Amplifier Design for Yield Enhancement in Nano-scale SRAM" (Mukhopa
 Mahmoodi, Roy), Section 3.2. The stabilizer on the left has its gate on BL, its source on BLB and
 its drain on the drain of input device N1, and the right one is its mirror image.
 
-This is the second cut. The sense slice (precharge, 4:1 mux, amplifier and output inverters of
+This is the third cut. The sense slice (precharge, 4:1 mux, amplifier and output inverters of
 one bit, and its plain twin) is drawn in Magic, and every whole-macro bench and the offset bench
-run its extraction. The other blocks are transistor schematics with estimated wire loads, and the
-control is synthesised from SystemVerilog to kit cells and simulated as transistors.
+run its extraction. The other blocks are transistor schematics with estimated wire loads. The
+control's address latches and line drivers are transistor cells, and its flags, write mode and
+write data are synthesised from SystemVerilog to kit cells and simulated as transistors.
 
 ## 1. Block diagram
 
-The control registers the address, WE and CE on the rising clock edge and starts a self-timed
-cycle. A replica word line starts the sense-enable chain, so the chain's delay counts from the
-word line. The chain's last stage, gated by the registered read (RD), fires the amplifiers
-(SAE_RD), and the kill gate beside the decoder ends the word line on the chain's SAE.
+The control captures the address in latches that close on the rising clock edge, registers WE
+and CE, and raises ACTIVE. ACTIVE raises WLON, the one enable of every word-line driver, and a
+replica word line, driven from WLON like a word line, starts the sense-enable chain, so the
+chain's delay counts from the word line. The chain's stage before SAE pulls WLON low, so the word
+line falls as the chain's last stage, gated by the registered read (RD), fires the amplifiers
+(SAE_RD). The chain holds SAE until ACTIVE clears.
 
 ```
  CLK CE WE RST_N A[5:0] D[3:0]
    |  |  |   |     |      |
- +-v--v--v---v-----v------v--+  RA[3:0], WLEN   +-------------+  WL[15:0]  +------------------+
- | ctrl (kit cells)          |----------------->| row decoder |----------->| 16 x 16 bitcells |
- |                           |                  +-------------+            +--------+---------+
- |                           |  PRE_N, RSEL_N[3:0], WSEL[3:0], WDATA[3:0]           | BL/BLB x 16
- |                           |----------------------------------------------+       |
- |                           |<- SAE_RD, WDONE +                            |       |
- |                           |-- RD -----------+--> kill (SAE, RD) -> WLON   |       |
- +---------------------------+                 |                   +--------v-------v---------+
-        | RWLEN                                |                   | 4 sense slices: precharge|
-        +--> replica WL --> sae_chain ---------+-- SAE_RD -------->| 4:1 mux, CLSA with       |
-                                                                   | stabilizers | write drv  |
-                                                                   +------------+-------------+
-                                                                                | SO/SOB x 4
-                                                                     output latch x 4 --> Q[3:0]
+ +-v--v--v---v-----v------v--+   RA[3:0]     +----------------+  WL[15:0]  +------------------+
+ | control                   |-------------->| row decoder    |----------->| 16 x 16 bitcells |
+ |  address latches (cells)  |   ACTIVE, RD  | WLON driver    |            +--------+---------+
+ |  flags, write (kit cells) |-------------->|                |<-+                  | BL/BLB x 16
+ |  line drivers (cells)     |               +-------+--------+  | SAE_EARLY_N      |
+ |                           |                       | WLON      |             +----v-----------+
+ |                           |                  replica WL --> sae_chain ----->| 4 sense slices |
+ |                           |<---- SAE, SAE_RD, WDONE -----------+  SAE_RD    | write drivers  |
+ |                           |---- PRE_N, RSEL_N[3:0], WSEL[3:0], WDATA[3:0] ->|                |
+ +---------------------------+                                                 +----+-----------+
+                                                                                    | SO/SOB x 4
+                                                                       output latch x 4 --> Q[3:0]
 ```
 
 ## 2. Pins
