@@ -20,10 +20,11 @@ for Yield Enhancement in Nano-scale SRAM" (Mukhopadhyay, Raychowdhury, Mahmoodi,
 The stabilizer on the left has its gate on BL, its source on BLB and its drain on the drain of
 input device N1, and the right one is its mirror image.
 
-The cycle is self-timed from the rising clock edge. A replica word line, loaded like a word line,
-starts an inverter chain loaded like a bit-line, and the chain's last stage fires the amplifiers
-(SAE_RD) when the bit-line differential is about 120 mV or more for the weakest cell. The same edge
-ends the word line. The output latches hold Q until the next read.
+The cycle is self-timed from the rising clock edge. A replica word line, driven like a word line
+from the word lines' own enable (WLON), starts an inverter chain loaded like a bit-line, and the
+chain's last stage fires the amplifiers (SAE_RD) when the bit-line differential is about 120 mV
+or more for the weakest cell. The chain's stage before SAE pulls WLON low, so the word line is
+falling as the amplifiers fire. The output latches hold Q until the next read.
 
 The macro contains five blocks:
 
@@ -36,7 +37,8 @@ The macro contains five blocks:
    * - Bitcell
      - 6T cell at logic rules, pull-down 0.30/0.13 um, access 0.20/0.13 um, pull-up 0.15/0.13 um
    * - Row decoder
-     - two 2-to-4 predecoders with enable, 16 NAND word-line drivers, the word-line kill on SAE
+     - two static 2-to-4 predecoders, 16 NAND3 word-line drivers, and the WLON driver that starts
+       and ends every word line
    * - Precharge
      - two precharge PMOS and one equalizer PMOS on every bit-line pair
    * - Column mux and write driver
@@ -44,7 +46,9 @@ The macro contains five blocks:
    * - Sense amplifier
      - stabilized current-latch amplifier, replica word line, sense-enable chain, output latch
    * - Control
-     - ``rtl/ctrl.sv``, synthesised to kit standard cells and simulated as transistors
+     - six transistor address latches and transistor drivers for ACTIVE, PRE_N, RD and the read
+       selects; the access flag, write mode, write selects and write data in ``rtl/ctrl.sv``,
+       synthesised to kit standard cells and simulated as transistors
 
 The sense slice (four precharge stages, the mux, the amplifier and its output inverters) is drawn
 in Magic and extracted. Every whole-macro bench runs its extraction, and the rest of the macro
@@ -95,18 +99,20 @@ Word w is stored in row w[5:2], and bit b sits in column 4b + w[1:0].
 3.1 Read and write cycles
 -------------------------
 
-On the rising edge of CLK the control registers A, WE and CE and sets its access flag. The flag
-releases precharge, enables the row decoder and starts the replica word line. The selected word
-line rises and each selected cell discharges one line of its pair. The replica word line starts
-the sense-enable chain, so the chain's delay counts from the word line. On a read, the chain's
-last stage, gated by the registered read (RD) beside the slices, fires the four amplifiers, and
-the same edge ends the word line through the kill gate beside the decoder. The amplifier that
-sees the higher line raises one of its outputs, which sets the output latch, and Q follows.
-SAE_RD clears the access flag, and precharge turns on again once the replica word line is low.
+The address is held in latches that are open while CLK is low and no access runs, and that close
+on the rising edge. On that edge the control registers WE and CE and raises ACTIVE, which releases
+precharge and raises WLON, the enable of every word-line driver and of the replica's. The
+selected word line rises and each selected cell discharges one line of its pair. The replica word
+line starts the sense-enable chain, so the chain's delay counts from the word line. On a read, the
+chain's stage before SAE pulls WLON low, and its last stage, gated by the registered read (RD)
+beside the slices, fires the four amplifiers while the word line falls. The chain holds SAE
+until ACTIVE clears. The amplifier that sees the higher line raises one of its outputs, which sets
+the output latch, and Q follows. SAE_RD clears the access flag, precharge turns on again once the
+replica word line is low, and the address latches open again once CLK is low.
 
-A write uses the chain's longer tap (WDONE). The write driver pulls one line of the selected
-column to ground through the NMOS half of the mux, the amplifiers do not fire, and Q holds. The
-data registers are clocked on writes alone.
+A write uses the chain's write tap, which ends WLON one gate later and returns WDONE. The write
+driver pulls one line of the selected column to ground through the NMOS half of the mux, the
+amplifiers do not fire, and Q holds. The data registers are clocked on writes alone.
 
 The timing of a read is sketched below, with the figures of the typical corner from the model
 bench (section 4).
@@ -115,7 +121,7 @@ bench (section 4).
 
    CLK     ___/~~~~~~~~~~~~~~~~~~~~~~~~~\___________________/~~~~
    A, WE   ==X=== read address ==========X==== next =========X===
-   WLEN    ________/~~~~~~~~~~~~\________________________________
+   WLON    ________/~~~~~~~~~~\__________________________________
    WL      __________/~~~~~~~\___________________________________
    RWL     __________/~~~~~~~~~~~~~~~~~~~~~~\____________________
    SAE_RD  ________________/~~~~~~~~~~~~~~~~~~~~~~~\_____________
