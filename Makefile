@@ -109,7 +109,7 @@ test:
 read: all layout
 	@echo "make read: rw (128 writes and reads of the whole macro on transistors, with the"
 	@echo "extracted slice) at corner $(CORNER)$(if $(TEMP), and $(TEMP) C); one ngspice run on one core,"
-	@echo "about 15 minutes at typ and up to 25 at the other corners. Output in build/read.$(CORNER).log."
+	@echo "about 10 to 13 minutes at every corner. Output in build/read.$(CORNER).log."
 	signoff sim signoff/zapsen.toml rw --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
 	    | tee build/read.$(CORNER).log
 	@grep -E '(bits_correct|t_access_ns)' build/read.$(CORNER).log
@@ -169,7 +169,7 @@ flow:
 patterns: all layout
 	@echo "make patterns: checkerboard, inverse and address as data, each written to and read from"
 	@echo "all 64 words at typ, one deck a pattern run side by side on $(PATTERN_JOBS) cores, about"
-	@echo "30 minutes. Runs in build/patterns, output in build/patterns.log."
+	@echo "25 minutes. Runs in build/patterns, output in build/patterns.log."
 	@mkdir -p build
 	signoff sim signoff/outside/patterns.toml $(PATTERNS:%=patterns_%) --corner typ \
 	    -j $(PATTERN_JOBS) --out build/patterns > build/patterns.log 2>&1 \

@@ -121,16 +121,17 @@ bench (section 4).
 
    CLK     ___/~~~~~~~~~~~~~~~~~~~~~~~~~\___________________/~~~~
    A, WE   ==X=== read address ==========X==== next =========X===
-   WLON    ________/~~~~~~~~~~\__________________________________
-   WL      __________/~~~~~~~\___________________________________
-   RWL     __________/~~~~~~~~~~~~~~~~~~~~~~\____________________
-   SAE_RD  ________________/~~~~~~~~~~~~~~~~~~~~~~~\_____________
-   BL/BLB  ~~~~~~~~~~~\____ differential ____/~~~ precharge ~~~~~
+   ACTIVE  _______/~~~~~~~~~~~~~~~~~~~~~~~~~~\___________________
+   WLON    ________/~~~~~~~~~~~\_________________________________
+   WL      __________/~~~~~~~~~~\________________________________
+   RWL     __________/~~~~~~~~~~~\_______________________________
+   SAE_RD  ___________________/~~~~~~~~~~~~~~\___________________
+   BL/BLB  ~~~~~~~~~~~\_ differential _/~~~~~~~~~~ precharge ~~~~
    Q       ==== old =====================X==== new read data ====
-              |<- 0.57 ->|<0.21>|
-              |<-- 0.60 -->|<0.19>|<0.26>|<- 0.50 ->|<0.14>|
-              CLK to RWLEN, replica, T_SE, resolution, output: 1.69 ns in the
-              model, 1.78 ns for the slowest Q edge on transistors
+              |<0.30>|<-0.31->|<0.23>|<- 0.50 ->|<0.14>|
+              CLK to ACTIVE, ACTIVE to RWL, T_SE, resolution, output:
+              1.48 ns in the model, 1.56 ns for the slowest Q edge on
+              transistors (typ, CI run of b7171b8)
 
 3.2 Idle, reset and power-up
 ----------------------------
@@ -191,7 +192,7 @@ stress the write and the read stability of the cell.
      - 105
      - typ
 
-The figures below are from the CI run of ba5d3c9 on 2026-12-25. "Extracted" marks a whole-macro
+The figures below are from the CI run of b7171b8 on 2026-12-26. "Extracted" marks a whole-macro
 run with the drawn slice's extraction and the rest of the macro on its schematics, "schematic" a
 run of leaf schematics, and "model" the real-number model with parameters from transistor runs at
 the same corner.
@@ -211,59 +212,59 @@ the same corner.
    * - Access time, clock to Q, slowest read of ``rw`` (ns)
      - extracted
      - 3.5
-     - 1.781
-     - 2.791
-     - 1.319
-     - 2.224
-     - 2.309
+     - 1.562
+     - 2.420
+     - 1.171
+     - 1.929
+     - 2.021
    * - Access time of the model's two reads (ns)
      - model
      - none
-     - 1.684
-     - 2.663
-     - 1.233
-     - 2.118
-     - 2.172
+     - 1.477
+     - 2.313
+     - 1.095
+     - 1.854
+     - 1.909
    * - Access time of the same reads on transistors (ns)
      - extracted
      - none
-     - 1.778
-     - 2.793
-     - 1.322
-     - 2.219
-     - 2.310
+     - 1.562
+     - 2.417
+     - 1.172
+     - 1.929
+     - 2.020
    * - Model against transistors (%)
      - model
      - 10
-     - 5.3
-     - 4.7
-     - 6.7
-     - 4.5
-     - 6.0
+     - 5.4
+     - 4.3
+     - 6.6
+     - 3.9
+     - 5.5
    * - Weakest bit-line differential of 64 samples (mV)
      - schematic
      - 90 min
-     - 166.2
-     - 126.1
-     - 199.5
-     - 125.0
-     - 155.4
+     - 162.9
+     - 126.6
+     - 186.8
+     - 124.9
+     - 153.9
    * - Offset sigma, 40 samples (mV)
      - extracted
      - 12
-     - 6.38
-     - 6.17
-     - 7.37
-     - 5.58
-     - 7.36
+     - 7.18
+     - 6.55
+     - 9.12
+     - 6.19
+     - 8.86
    * - Access-failure probability, worse of 2 samples
      - model
      - 1e-6
-     - 1.0e-58
-     - 7.0e-30
-     - 1.3e-89
-     - 9.0e-35
-     - 3.6e-50
+     - 3.4e-53
+     - 1.3e-29
+     - 1.6e-68
+     - 1.1e-33
+     - 1.8e-39
    * - Checkerboard and inverse, bits right of 128
      - extracted
      - 128 min
@@ -274,11 +275,11 @@ the same corner.
      - 128
 
 Read energy is stated at typ alone and standby leakage at fast alone, as the specification
-states them: the costliest read of ``walk`` takes 3.22 pJ at typ (extracted, limit 1.5 pJ,
-missed), and the macro draws 3.65 uA with the clock stopped at fast (extracted, limit 10 uA,
+states them: the costliest read of ``walk`` takes 2.18 pJ at typ (extracted, limit 1.5 pJ,
+missed), and the macro draws 3.13 uA with the clock stopped at fast (extracted, limit 10 uA,
 stretch limit 3 uA). Checkerboard and its inverse were read back right (128 of 128 bits) at every
 corner, and the three test patterns of ``make patterns`` read 768 of 768 bits at typ with the
-slowest read at 1.779 ns (design notes, section 7.11). At the crossing of ss, 1.08 V and 105 C
+slowest read at 1.562 ns (design notes, section 11.11). At the crossing of ss, 1.08 V and 105 C
 ``walk`` read 32 of 32 bits.
 
 4.2 Model
@@ -286,7 +287,7 @@ slowest read at 1.779 ns (design notes, section 7.11). At the crossing of ss, 1.
 
 The model (``model/zapsen_model.sv``) holds the control's RTL and sums the stages of the read
 path with the bit-line physics. Its parameters are measured at each corner by the model bench and
-are listed below (the CI run of ba5d3c9 on 2026-12-25, times in ns).
+are listed below (the CI run of b7171b8 on 2026-12-26, times in ns).
 
 .. list-table::
    :header-rows: 1
@@ -298,42 +299,42 @@ are listed below (the CI run of ba5d3c9 on 2026-12-25, times in ns).
      - fast
      - sf
      - fs
-   * - CLK to RWLEN (control netlist)
-     - 0.597
-     - 0.955
-     - 0.433
-     - 0.763
-     - 0.762
-   * - CLK to WLEN (control netlist)
-     - 0.567
-     - 0.913
-     - 0.406
-     - 0.718
-     - 0.732
-   * - WLEN to word line (decoder)
-     - 0.208
-     - 0.353
-     - 0.140
-     - 0.276
-     - 0.261
-   * - RWLEN to RWL (replica word line)
-     - 0.186
-     - 0.303
-     - 0.131
-     - 0.238
-     - 0.238
-   * - RWL to SAE_RD (chain, T_SE)
-     - 0.260
-     - 0.422
-     - 0.184
+   * - CLK to ACTIVE (control)
+     - 0.295
+     - 0.473
+     - 0.211
+     - 0.372
+     - 0.377
+   * - CLK to WLON (control and WLON driver)
+     - 0.448
+     - 0.716
      - 0.324
-     - 0.335
+     - 0.567
+     - 0.575
+   * - WLON to word line (decoder)
+     - 0.147
+     - 0.241
+     - 0.108
+     - 0.195
+     - 0.187
+   * - ACTIVE to RWL (WLON driver and replica word line)
+     - 0.305
+     - 0.490
+     - 0.225
+     - 0.394
+     - 0.392
+   * - RWL to SAE_RD (chain, T_SE)
+     - 0.235
+     - 0.378
+     - 0.169
+     - 0.298
+     - 0.301
    * - RWL to WDONE (write tap)
-     - 0.571
-     - 1.010
-     - 0.385
-     - 0.761
-     - 0.715
+     - 0.486
+     - 0.872
+     - 0.331
+     - 0.666
+     - 0.609
    * - cell read current, holding 0 (uA)
      - 53.7
      - 29.0
@@ -347,41 +348,57 @@ are listed below (the CI run of ba5d3c9 on 2026-12-25, times in ns).
      - 33.3
      - 40.8
    * - C_BL, selected line with mux and amplifier (fF)
-     - 35.1
-     - 33.6
-     - 35.6
-     - 34.6
-     - 33.2
+     - 34.3
+     - 32.7
+     - 34.7
+     - 33.7
+     - 32.3
    * - amplifier resolution at 1 V input
-     - 0.451
-     - 0.673
-     - 0.339
-     - 0.542
-     - 0.588
+     - 0.443
+     - 0.656
+     - 0.327
+     - 0.532
+     - 0.575
    * - regeneration time constant
-     - 0.054
-     - 0.078
-     - 0.055
-     - 0.062
-     - 0.076
+     - 0.053
+     - 0.079
+     - 0.059
+     - 0.061
+     - 0.077
    * - decision to Q (latch and output)
-     - 0.142
-     - 0.230
-     - 0.100
+     - 0.144
+     - 0.227
+     - 0.103
      - 0.181
-     - 0.184
+     - 0.187
+   * - offset mean (mV)
+     - 0.06
+     - 0.06
+     - 0.05
+     - 0.06
+     - 0.05
+   * - offset sigma from device shifts (mV)
+     - 7.42
+     - 6.71
+     - 8.56
+     - 6.52
+     - 9.53
 
-Offsets are not drawn in the agreement runs, whose transistor reads have no mismatch either. The
-offset distribution enters the failure budget (section 5).
+The offset sigma comes from threshold and current-factor shifts of the amplifier's devices on
+its schematic at the corner (design notes, section 11.8), and the model draws each bit's offset
+from it with a fixed seed. The transistor reads of the agreement runs have no mismatch. The
+offset distribution of the extracted slice enters the failure budget (section 5).
 
 4.3 Control logic
 -----------------
 
-The control passes its self-checking bench around the model (576 cycles, directed and a seeded
-random sequence against a reference memory, no failed check) and its reset test in Icarus (no
-unknown output). Through the kit's stock OpenROAD flow at the kit's slow and fast Liberty corners
-with a 5% derate, it routes with no violation, and its worst slacks are 0.123 ns (setup) and 0.248
-ns (hold) at slow and 0.346 ns (setup) and 0.101 ns (hold) at fast. The transistor benches simulate
+The control's logic passes its self-checking bench around the model (576 cycles and 1,671 checks,
+directed and a seeded random sequence against a reference memory, no failed check) and its reset
+test in Icarus (364 checks, no unknown output). Through the kit's stock OpenROAD flow at the kit's
+slow and fast Liberty corners with a 5% derate, it routes with no violation, and its worst slacks
+are 0.160 ns (setup) and 0.618 ns (hold) at slow and 0.368 ns (setup) and 0.319 ns (hold) at fast
+(CI run of b7171b8). The flow takes the kit-cell part of the control (``rtl/ctrl.sv``); the
+address latches and line drivers are transistor cells outside it. The transistor benches simulate
 Yosys's own mapping of the same RTL, not the flow's netlist.
 
 5. Read margin
@@ -395,31 +412,34 @@ access-failure probability from the failure budget (model) at each corner.
 .. image:: read_margin.png
    :width: 640
 
-The budget (``scripts/budget.tcl``) draws its own samples in one deck: 256 bitcells read in both
-polarities, 40 extracted slices bisected side by side on the bit-line differential behind a lumped
-line each (6 steps over plus or minus 128 mV), the circuit of ``bl_diff`` for one timing read of a
-stored 1, and a column for C_BL. It fits the cell current of each polarity and takes each cell's
-differential as the timing read's differential at the amplifier's input when SAE_RD fires, scaled by
-the cell's current over the mean. It then takes the order-statistics bound on the weakest
-differential over the 64 cells of a mux group, integrates it against the offset distribution with
-its measured mean, and combines the four groups. Each corner runs two samples, and the worse is
-shown. In the CI run of ba5d3c9 the weakest median differential at slow is 122 mV against an offset
-sigma of 6.5 mV, and the macro failure is 7.0e-30.
+The budget (``scripts/budget.tcl``) draws its own samples in three decks. The first holds 256
+bitcells read in both polarities, the circuit of ``bl_diff`` for one timing read of a stored 1,
+and a column for C_BL; the second holds the same devices in the same order, so that they draw the
+same mismatch, and reads the timing cell's own current at the cells' bias; the third holds 40
+extracted slices bisected side by side on the bit-line differential behind a lumped line each (6
+steps over plus or minus 128 mV), on a seed of their own. The budget fits the cell current of
+each polarity and takes each cell's differential as the timing read's differential at the
+amplifier's input when SAE_RD fires, scaled by the cell's current over the timing cell's, so that
+the timing cell's own draw leaves the figure. It then takes the order-statistics bound on the
+weakest differential over the 64 cells of a mux group, integrates it against the offset
+distribution with its measured mean, and combines the four groups. Each corner runs two samples,
+and the worse is shown. In the CI run of b7171b8 the weakest median differential at slow is 129
+mV against an offset sigma of 6.3 mV, the cell spread is 6.6 to 6.8% of the mean, and the macro
+failure is 1.3e-29. The two samples' mean differentials differ by 0.2 to 2.5% at each corner,
+while their timing reads differ by 10 to 16%.
 
-In the same run the plan's I_cell x T_SE / C_BL at the line is 1.3 to 1.5 times the timing read's
-differential (``line_ratio`` 0.66 to 0.77 over the corners and samples), because the word line's
-rise, the fall of the cell current with the line and the mux all take their share. The timing cell
-is one draw, so each sample's figure carries its spread: the two samples' timing reads differ by 10
-to 16% at every corner. The planted fault of an input pair at 0.6/0.13 um (offset sigma 20 to 27 mV)
-is not caught: the smaller pair takes 7 to 8 fF off the line, the differential rises with it, and
-the weakest median stays 5.8 to 11 offset sigmas from zero, for 1.9e-7 at worst (slow; fault rerun
-of the same CI run; design notes, sections 10.6 and 10.7). The offset row catches the same patch,
-with an offset sigma of 27.9 to 35.0 mV over the corners (fault rerun of the CI run of aff540a;
-design notes, section 10.10).
+The estimate I_cell x T_SE / C_BL at the line is 1.2 to 1.3 times the timing read's differential
+(``line_ratio`` 0.75 to 0.83 over the corners and samples), because the word line's rise, the fall
+of the cell current with the line and the mux all take their share. The planted fault of an input
+pair at 0.6/0.13 um (offset sigma 21.0 to 30.0 mV) is not caught: the smaller pair takes charge
+off the line, the differential rises with it, and the weakest median stays 5.5 to 8.5 offset
+sigmas from zero, for 4.1e-7 at worst (slow, sample 2; fault rerun of the CI run of b7171b8). The
+offset row catches the same patch (fault ``input_pair_offset``, with an offset sigma of 28.0 to 36.7 mV over the corners in the fault rerun of the CI run of
+b7171b8).
 
 The offset of the stabilized amplifier and of its plain twin, both extracted from the drawing, is
-shown below for the 40 seeded samples at typ. Its sigma is 5.58 to 7.37 mV over the corners, against
-the 12 mV limit.
+shown below for the 40 seeded samples at typ. Its sigma is 6.19 to 9.12 mV over the corners, against
+the 12 mV limit (CI run of b7171b8).
 
 .. image:: offset_histogram.png
    :width: 640
@@ -429,7 +449,7 @@ the 12 mV limit.
 
 Each offset sample runs twice on one seed, with the stabilized slice and with its plain twin, whose
 stabilizers keep their place and junctions but have their gates on VDD. The ratio of the two sigmas
-and its jackknife scatter over the 40 pairs are listed below (the CI run of ba5d3c9 on 2026-12-25).
+and its jackknife scatter over the 40 pairs are listed below (the CI run of b7171b8 on 2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -440,42 +460,47 @@ and its jackknife scatter over the 40 pairs are listed below (the CI run of ba5d
      - Ratio
      - Scatter
    * - typ
-     - 6.38
-     - 6.28
-     - 1.016
-     - 0.005
+     - 7.18
+     - 7.05
+     - 1.018
+     - 0.004
    * - slow
-     - 6.17
-     - 6.03
-     - 1.023
-     - 0.003
+     - 6.55
+     - 6.35
+     - 1.032
+     - 0.004
    * - fast
-     - 7.37
-     - 7.31
-     - 1.009
-     - 0.005
+     - 9.12
+     - 9.01
+     - 1.013
+     - 0.006
    * - sf
-     - 5.58
-     - 5.49
-     - 1.017
-     - 0.007
+     - 6.19
+     - 6.04
+     - 1.024
+     - 0.003
    * - fs
-     - 7.36
-     - 7.17
-     - 1.027
+     - 8.86
+     - 8.58
+     - 1.033
      - 0.005
 
-The stretch limit asks for a ratio of 0.7 or less. The stabilizers' subthreshold current adds at
-most about 0.6 uS per um of differential conductance against about 0.5 mS for the input pair, so
-they change the offset by about 2% in this process, and the stretch row is not met.
+The stretch limit asks for a ratio of 0.7 or less. A 1.0/0.13 um stabilizer carries 22.8 pA at
+Vsg = 0 and 1.04 nA at 150 mV (tt, 27 C), against hundreds of microamperes of current difference in
+the input pair at the same input, so its leakage changes the offset by far less than the 1 to 3%
+seen. The twins differ also in the stabilizers' gate and junction coupling between the lines,
+which is the likely cause of ratios above 1 (design notes, section 8.4). The stretch row is not
+met.
 
 7. Read waveforms
 =================
 
 The read of a 1 on bit 0 of the whole macro at typ and at slow is shown below, from the model
-bench's transistor read (the CI run of ba5d3c9 on 2026-12-25, extracted slice). SBL and SBLB are the
-amplifier's inputs behind the mux. After firing, the amplifier's input pair draws its channel charge
-from the lines through the open mux until the read select rises.
+bench's transistor read (the CI run of b7171b8 on 2026-12-26, extracted slice). SBL and SBLB are the
+amplifier's inputs behind the mux. The word line falls as the amplifiers fire, so the lines stop
+moving apart soon after SAE_RD rises, but both go on falling, by about 0.4 V at typ, while the
+amplifier's input pair draws its channel charge from them through the open mux, until ACTIVE
+clears and the precharge restores them.
 
 .. image:: read_waves.png
    :width: 720
@@ -486,7 +511,7 @@ from the lines through the open mux until the read select rises.
 The sense slice is drawn in Magic by ``layout/sense_slice.tcl``: four precharge stages, the
 4:1 mux, the amplifier and its output inverters, four bitcell pitches (10.4 um) wide. The input
 pair and the stabilizers each form a common-centroid group with dummies at the row ends. Its area
-is 360.88 um2. DRC and LVS are clean for the slice and its plain twin, and every whole-macro bench
+is 343.2 um2. DRC and LVS are clean for the slice and its plain twin, and every whole-macro bench
 runs its extraction (capacitance only).
 
 .. image:: sense_slice.png
@@ -497,13 +522,14 @@ runs its extraction (capacitance only).
 
 The items below are not met, and stand in ``signoff/pending`` with their reasons.
 
-- Read energy: 3.22 pJ at typ against 1.5 pJ. Control, decoder, replica and chain alone take
-  1.95 pJ (design notes, section 8.6). No attempt aimed at the energy alone is recorded yet.
-- Planted faults not caught: the word-line kill on RWL (``kill_phase``) and the amplifier's
-  input equalizer on SAE (``equalizer_phase``, caught by the slice's LVS but not by the macro,
-  which runs the drawn slice) cost margin and not function, and the input pair at minimum size
-  (``input_pair``) is not caught by the failure budget, whose weakest differential stays 5.8 to 11
-  offset sigmas from zero with the smaller pair. The offset row catches the same patch
-  (``input_pair_offset``, 27.9 to 35.0 mV in the fault rerun of the CI run of aff540a).
-- Stretch rows: standby leakage 3.65 uA at fast against 3 uA, and the stabilized-to-plain offset
-  ratio 1.009 to 1.027 against 0.7.
+- Read energy: 2.18 pJ at typ against 1.5 pJ (CI run of b7171b8), from 3.22 pJ, after three
+  recorded attempts at its causes. The four amplifiers take 0.67 pJ, held by the offset, so the
+  read would stay near 1.8 pJ with every other part at its budget (design notes, section 11.6).
+- Planted faults not caught: the amplifier's input equalizer on SAE (``equalizer_phase``) is
+  caught by the slice's LVS and by ``bl_diff`` at sf outside CI, but not by the macro, which runs
+  the drawn slice; and the input pair at minimum size (``input_pair``) is not caught by the
+  failure budget, whose weakest median differential stays 5.5 to 8.5 offset sigmas from zero with
+  the smaller pair (4.1e-7 at worst). The offset row catches the same patch
+  (``input_pair_offset``).
+- Stretch rows: standby leakage 3.13 uA at fast against 3 uA, and the stabilized-to-plain offset
+  ratio 1.013 to 1.033 against 0.7.

@@ -406,8 +406,10 @@ findings R20 to R31) were worked through against the design as it now stands.
      - The fault reruns and the modes take the CPU sum to about 10,900 s, near the 12,000 s cap
        with machine noise.
      - moderate
-     - The budget runs in three decks, and the whole-macro decks' truncation error tolerance is
-       relaxed where their figures were shown to hold (design notes, section 11.9).
+     - The budget runs in three decks. Looser tolerances and longer steps in the whole-macro decks
+       and ``bl_diff`` were tried and dropped. The CI run of b7171b8 still took 10,323 s, over the
+       9,500 s; the next place to look is ``bl_diff``'s second parse (design notes, section
+       11.9).
      - The CPU sum that ``.ci/run`` prints, recorded in the README with its run.
    * - R26
      - Latches that open when CLK falls pass the next address to the decoder while a write at

@@ -1314,6 +1314,17 @@ the decision the amplifier draws no current from the lines, and the input precha
 SBL and SBLB in any case. The switches were taken out again, and the read pass stays open until
 ACTIVE clears, as before.
 
+With the switches out and the other new sizes kept, the extracted offset sigma is 6.19 to 9.12 mV
+over the corners (CI run of b7171b8), against 5.58 to 7.37 mV with the old sizes, and 7.91 mV at
+fast with ``--seed 7`` against 7.08 mV before. A scratch copy with the latch NMOS back at 6.0 um
+gave 8.41 and 7.35 mV at fast on the two seeds, so the narrower latch accounts for about half of
+the rise; the waveforms at fast show the pair's gates losing about 0.5 V of common mode to
+kickback as INT and the tail fall, so the latch's own mismatch counts for more. Fast and fs now
+lie within 0.6 mV of the 9.5 mV target. Two sizings cannot be compared sample by sample: a
+change of any width reorders the devices of the extracted slice, so sample k draws other values
+in each drawing. With this slice alone, ``walk`` at typ took 3.109 pJ against 3.224 pJ (scratch
+run on the sources of e445e5f).
+
 11.6 The three together, and where the floor lies
 --------------------------------------------------
 
@@ -1364,9 +1375,10 @@ every decision, about 96 fF at 1.2 V, set by the latch NMOS and the input pair, 
 sized by the offset: the latch NMOS at 4.0 um left 9.12 mV of sigma at fast against the 9.5 mV
 target (section 11.5), and at 2.0 um, or the pair at 3.0 um, the schematic gave 11.7 to 11.8 mV
 at fast against the 12 mV limit. Even with the other parts at their budgets the read would be
-near 1.8 pJ with the amplifiers as they stand. The row stays pending with 2.18 pJ, three
-recorded attempts at its causes and this split. Any further cut needs an amplifier that does not
-restore its internal nodes from VDD after each decision, which is a change of the amplifier
+near 1.8 pJ with the amplifiers as they stand. The row stays pending with 2.18 pJ (CI run of
+b7171b8), three recorded attempts at its causes and this split. Any further cut needs an
+amplifier that does not restore its internal nodes from VDD after each decision, which is a
+change of the amplifier
 itself, not of its sizes.
 
 11.7 The failure budget's timing cell
@@ -1431,4 +1443,84 @@ other ways were tried on scratch copies and dropped:
 
 Each ``bl_diff`` run spends about half its CPU outside its two analyses (3.3 s of 6.8 s at sf),
 in parsing and setting up the mismatch models twice, since the stored 0 is read after a reset.
-The figure that CI prints is recorded in the README with its run.
+Reading both stored values in one parse is the next place to look, about 500 s over the 320 runs;
+it changes how the bench sets its cells' state and was not tried.
+
+The CI run of b7171b8 took 10,323 s of CPU against the 9,500 s: ``rw`` 3,363 s, ``bl_diff``
+1,733 s, ``offset`` 1,237 s, ``budget`` 627 s, ``walk`` 377 s, ``model`` 306 s and the fault
+reruns 2,622 s. Against the CI run of aff540a the budget and its fault rerun saved 526 s, while
+``offset`` and its fault rerun took 208 s more on the new slice (not looked into) and ``model`` 70 s more
+(its offset runs). The 9,500 s are not met.
+
+11.10 Planted slips of the new parts
+------------------------------------
+
+- ``kill_phase`` is planted again on the new part: the WLON driver takes the replica word line
+  RWL in place of the chain's stage before SAE as the read end of the word line. The patched
+  copy's ``walk`` at typ read 10 of 32 bits, with 18 read errors and 4 cells that lost their
+  data (scratch run of the patched copy of 6b73dbd), so ``function_typ`` catches it. A first
+  version that also moved the replica onto ACTIVE read 32 of 32 and was not kept.
+- ``read_gate_phase`` puts an extra stage in ``read_driver``, so that RD follows the write
+  register; the patched copy's ``walk`` at typ read 0 of 32 bits (scratch run on the sources of
+  718c522).
+- ``write_select`` swaps A[0] and A[1] in the write select, which stayed in ``ctrl.sv``;
+  ``logic_bench`` counted 440 failures (same sources).
+- ``equalizer_phase`` is still not caught in the macro, whose benches run the drawn slice's
+  extraction. Run once outside CI on ``bl_diff`` at sf, which builds its column from the
+  amplifier's schematic, the patched copy of 8e02a41 gave 60.2 to 82.2 mV over its 64 samples,
+  every one below the 90 mV row, so that row catches the slip. The fault keeps its entry on
+  ``function_typ`` as a listed miss; the slice's LVS catches it in CI.
+- ``input_pair`` on the budget is still not caught. In the fault rerun of the CI run of b7171b8
+  the budget's offset sigma rose to 21.0 to 30.0 mV over the corners, and p_fail reached 4.1e-7
+  at slow (sample 2) against 1e-6, with the offset sigma at 26.6 to 28.0 mV and the weakest
+  median at 153 mV there; the other corners gave 1.2e-10 to 2.7e-16. The smaller pair takes
+  charge off the line, so the weakest median, 153 to 242 mV over the corners, stays 5.5 to 8.5
+  offset sigmas from zero. A scratch run of the patched copy of 8e02a41 had given the same ten
+  figures to every printed digit. The same patch is caught by ``offset_sigma`` (fault
+  ``input_pair_offset``: 28.0 to 36.7 mV over the corners in the same CI run).
+- In the same CI run, ``kill_phase`` read 10 of 32 bits and ``read_gate_phase`` 0 of 32 in
+  their fault reruns of ``walk`` at typ, and ``equalizer_phase`` 32 of 32.
+
+11.11 Crossings and a second seed
+---------------------------------
+
+The shortest bench of each changed block ran once on the merged sources of 6b73dbd at the
+crossings of the specification's ranges, with ``signoff sim signoff/zapsen.toml BENCH --corner
+CORNER --at ... -j 1`` (``signoff/sense_slice.toml`` for ``slice``) and a scratch folder. ``walk``
+stands for the control, ``bl_diff`` (4 samples) for the decoder, replica and chain, and
+``offset`` (8 paired samples) and ``slice`` for the amplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss, 1.08 V, 105 C
+     - ff, 1.08 V, 105 C
+     - ss, 1.32 V, -40 C
+   * - ``walk``
+     - 32 of 32 (the row ``function_slow_hot``)
+     - 32 of 32, 1.54 to 1.63 ns
+     - 32 of 32; also 32 of 32 at ss, 1.32 V, 105 C
+   * - ``bl_diff``, weakest of 4
+     - 138.1 mV
+     - 162.1 mV
+     - 184.3 mV
+   * - ``offset``, sigma of 8 (stabilized, plain)
+     - 5.25, 5.11 mV
+     - 5.16, 5.13 mV
+     - 4.21, 4.07 mV
+   * - ``slice``, resolution and losing output
+     - 0.947 ns, 0.025 VDD
+     - 0.608 ns, 0.047 VDD
+     - 0.508 ns, 0.015 VDD
+
+With ``--seed 7`` on the same sources, ``bl_diff`` gave a weakest of 122.7 mV at sf and 125.0 mV
+at slow (64 samples each), and ``offset`` at fast gave 7.91 mV for the stabilized amplifier and
+7.79 mV for the plain twin (40 samples, on the sources of e445e5f, whose slice is the merged
+one). ``rw`` draws no mismatch, since no row of it has samples, so another seed gives the same run
+and was not repeated; its five corners read 128 of 128 bits in the CI run of b7171b8 (1.171 ns
+at fast to 2.420 ns at slow).
+
+``make patterns`` on the merged sources of 45184a5 read 768 of 768 bits at typ, with the slowest
+read at 1.562 ns, in 1,268, 1,294 and 1,330 s of CPU for the three decks (about 23 minutes side by
+side on three cores).

@@ -91,6 +91,17 @@ proc energy::sense_supplies {text supply} {
 # Deck
 # ------------------------------------------------------------------
 
+# The cell of an instance line: its last word that is not a parameter
+proc energy::instance_cell {words} {
+    set cell ""
+    foreach word [lrange $words 1 end] {
+        if {![string match *=* $word]} {
+            set cell $word
+        }
+    }
+    return $cell
+}
+
 # Subcircuits whose instances are kit devices alone
 proc energy::leaf_cells {text} {
     variable device_cells
@@ -109,13 +120,7 @@ proc energy::leaf_cells {text} {
             }
             set inside ""
         } elseif {$inside ne "" && [string match x* $first]} {
-            set cell ""
-            foreach word [lrange $words 1 end] {
-                if {![string match *=* $word]} {
-                    set cell $word
-                }
-            }
-            if {![regexp -nocase $device_cells $cell]} {
+            if {![regexp -nocase $device_cells [instance_cell $words]]} {
                 set leaf 0
             }
         }
@@ -135,13 +140,8 @@ proc energy::instance_cells {text} {
         } elseif {$first eq ".ends"} {
             set inside ""
         } elseif {$inside ne "" && [string match x* $first]} {
-            set cell ""
-            foreach word [lrange $words 1 end] {
-                if {![string match *=* $word]} {
-                    set cell $word
-                }
-            }
-            dict set cells $inside [string tolower [lindex $words 0]] [string tolower $cell]
+            dict set cells $inside [string tolower [lindex $words 0]] \
+                [string tolower [instance_cell $words]]
         }
     }
     return $cells

@@ -81,6 +81,10 @@ test values-garbled {a values line that is not a number fails} -body {
     results::parse_values "row,where,value,unit,netlist\ncheckerboard,typ,12x,bit,schematic"
 } -returnCodes error -result {unreadable value: checkerboard,typ,12x,bit,schematic}
 
+test values-quoted {a quoted corner with a comma is one field} -body {
+    results::parse_values "row,where,value,unit,netlist\noffset_sigma,\"typ, sigma of 40 samples\",7.18,mV,schematic"
+} -result {{offset_sigma {typ, sigma of 40 samples} 7.18}}
+
 test values-header {a file of another kind fails} -body {
     results::parse_values "name,value\na,1"
 } -returnCodes error -result {not a sign-off values file: name,value}
