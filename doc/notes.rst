@@ -1280,8 +1280,8 @@ The word line now falls below a tenth of VDD within 0.2 ns of firing at every co
   chain's first-stage wire went from 22 to 3 fF to keep T_SE.
 - With the WLON NMOS at 0.4 um in both the word-line driver and the replica's copy, that one
   slow device moved the word line against the replica by 13 ps (sigma) at sf, half of the
-  differential's spread, and the weakest of 64 fell to 113 mV. At 0.6 um the lead's sigma is 8
-  ps and the weakest 123 mV, for about 6 fF more on WLON.
+  differential's spread, and the weakest of 64 fell to 113 mV. At 0.6 um the replica's lead
+  has a sigma of 8 ps and the weakest is 123 mV, for about 6 fF more on WLON.
 - One sample in 64 at sf failed every operating-point method and started from a transient with
   its read cell in the wrong state (-147 mV). The node between the write tap's two series
   devices floated on reads. A 0.3 um PMOS on the write level holds it at VDD.
