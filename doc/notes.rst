@@ -1450,7 +1450,8 @@ The CI run of b7171b8 took 10,323 s of CPU against the 9,500 s: ``rw`` 3,363 s, 
 1,733 s, ``offset`` 1,237 s, ``budget`` 627 s, ``walk`` 377 s, ``model`` 306 s and the fault
 reruns 2,622 s. Against the CI run of aff540a the budget and its fault rerun saved 526 s, while
 ``offset`` and its fault rerun took 208 s more on the new slice (not looked into) and ``model`` 70 s more
-(its offset runs). The 9,500 s are not met.
+(its offset runs). A second CI run, of 953eb86, printed the same spec table with 10,807 s of CPU,
+so the same work varies by about 5% from run to run. The 9,500 s are not met.
 
 11.10 Planted slips of the new parts
 ------------------------------------

@@ -112,7 +112,9 @@ corners, `bl_diff` 1,733 s (320 runs), `offset` 1,237 s (200 runs), `budget` 627
 82 s each), `walk` 377 s, `model` 306 s (5 runs), `flow` 40 s, `standby` 17 s, the logic benches
 under 1 s, the slice's own bench 2 s, and the six fault reruns 2,622 s, of which
 `input_pair_offset` took 1,370 s in 200 offset runs and `input_pair` 687 s in ten budget runs.
-The 9,500 s are not met. The failure budget now runs in three decks, about 25 s a run less than in
+A second CI run, of 953eb86, whose changes after b7171b8 are documents, plots and two scripts run
+outside CI, printed the same spec table with 2,734 s of wall time and 10,807 s of CPU. The 9,500 s
+are not met. The failure budget now runs in three decks, about 25 s a run less than in
 one, and the other ways tried to cut the whole-macro and `bl_diff` runs either saved little or
 moved the figures (design notes, section 11.9).
 
@@ -227,7 +229,7 @@ with the figures of the CI run named in section 3.
 | read_energy | missed, 2.18 pJ at typ against 1.5 pJ, from 3.22 pJ, after three recorded attempts at its causes; the four amplifiers take 0.67 pJ, held there by the offset (design notes, sections 11.3 to 11.6) |
 | planted faults | the macro's copy of `equalizer_phase` is not caught by function_typ, because the macro runs the drawn slice's extraction, which the patch of the schematic does not change; the slice's LVS catches it, and so does `bl_diff` at sf outside CI. `input_pair` is not caught by access_failure: with the smaller pair the weakest median differential stays 5.5 to 8.5 offset sigmas from zero, for 4.1e-7 at worst (fault rerun of the CI run named in section 3). The offset row catches the same patch (`input_pair_offset`), `kill_phase` and `read_gate_phase` are caught by function_typ, `stabilizer_strap` by the slice's LVS and `write_select` by the logic bench |
 | stretch rows | standby leakage 3.13 uA at fast against 3 uA, and the paired offset ratio 1.013 to 1.033 against 0.7 (section 3) |
-| CPU | the CI run named in section 3 took 10,323 s of CPU against the plan's 9,500 s (section 3); it is not a row of the specification, so it is not on the pending list |
+| CPU | the CI run named in section 3 took 10,323 s of CPU, and a second one 10,807 s, against the plan's 9,500 s (section 3); it is not a row of the specification, so it is not on the pending list |
 
 ## 7. Files
 
