@@ -75,16 +75,16 @@ xamp sbl sblb sae_rd pre_n so sob vdd 0 sense_amp
 * scratch run. Sizes are those of sense_amp.
 * tail MNT, 3.0/0.13, one in each of three amplifiers
 xload_tail 0   sae_rd 0   0   sg13_lv_nmos w=3.0u l=0.13u ng=1 m=3
-* output precharge MPO1 and MPO2, 1.0/0.13, two in each of three
-xload_opre vdd sae_rd vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=6
+* output precharge MPO1 and MPO2, 0.8/0.13, two in each of three
+xload_opre vdd sae_rd vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=6
 * input precharge and equalizer MPI1, MPI2 and MPIE, 0.5/0.13, three
 * in each of three
 xload_ipre vdd pre_n  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=9
 
 * fifteen more precharge stages on PRE_N, their lines at VDD, as their
-* gates: two 1.0 um PMOS and the 0.5 um equalizer each
-xpre_load    vdd pre_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=30
-xpre_load_eq vdd pre_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=15
+* gates: two 0.4 um PMOS and the 0.4 um equalizer each
+xpre_load    vdd pre_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=30
+xpre_load_eq vdd pre_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=15
 
 * wires as in the macro: 3 fF from the control on PRE_N, SAE_RD and
 * RSEL_N, and inside each of the four slices the wire capacitance that

@@ -90,9 +90,9 @@ xrow_held vdd  wl5 vdd  0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=15
 * output precharge on SAE_RD, input precharge on PRE_N, read PMOS on each
 * RSEL_N and write NMOS on each WSEL
 xload_tail 0   SAE_RD  0   0   sg13_lv_nmos w=3.0u l=0.13u ng=1 m=3
-xload_opre vdd SAE_RD  vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=6
+xload_opre vdd SAE_RD  vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=6
 xload_ipre vdd PRE_N   vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=9
-xload_pre  vdd PRE_N   vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=24
+xload_pre  vdd PRE_N   vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=24
 xload_eq   vdd PRE_N   vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=12
 xload_rs0  vdd RSEL_N0 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=6
 xload_rs1  vdd RSEL_N1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=6

@@ -55,7 +55,7 @@ cwire q 0 10f
 
 * three more slices on SAE_RD, as gates, and the wires of the path deck
 xload_tail 0   sae_rd 0   0   sg13_lv_nmos w=3.0u l=0.13u ng=1 m=3
-xload_opre vdd sae_rd vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=6
+xload_opre vdd sae_rd vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=6
 xw_sae_rd sae_rd 0 cparasitic C=32.6f
 xw_so     so     0 cparasitic C=1f
 xw_sob    sob    0 cparasitic C=1f

@@ -1525,3 +1525,17 @@ at fast to 2.420 ns at slow).
 ``make patterns`` on the merged sources of 45184a5 read 768 of 768 bits at typ, with the slowest
 read at 1.562 ns, in 1,268, 1,294 and 1,330 s of CPU for the three decks (about 23 minutes side by
 side on three cores).
+
+11.12 Bench loads after the slice was shrunk
+--------------------------------------------
+
+On reading the change again, ``bl_diff``, ``model_sense`` and ``model_path`` still loaded SAE_RD
+with the other amplifiers' output precharge at 1.0 um and PRE_N with the other columns'
+precharge at 1.0 and 0.5 um, though their comments say the sizes are the slice's, which are now
+0.8 and 0.4 um. The loads now follow the slice. Run again on the mended sources (scratch runs with
+``signoff sim ... -j 8``), the weakest differential of 64 samples became 161.9, 125.9, 185.5,
+124.2 and 152.9 mV at typ, slow, fast, sf and fs, 0.7 to 1.3 mV below the CI run of b7171b8;
+access_failure 1.7e-29 at worst (slow) against 1.3e-29, and the model's agreement 4.0 to 6.7%
+against 3.9 to 6.6%. Every row stays met. The README and the datasheet keep the CI figures, which
+predate this mend. The model bench's offset sigma now also fails when no device shift moves the
+offset, since a deck that ignored its shift would otherwise give a sigma of 0.

@@ -142,6 +142,10 @@ proc model::offset_sigma {nominal_mv shifts} {
         set sensitivity [expr {($vos_mv - $nominal_mv) / $amount}]
         set sum [expr {$sum + 2.0 * ($sensitivity * $sigma) ** 2}]
     }
+    # A deck that ignored its shift would leave every offset at the nominal
+    if {!($sum > 0)} {
+        error "no device shift moved the offset"
+    }
     return [expr {sqrt($sum)}]
 }
 

@@ -161,6 +161,10 @@ test offset-sigma-sign {a shift that lowers the offset counts the same} -body {
     format %.4f [model::offset_sigma 0.5 {{XMN1 vth 0.02 -9.5 0.002} {XMN1 beta 0.10 -2.5 0.01}}]
 } -result 1.4765
 
+test offset-sigma-unmoved {shifts that leave the offset at its nominal fail} -body {
+    model::offset_sigma 0.5 {{XMN1 vth 0.02 0.5 0.002} {XMN1 beta 0.10 0.5 0.01}}
+} -returnCodes error -result {no device shift moved the offset}
+
 test offset-sigma-none {no shifts fail} -body {
     model::offset_sigma 0.5 {}
 } -returnCodes error -result {no device shifts}
