@@ -112,6 +112,12 @@ corners, `bl_diff` 1,733 s (320 runs), `offset` 1,237 s (200 runs), `budget` 627
 82 s each), `walk` 377 s, `model` 306 s (5 runs), `flow` 40 s, `standby` 17 s, the logic benches
 under 1 s, the slice's own bench 2 s, and the six fault reruns 2,622 s, of which
 `input_pair_offset` took 1,370 s in 200 offset runs and `input_pair` 687 s in ten budget runs.
+After that run, the bench loads that stand for the other amplifiers and columns in `bl_diff` and
+the model decks were brought to the shrunk slice's sizes. Scratch runs of those benches at every
+corner moved the weakest differential by 0.7 to 1.3 mV (124.2 mV at sf), access_failure to 1.7e-29
+at worst and the model's agreement to 6.7% at worst; every row stays met (design notes, section
+11.12). The table above keeps the figures of the CI run.
+
 A second CI run, of 953eb86, whose changes after b7171b8 are documents, plots and two scripts run
 outside CI, printed the same spec table with 2,734 s of wall time and 10,807 s of CPU. The 9,500 s
 are not met. The failure budget now runs in three decks, about 25 s a run less than in
