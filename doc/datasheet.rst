@@ -146,8 +146,10 @@ any state, and a word must be written before it is read.
 
 The benches clock the macro at 5 ns (200 MHz, 50% duty). Inputs change half a period before the
 rising edge through kit buffers with 50 ps edges, and each Q drives a kit buffer and 10 fF of
-wire. Setup and hold times of the pins are those of the control's registers and are not
-characterised separately.
+wire. The pins' setup and hold times are not characterised. The address latches close one to two
+gate delays after CLK rises, and the data registers are clocked through a clock gate, so inputs
+that change with the rising edge of CLK are written to and read from the wrong word. Keep every
+input stable from half a period before the rising edge of CLK until CLK falls, as the benches do.
 
 4. Electrical characteristics
 =============================

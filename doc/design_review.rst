@@ -299,7 +299,8 @@ now stands.
 ==========================
 
 The second cut was read again against its energy split, its benches and its scripts before the
-third. The cases below were found there.
+third. The cases below were found there, except V12, found in the third cut by a scratch run of
+the whole macro whose inputs change after the rising edge of CLK.
 
 .. list-table::
    :header-rows: 1
@@ -348,6 +349,12 @@ third. The cases below were found there.
      - moderate
      - A point folder without a run log fails the sum.
      - ``tests/cpu_total.test`` (case ``lost``).
+   * - V12
+     - Inputs that change with the rising edge of CLK are written to and read from the next
+       access's word.
+     - moderate
+     - Datasheet, section 3.3: keep every input stable until CLK falls.
+     - No bench; the pins' hold is not characterised.
 
 6. Review of the energy and mode revision
 ========================================
