@@ -100,15 +100,15 @@ Word w is stored in row w[5:2], and bit b sits in column 4b + w[1:0].
 -------------------------
 
 The address is held in latches that are open while CLK is low and no access runs, and that close
-on the rising edge. On that edge the control registers WE and CE and raises ACTIVE, which releases
-precharge and raises WLON, the enable of every word-line driver and of the replica's. The
-selected word line rises and each selected cell discharges one line of its pair. The replica word
-line starts the sense-enable chain, so the chain's delay counts from the word line. On a read, the
-chain's stage before SAE pulls WLON low, and its last stage, gated by the registered read (RD)
-beside the slices, fires the four amplifiers while the word line falls. The chain holds SAE
-until ACTIVE clears. The amplifier that sees the higher line raises one of its outputs, which sets
-the output latch, and Q follows. SAE_RD clears the access flag, precharge turns on again once the
-replica word line is low, and the address latches open again once CLK is low.
+just after the rising edge (section 3.3). On that edge the control registers WE and CE and raises
+ACTIVE, which releases precharge and raises WLON, the enable of every word-line driver and of the
+replica's. The selected word line rises and each selected cell discharges one line of its pair. The
+replica word line starts the sense-enable chain, so the chain's delay counts from the word line. On
+a read, the chain's stage before SAE pulls WLON low, and its last stage, gated by the registered
+read (RD) beside the slices, fires the four amplifiers while the word line falls. The chain holds
+SAE until ACTIVE clears. The amplifier that sees the higher line raises one of its outputs, which
+sets the output latch, and Q follows. SAE_RD clears the access flag, precharge turns on again once
+the replica word line is low, and the address latches open again once CLK is low.
 
 A write uses the chain's write tap, which ends WLON one gate later and returns WDONE. The write
 driver pulls one line of the selected column to ground through the NMOS half of the mux, the
@@ -147,9 +147,11 @@ any state, and a word must be written before it is read.
 The benches clock the macro at 5 ns (200 MHz, 50% duty). Inputs change half a period before the
 rising edge through kit buffers with 50 ps edges, and each Q drives a kit buffer and 10 fF of
 wire. The pins' setup and hold times are not characterised. The address latches close one to two
-gate delays after CLK rises, and the data registers are clocked through a clock gate, so inputs
-that change with the rising edge of CLK are written to and read from the wrong word. Keep every
-input stable from half a period before the rising edge of CLK until CLK falls, as the benches do.
+gate delays after CLK rises (OPEN falls one gate after CLK, OPEN_N two), and the data registers are
+clocked through a clock gate, so an address or data input that changes with the rising edge of CLK
+is taken from the next access: the word is written to or read from the wrong address, or written
+with the wrong data. Keep every input stable from half a period before the rising edge of CLK until
+CLK falls, as the benches do.
 
 4. Electrical characteristics
 =============================
@@ -531,7 +533,8 @@ The items below are not met, and stand in ``signoff/pending`` with their reasons
   caught by the slice's LVS and by ``bl_diff`` at sf outside CI, but not by the macro, which runs
   the drawn slice; and the input pair at minimum size (``input_pair``) is not caught by the
   failure budget, whose weakest median differential stays 5.5 to 8.5 offset sigmas from zero with
-  the smaller pair (4.1e-7 at worst). The offset row catches the same patch
-  (``input_pair_offset``).
+  the smaller pair (4.1e-7 at worst, fault rerun of the CI run of b7171b8; 5.5 to 8.4 sigmas and
+  4.6e-7 in a scratch run with the bench loads of design notes, section 11.12). The offset row
+  catches the same patch (``input_pair_offset``).
 - Stretch rows: standby leakage 3.13 uA at fast against 3 uA, and the stabilized-to-plain offset
-  ratio 1.013 to 1.033 against 0.7.
+  ratio 1.013 to 1.033 against 0.7 (CI run of b7171b8).

@@ -350,8 +350,8 @@ the whole macro whose inputs change after the rising edge of CLK.
      - A point folder without a run log fails the sum.
      - ``tests/cpu_total.test`` (case ``lost``).
    * - V12
-     - Inputs that change with the rising edge of CLK are written to and read from the next
-       access's word.
+     - An address or data input that changes with the rising edge of CLK is taken from the
+       next access.
      - moderate
      - Datasheet, section 3.3: keep every input stable until CLK falls.
      - No bench; the pins' hold is not characterised.

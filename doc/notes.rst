@@ -1451,7 +1451,12 @@ The CI run of b7171b8 took 10,323 s of CPU against the 9,500 s: ``rw`` 3,363 s, 
 reruns 2,622 s. Against the CI run of aff540a the budget and its fault rerun saved 526 s, while
 ``offset`` and its fault rerun took 208 s more on the new slice (not looked into) and ``model`` 70 s more
 (its offset runs). A second CI run, of 953eb86, printed the same spec table with 10,807 s of CPU,
-so the same work varies by about 5% from run to run. The 9,500 s are not met.
+so the same work varies by about 5% from run to run. The 9,500 s are not met. A CI run of
+424aa90, whose changes after b7171b8 are documents and the bench loads of section 11.12, took
+21,987 s on a host with 2.0 GHz cores and 5,570 s of wall time, past the 12,000 s cap: every bench
+took 2.0 to 2.5 times its CPU in the run of b7171b8 (``flow`` 95.5 s against 40 s, ``rw`` 6,812 s
+against 3,363 s), with nothing else running beside it. The cap is therefore held only on a host
+of about the earlier speed.
 
 11.10 Planted slips of the new parts
 ------------------------------------
@@ -1539,3 +1544,12 @@ access_failure 1.7e-29 at worst (slow) against 1.3e-29, and the model's agreemen
 against 3.9 to 6.6%. Every row stays met. The README and the datasheet keep the CI figures, which
 predate this mend. The model bench's offset sigma now also fails when no device shift moves the
 offset, since a deck that ignored its shift would otherwise give a sigma of 0.
+
+The failure budget builds its timing column from ``bl_diff``, so the mend moves the planted input
+pair's figures too. Scratch runs of the budget at its ten points on the sources of 424aa90
+(``signoff sim signoff/zapsen.toml budget -j 4``, on a clean copy and on one with the input-pair
+patch applied and rebuilt) gave access_failure 1.7163e-29 at worst (slow, sample 1), with the spec
+table's Worst column naming 6.0456e-53 at typ sample 1, and with the patch 4.6e-7 at worst (slow,
+sample 2) against 4.1e-7 in the fault rerun of the CI run of b7171b8, an offset sigma of 21.0 to
+30.0 mV, and a weakest median of 152 to 239 mV, 5.5 to 8.4 offset sigmas from zero. The pending
+rows carry these figures.

@@ -233,9 +233,9 @@ with the figures of the CI run named in section 3.
 | Item | State |
 |------|-------|
 | read_energy | missed, 2.18 pJ at typ against 1.5 pJ, from 3.22 pJ, after three recorded attempts at its causes; the four amplifiers take 0.67 pJ, held there by the offset (design notes, sections 11.3 to 11.6) |
-| planted faults | the macro's copy of `equalizer_phase` is not caught by function_typ, because the macro runs the drawn slice's extraction, which the patch of the schematic does not change; the slice's LVS catches it, and so does `bl_diff` at sf outside CI. `input_pair` is not caught by access_failure: with the smaller pair the weakest median differential stays 5.5 to 8.5 offset sigmas from zero, for 4.1e-7 at worst (fault rerun of the CI run named in section 3). The offset row catches the same patch (`input_pair_offset`), `kill_phase` and `read_gate_phase` are caught by function_typ, `stabilizer_strap` by the slice's LVS and `write_select` by the logic bench |
+| planted faults | the macro's copy of `equalizer_phase` is not caught by function_typ, because the macro runs the drawn slice's extraction, which the patch of the schematic does not change; the slice's LVS catches it, and so does `bl_diff` at sf outside CI. `input_pair` is not caught by access_failure: with the smaller pair the weakest median differential stays 5.5 to 8.5 offset sigmas from zero, for 4.1e-7 at worst (fault rerun of the CI run named in section 3; 4.6e-7 in a scratch run with the bench loads of design notes, section 11.12). The offset row catches the same patch (`input_pair_offset`), `kill_phase` and `read_gate_phase` are caught by function_typ, `stabilizer_strap` by the slice's LVS and `write_select` by the logic bench |
 | stretch rows | standby leakage 3.13 uA at fast against 3 uA, and the paired offset ratio 1.013 to 1.033 against 0.7 (section 3) |
-| CPU | the CI run named in section 3 took 10,323 s of CPU, and a second one 10,807 s, against the plan's 9,500 s (section 3); it is not a row of the specification, so it is not on the pending list |
+| CPU | the CI run named in section 3 took 10,323 s of CPU, and a second one 10,807 s, against the plan's 9,500 s (section 3); a CI run of 424aa90 on a 2.0 GHz host took 21,987 s, past the 12,000 s cap, with every bench 2.0 to 2.5 times its CPU in the run of section 3 (the flow 96 s against 40 s); it is not a row of the specification, so it is not on the pending list |
 
 ## 7. Files
 
